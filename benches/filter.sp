@@ -1,0 +1,16 @@
+MICA-LIFT output filter, released bypass, corner frequency
+.param vpump_dc=10.1 rpump=10k
+.csparam vpump_dc={vpump_dc}
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+
+
+.include filter_bench.inc
+.control
+.include filter_state.inc
+ac dec 40 1m 100
+let gain = abs(v(vbias)/v(vpump))
+meas ac corner_hz when gain=0.70711 fall=1
+echo "corner_hz = $&corner_hz"
+rusage totalcputime
+.endc
+.end

@@ -1,0 +1,166 @@
+MICA-LIFT settled output at codes 0 and 63, from pre-charges 3% high and 3% low
+.param code=63 start=1.03 clock_start=1u supply_start={vdd}
+.param vout_target={6.0*pwr(10, 0.0704*code/20)}
+.param vpump_target={vout_target + 0.2}
+.param vreg_target={vpump_target/13.6}
+.param step_target={(vpump_target - vreg_target)/13}
+
+.include mica_stimulus.inc
+
+* released bypass, phases running, code from the run's parameter
+vrun run_source 0 {vdd}
+rrun run_source run 1k
+vbyp byp_source 0 0
+rbyp byp_source byp 1k
+vbleed bleed_source 0 0
+rbleed bleed_source bleed 1k
+venable enable_source 0 {vdd}
+renable enable_source en 1k
+vc0 c0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+
+xdut vdd vss clk vref en run byp bleed c0 c1 c2 c3 c4 c5 vbias mica_core
+
+* filter copy for the dc drop at the settled vpump, same load
+* an operating point cannot hold the pumped hold-off rail or the bootstrapped
+* gate, so these are set relative to vpump from the transient
+vpump_copy copy_source 0 {vpump_target}
+rpump_copy copy_source vpump_copy 10k
+vabyp_copy abyp_copy 0 0
+vbbyp_copy bbyp_copy 0 {vdd}
+vlift_copy lift_copy 0 0
+xcopy vpump_copy vbias_copy abyp_copy bbyp_copy lift_copy vss mica_filter
+rroute_copy vbias_copy pad_copy 1k
+croute_copy pad_copy 0 1p
+cmems_copy pad_copy 0 5p
+rmems_copy pad_copy 0 10t
+vhold_copy hold_set vpump_copy 0.35
+rhold_copy hold_set xcopy.xbyp.hold 1
+vgate_copy gate_set vpump_copy 0.35
+rgate_copy gate_set xcopy.xbyp.g 1
+vx_copy x_set vpump_copy -0.8
+rx_copy x_set xcopy.xbyp.x 1
+.csparam vdd_level={vdd}
+.nodeset v(vbias_copy)={vpump_target-0.2} v(pad_copy)={vpump_target-0.2}
+
+.include settle_precharge.inc
+
+.control
+set start_list = ( 1.03 0.97 )
+let vout = vector(4)
+let vpump_end = vector(4)
+let drift = vector(4)
+let vreg_low = vector(4)
+let vreg_mean = vector(4)
+let vreg_high = vector(4)
+let supply = vector(4)
+let index = 0
+foreach code 0 63
+  foreach start $start_list
+    alterparam supply_start = $&vdd_level
+    alterparam code = $code
+    alterparam start = $start
+    reset
+    save v(xdut.vpump) v(xdut.vreg) v(xdut.xfilt.xbyp.hold) v(xdut.xfilt.xbyp.g) v(xdut.xfilt.xbyp.x) vsupply#branch
+    tran 100n 320u
+
+    * settled: the last 20 cycles against the 20 before
+    meas tran vpump_early avg v(xdut.vpump) from=280u to=300u
+    meas tran vpump_late avg v(xdut.vpump) from=300u to=320u
+    meas tran vreg_min min v(xdut.vreg) from=300u to=320u
+    meas tran vreg_avg avg v(xdut.vreg) from=300u to=320u
+    meas tran vreg_max max v(xdut.vreg) from=300u to=320u
+    let current = -vsupply#branch
+    meas tran idd avg current from=300u to=320u
+    let hold_wave = v(xdut.xfilt.xbyp.hold) - v(xdut.vpump)
+    let gate_wave = v(xdut.xfilt.xbyp.g) - v(xdut.vpump)
+    let x_wave = v(xdut.xfilt.xbyp.x) - v(xdut.vpump)
+    meas tran hold_avg avg hold_wave from=300u to=320u
+    meas tran gate_avg avg gate_wave from=300u to=320u
+    meas tran x_avg avg x_wave from=300u to=320u
+    let drift_now = 100 * abs(vpump_late - vpump_early) / vpump_late
+    set vpump_value = "$&vpump_late"
+    set drift_value = "$&drift_now"
+    set vreg_min_value = "$&vreg_min"
+    set vreg_value = "$&vreg_avg"
+    set vreg_max_value = "$&vreg_max"
+    set idd_value = "$&idd"
+    set hold_value = "$&hold_avg"
+    set gate_value = "$&gate_avg"
+    set x_value = "$&x_avg"
+
+    * filter drop from the copy, with the macro powered off
+    alterparam supply_start = 0
+    reset
+    alter vpump_copy dc = $vpump_value
+    alter vhold_copy dc = $hold_value
+    alter vgate_copy dc = $gate_value
+    alter vx_copy dc = $x_value
+    option abstol=1e-12 vntol=1e-6 reltol=1e-4 chgtol=1e-14
+    op
+    let iload = v(pad_copy) / 10e12
+    let ifilter = @n.xcopy.xmf.nsg13_hv_pmos[ids] + @n.xcopy.xmr.nsg13_hv_pmos[ids] + @n.xcopy.xbyp.xmb.nsg13_hv_pmos[ids]
+    if ifilter lt 0.2 * iload or ifilter gt 1.05 * iload
+      echo "error: filter operating point is not a dc solution"
+    end
+    set vout_value = "$&v(pad_copy)"
+    echo "run code $code start $start: vpump $vpump_value vout $vout_value vreg $vreg_value drift $drift_value"
+
+    setplot const
+    let vout[index] = $vout_value
+    let vpump_end[index] = $vpump_value
+    let drift[index] = $drift_value
+    let vreg_low[index] = $vreg_min_value
+    let vreg_mean[index] = $vreg_value
+    let vreg_high[index] = $vreg_max_value
+    let supply[index] = $idd_value
+    let index = index + 1
+  end
+end
+
+setplot const
+* figures
+let vout_code0_v = (vout[0] + vout[1]) / 2
+let vout_code63_v = (vout[2] + vout[3]) / 2
+let spread0 = 100 * abs(vout[0] - vout[1]) / vout_code0_v
+let spread63 = 100 * abs(vout[2] - vout[3]) / vout_code63_v
+let start_spread_pct = spread0
+if spread63 gt spread0
+  let start_spread_pct = spread63
+end
+let vpump_drift_pct = vecmax(drift)
+let vpump_code0_v = (vpump_end[0] + vpump_end[1]) / 2
+let vpump_code63_v = (vpump_end[2] + vpump_end[3]) / 2
+let vreg_code0_mean_v = (vreg_mean[0] + vreg_mean[1]) / 2
+let vreg_code63_mean_v = (vreg_mean[2] + vreg_mean[3]) / 2
+let vreg_code0_min_v = vecmin(vreg_low[0,1])
+let vreg_code0_max_v = vecmax(vreg_high[0,1])
+let vreg_code63_min_v = vecmin(vreg_low[2,3])
+let vreg_code63_max_v = vecmax(vreg_high[2,3])
+let alpha_code0 = 13 * vreg_code0_mean_v / (vpump_code0_v - vreg_code0_mean_v) - 1
+let alpha_code63 = 13 * vreg_code63_mean_v / (vpump_code63_v - vreg_code63_mean_v) - 1
+let idd_code63_ua = 1e6 * (supply[2] + supply[3]) / 2
+let idd_code0_ua = 1e6 * (supply[0] + supply[1]) / 2
+echo "vout_code0_v = $&vout_code0_v"
+echo "vout_code63_v = $&vout_code63_v"
+echo "start_spread_pct = $&start_spread_pct"
+echo "vpump_drift_pct = $&vpump_drift_pct"
+echo "vpump_code0_v = $&vpump_code0_v"
+echo "vpump_code63_v = $&vpump_code63_v"
+echo "vreg_code0_min_v = $&vreg_code0_min_v"
+echo "vreg_code0_mean_v = $&vreg_code0_mean_v"
+echo "vreg_code0_max_v = $&vreg_code0_max_v"
+echo "vreg_code63_min_v = $&vreg_code63_min_v"
+echo "vreg_code63_mean_v = $&vreg_code63_mean_v"
+echo "vreg_code63_max_v = $&vreg_code63_max_v"
+echo "alpha_code0 = $&alpha_code0"
+echo "alpha_code63 = $&alpha_code63"
+echo "idd_code63_ua = $&idd_code63_ua"
+echo "idd_code0_ua = $&idd_code0_ua"
+rusage totalcputime
+.endc
+.end

@@ -1,0 +1,56 @@
+.subckt mica_regulator vdd vss en bleed vref fb ibias vreg
+
+* enable complement
+xpi enb en vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long to cut off-state leakage at ff_hot
+xni enb en vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ thick oxide, an off lv nmos leaks 4 na at ff_hot whatever its length
+
+* bleed complement
+xpbi bleedb bleed vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long to cut off-state leakage at ff_hot
+xnbi bleedb bleed vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ thick oxide, as xni
+
+* bias from mica_bias
+xpb ibias ibias vdd vdd sg13_lv_pmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail is half the bias current
+xpt tail ibias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 75 na at tt, weak inversion
+
+xpt2 boost ibias vdd vdd sg13_lv_pmos w=1u l=4u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four times the tail while bleed is high
+xpsw tail bleedb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the 20 ua bleed lifts the output pole, so the faster loop keeps its margin
+
+* input pair
+xp1 n1 vref tail vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion for gm per current, 8 um2 for about 1.5 mv offset
+xp2 n2 fb tail vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to xp1
+
+* mirrored first stage
+xn1 n1 n1 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for mirror accuracy
+xn2 n2 n2 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xn1
+xn3 d3 n1 foot vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 mirror
+xk3 n3 tail d3 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the drain of xn4 under its cascode
+xp3 n3 n3 vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for output resistance
+xp4 gate n3 vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pull-up reaches within 0.1 v of vdd
+xn4 d4 n2 foot vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 mirror
+xk4 gate tail d4 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, the lv nmos early voltage is only 3 v at any length
+xf foot en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacks under xn3 and xn4 so their subthreshold leakage stops in power-down
+
+* pass device
+xpp vreg gate vdd vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 90 ua at 0.34 v drop at ss_cold, l = 1 um keeps off leakage near 5 na
+
+* miller compensation
+xc1 gate x cap_cmim w=45u l=45u $ top plate on the high-impedance gate
+xc2 gate x cap_cmim w=45u l=45u $ second half
+xrz x y vss rhigh w=0.5u l=150u $ nulling resistor, its zero adds phase near crossover at ff_hot
+xtn y en vreg vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ short channel, a long one leaked 6 na from y at ff_hot once open
+xtp y enb vreg vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the switch at code 63 where the nmos is weak
+cbx x vss 0.3p $ estimate: cap_cmim bottom plates, 5 percent
+
+* power-down
+xo1 ibias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the mirror gates off
+xo2 gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ turns the pass device off
+xo3 x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the miller capacitor so the pass device starts fully on
+xo4 vreg enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ thick oxide, a thin gate held at vdd leaks 5 na per um2 at ff_hot
+
+* bleed sink
+xb1 vreg bleed nb vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 20 ua in series with xb2
+xb2 nb en vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the bleed while en is low
+
+* decoupling
+xd vss vreg vss vss sg13_lv_nmos w=10u l=10u m=330 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 0.4 nf of gate capacitance, gate leakage is about 1 ua at tt and code 63
+.ends mica_regulator

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan.
+Each finding below keeps its failing case, its severity, the fix taken and the test or run
+that covers it. Rows R1 to R14 come from the first review, rows C1 to C4 from a second reading
+of the plan. A run named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - An off pMOS at zero gate-source voltage conducts about I_s/Vt, so a minimum bypass device
+       sets a corner of tens of hertz and several microvolts of noise at ff_hot.
+     - serious
+     - Once released, the bypass gate is held above both terminals by a lifted hold-off rail, the
+       bypass is a thick-oxide device, and every device between VPUMP and VBIAS counts in the
+       leakage allocation.
+     - ``filter`` (corner_hz, lift_v) and ``noise`` at every corner, bypass cell as transistors in
+       the released state.
+   * - R2
+     - A pMOS pair at 0.3 V into an nMOS mirror cannot lift the pass gate above about 0.5 V, so
+       VREG runs away at a light load.
+     - serious
+     - Mirrored first stage (pair into nMOS diodes, mirrored into an nMOS gain stage with a pMOS
+       load) swinging to within 0.15 V of VDD.
+     - ``regdc`` at every corner, codes 0 and 63, with the pump load and with the divider alone,
+       printing VREG and the pass-gate voltage.
+   * - R3
+     - 2 pC a pumping edge on 50 pF drops VREG by 40 mV, a 2 to 3% error in pump drive.
+     - serious
+     - About 0.4 nF of MOS decoupling on VREG, alpha taken from the pump fed by the regulator.
+     - ``settle`` logs VREG minimum, mean and maximum; ``pump`` (stiff source) against
+       ``settle`` (regulator-fed) alpha.
+   * - R4
+     - 8 pF of coupling capacitance puts 0.3 pF on each node, alpha near 0.13, supply current
+       near 15 uA.
+     - serious
+     - One branch of 13 stages, 50 fF coupling capacitors, node capacitance under 0.3 pF.
+     - ``pump`` extracts alpha (thesis equation 2.18); ``settle`` gives the supply current.
+   * - R5
+     - With the gate clamped to the stage output, a cold start puts 2.7 V on switch gates.
+     - serious
+     - The n-well and the gate clamp follow the higher of the two switch terminals.
+     - ``stress``: cold starts at codes 0 and 63, largest voltage across any sg13_lv device.
+   * - R6
+     - A return from power-down with the bypass open puts 5.6 V across the filter.
+     - serious
+     - The bypass closes on every enable, the pseudo-resistor is an anti-parallel pair, CODE is
+       latched at enable and phases stop before the regulator.
+     - ``retn``: code 63, 100 ms power-down with the clock stopped, then enable; and an enable at
+       code 0 after code 63.
+   * - R7
+     - A VREG-level bypass phase leaves 0.4 V of drive at code 0 on ss_cold.
+     - serious
+     - VDD-level bypass phases.
+     - ``stress`` logs the largest abs(VPUMP - VBIAS) during start-up.
+   * - R8
+     - Settle runs of 100 cycles read back the pre-charge.
+     - serious
+     - Run until the cycle-averaged VPUMP moves less than 0.02% over 20 cycles and take VBIAS from
+       an operating point of the filter and load at that VPUMP.
+     - ``settle`` from 3% high and 3% low (start_spread_pct, vpump_drift_pct).
+   * - R9
+     - A 2.1 ms whole-circuit run takes over 20 minutes.
+     - serious
+     - Release after 1024 clocks, logic in d_cosim, filter tail in the model.
+     - CI prints the CPU time of every bench run.
+   * - R10
+     - The HV margin rests on a typical 12 V breakdown figure.
+     - serious
+     - HV n-wells at least 3 um from p+ ties and from each other.
+     - Layout script and DRC, not built yet (listed in signoff/pending).
+   * - R11
+     - The pass device alone could use the 100 nA power-down budget.
+     - minor
+     - Per-block allocation.
+     - ``powerdown`` at ff_hot.
+   * - R12
+     - With EN high while VDD ramps, the sequencer state is unknown.
+     - minor
+     - EN is the reset and must be low until VDD is valid.
+     - Icarus reset test (``make logic``); ``wake`` ramps VDD with EN low.
+   * - R13
+     - A VREF above 0.33 V overstresses an off switch at code 63.
+     - minor
+     - VREF range 0.285 V to 0.315 V in the datasheet.
+     - None, an interface limit.
+   * - R14
+     - Phase margin is thinnest at code 0.
+     - minor
+     - Compensation sized at code 0.
+     - ``loop`` at codes 0 and 63 on every corner.
+   * - C1
+     - Re-enabling at a lower code leaves VREG high, because the pump conducts backwards and the
+       pass device cannot sink, so READY rises with the output about 30% high.
+     - serious
+     - A 20 uA bleed from VREG while BYPASS is high, ended 100 clocks before the release.
+     - ``retn`` (enable at code 0 after code 63); model case pending with the model.
+   * - C2
+     - A settle run with the bypass released reads back its own pre-charge of VBIAS.
+     - serious
+     - The figure is the settled VPUMP less the filter's DC drop from an operating point at the
+       same load, code and corner, from pre-charges above and below.
+     - ``settle`` (start_spread_pct).
+   * - C3
+     - A hold-off stage one pump step above VPUMP puts an n-well near 11.5 V.
+     - serious
+     - The lift is set by a capacitive ratio to just over 0.3 V, and the datasheet's top voltage
+       counts the lift and the filter drop.
+     - ``filter`` (lift_v at every corner).
+   * - C4
+     - A cross-coupled well pair in the bypass cell leaks between VPUMP and VBIAS at ff_hot.
+     - serious
+     - No pair in the bypass cell; its n-well is the hold-off rail fed from VPUMP alone.
+     - ``filter`` (corner_hz with every device between VPUMP and VBIAS as transistors).

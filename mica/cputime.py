@@ -1,0 +1,49 @@
+"""CPU time of every bench run that signoff left under a build folder."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+LINE = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+
+
+def run_seconds(log_text):
+    """The simulator's own total, the last one printed by `rusage totalcputime`."""
+    found = LINE.findall(log_text)
+    if not found:
+        raise ValueError("no 'Total elapsed time' line: the deck must end with 'rusage totalcputime'")
+    return float(found[-1])
+
+
+def collect(root):
+    """(bench, corner, seconds) for each run.log of a spec run below root."""
+    rows = []
+    for log in sorted(pathlib.Path(root).glob("*/spec/*/*/run.log")):
+        bench, corner = log.parent.parent.name, log.parent.name
+        rows.append((bench, corner, run_seconds(log.read_text(errors="replace"))))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("root", help="signoff's build folder, e.g. build/signoff")
+    args = parser.parse_args(argv)
+    try:
+        rows = collect(args.root)
+    except ValueError as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
+    if not rows:
+        print(f"cputime: no bench run found under {args.root}", file=sys.stderr)
+        return 1
+    print(f"{'bench':<12} {'corner':<16} {'cpu s':>8}")
+    for bench, corner, seconds in sorted(rows, key=lambda row: -row[2]):
+        print(f"{bench:<12} {corner:<16} {seconds:8.1f}")
+    bench, corner, seconds = max(rows, key=lambda row: row[2])
+    print(f"longest run: {bench} at {corner}, {seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

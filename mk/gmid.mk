@@ -1,0 +1,6 @@
+PYTHON ?= python3
+
+.PHONY: gmid
+
+gmid:
+	$(PYTHON) -m mica.gmid --out build/gmid
