@@ -3,9 +3,12 @@ tran 10n 60u
 let lift_wave = v(xdut.xbyp.hold) - v(vpump)
 let gate_wave = v(xdut.xbyp.g) - v(vpump)
 let x_wave = v(xdut.xbyp.x) - v(vpump)
-meas tran lift_v avg lift_wave from=40u to=60u
-meas tran gate_v avg gate_wave from=40u to=60u
-meas tran x_v avg x_wave from=40u to=60u
+meas tran lift avg lift_wave from=40u to=60u
+let lift_v = lift
+meas tran gate avg gate_wave from=40u to=60u
+let gate_v = gate
+meas tran x_level avg x_wave from=40u to=60u
+let x_v = x_level
 if lift_v lt 0.05
   echo "error: hold-off rail did not lift"
 end

@@ -23,9 +23,10 @@ xdut vdd vss clk vref en c0 c1 c2 c3 c4 c5 vbias ready mica_lift
 save v(xdut.xcore.vreg) v(xdut.run) vsupply#branch
 tran 10n 60u
 let supply = -vsupply#branch
-meas tran idd_off_na avg supply from=40u to=60u
-let idd_off_na = idd_off_na * 1e9
-meas tran vreg_off_v max v(xdut.xcore.vreg) from=40u to=60u
+meas tran idd_off avg supply from=40u to=60u
+let idd_off_na = idd_off * 1e9
+meas tran vreg_off max v(xdut.xcore.vreg) from=40u to=60u
+let vreg_off_v = vreg_off
 echo "idd_off_na = $&idd_off_na"
 echo "vreg_off_v = $&vreg_off_v"
 rusage totalcputime

@@ -26,17 +26,20 @@ let vdd_half = v(en)[length(v(en)) - 1] / 2
 meas tran enable_time when v(en)=vdd_half rise=1
 meas tran release_time when v(xdut.byp)=vdd_half fall=1
 meas tran ready_time when v(ready)=vdd_half rise=1
-meas tran vout_code63_v avg v(vbias) from=1.12m to=1.15m
-meas tran vpump_v avg v(xdut.xcore.vpump) from=1.12m to=1.15m
-meas tran vreg_v avg v(xdut.xcore.vreg) from=1.12m to=1.15m
-let vbias_90 = 0.9 * vout_code63_v
+meas tran vout_end avg v(vbias) from=1.12m to=1.15m
+let vout_code63_v = vout_end
+meas tran vpump_end avg v(xdut.xcore.vpump) from=1.12m to=1.15m
+let vpump_v = vpump_end
+meas tran vreg_end avg v(xdut.xcore.vreg) from=1.12m to=1.15m
+let vreg_v = vreg_end
+let vbias_90 = 0.9 * vout_end
 meas tran rise90_time when v(vbias)=vbias_90 rise=1
 let release_us = (release_time - enable_time) * 1e6
 let ready_us = (ready_time - enable_time) * 1e6
 let rise90_us = (rise90_time - enable_time) * 1e6
 let supply = -vsupply#branch
-meas tran idd_wake_ua avg supply from=1.12m to=1.15m
-let idd_wake_ua = idd_wake_ua * 1e6
+meas tran idd_end avg supply from=1.12m to=1.15m
+let idd_wake_ua = idd_end * 1e6
 echo "vout_code63_v = $&vout_code63_v"
 echo "vpump_v = $&vpump_v"
 echo "vreg_v = $&vreg_v"

@@ -15,8 +15,4 @@ xfilt vpump vbias abyp bbyp lift vss mica_filter
 * estimated routing between blocks
 cvreg vreg vss 0.3p $ estimate: vreg trunk to the pump and line drivers
 cfb fb vss 20f $ estimate: tap line from the switch tree
-cphase_a ae vss 50f $ estimate: phase lines along the pump row
-cphase_b be vss 50f
-cphase_c ao vss 50f
-cphase_d bo vss 50f
 .ends mica_core

@@ -55,22 +55,22 @@ xbs2na bos phi2 bs2_m vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xbs2nb bs2_m phi2d vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * a and b buffers, seven coupling capacitors each
-xae1p aei penv vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xae1n aei penv vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xae2p ae aei vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives seven coupling capacitors within 1 ns
-xae2n ae aei vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xao1p aoi nenv vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xao1n aoi nenv vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xao2p ao aoi vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives seven coupling capacitors within 1 ns
-xao2n ao aoi vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbe1p bei bes vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbe1n bei bes vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbe2p be bei vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives seven coupling capacitors within 1 ns
-xbe2n be bei vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbo1p boi bos vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbo1n boi bos vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbo2p bo boi vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives seven coupling capacitors within 1 ns
-xbo2n bo boi vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xae1p aei penv vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
+xae1n aei penv vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xae2p ae aei vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=20u pd=20u $ about 200 ohm, so the pump edges coupled back through seven 50 ff capacitors move the line by tens of mv, not a junction drop
+xae2n ae aei vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10u pd=10u
+xao1p aoi nenv vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
+xao1n aoi nenv vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xao2p ao aoi vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=20u pd=20u $ about 200 ohm, so the pump edges coupled back through seven 50 ff capacitors move the line by tens of mv, not a junction drop
+xao2n ao aoi vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10u pd=10u
+xbe1p bei bes vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
+xbe1n bei bes vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbe2p be bei vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=20u pd=20u $ about 200 ohm, so the pump edges coupled back through seven 50 ff capacitors move the line by tens of mv, not a junction drop
+xbe2n be bei vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10u pd=10u
+xbo1p boi bos vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
+xbo1n boi bos vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbo2p bo boi vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=20u pd=20u $ about 200 ohm, so the pump edges coupled back through seven 50 ff capacitors move the line by tens of mv, not a junction drop
+xbo2n bo boi vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10u pd=10u
 
 * pumping-line drivers from vreg
 xpvap pvon penvb vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the nmos pull-up gate
@@ -145,8 +145,8 @@ cw_pvon pvon vss 2f
 cw_pvoff pvoff vss 2f
 cw_nvon nvon vss 2f
 cw_nvoff nvoff vss 2f
-cw_lines ae vss 20f $ estimate, phase line along the pump row
-cw_lineb be vss 20f
-cw_linec ao vss 20f
-cw_lined bo vss 20f
+cw_lines ae vss 100f $ estimate, 800 um phase line along the pump row
+cw_lineb be vss 100f
+cw_linec ao vss 100f
+cw_lined bo vss 100f
 .ends mica_phasegen

@@ -34,3 +34,44 @@ Operating point that was not a solution
    The default gmin of 1e-12 S also puts pA-level currents across every junction, comparable to
    the 1 pA load. The benches now run with gmin = 1e-15 S, start from a node set near the
    answer, and check that the filter's channel currents account for the load current.
+
+Phase generator and pump
+------------------------
+
+Schmitt-type delay cells in transient runs
+   The first phase generator used three Schmitt-type RC delay cells a half period, with the
+   hysteresis feedback on the slow RC node. In ngspice each hysteresis snap on a slow ramp cost
+   tens of Newton iterations and many rejected steps: the phase generator alone took about 1000
+   time points and 4,000 to 11,000 iterations a clock period, and runs stopped with "timestep
+   too small" at the clock gate and delay-cell nodes. A Schmitt trigger fed from the RC node
+   behaved the same. The first cut now uses plain current-starved RC delay cells and keeps the
+   Schmitt input on the clock, whose 2 ns edges pass the fold quickly. A is synchronised with its
+   pumping line, as in the thesis (section 2.5.4), so each half period needs one delay cell
+   instead of three. The departure from the specification's Schmitt-type delay cells is listed
+   in signoff/pending.
+
+Switch-cell clamp node left behind at start-up
+   In the bootstrapped switch, the clamp node x is only tied to the well node w while the gate is
+   pushed down. During a cold start w rises every cycle and x was left up to 1.9 V below it,
+   above the 1.65 V sg13_lv limit. A thick-oxide diode-connected pMOS from w to x now holds x
+   within about 0.7 V of w.
+
+Bottom-plate estimate ten times too high
+   The pump's stage capacitors first carried a 5% bottom-plate estimate, which put 4.8 uA of the
+   5.5 uA VREG current at code 63 into bottom plates. The kit's extraction rules give 7 aF/um2
+   for Metal5 over substrate against 1.5 fF/um2 for the MIM, which is 0.5%, and the estimates
+   were cut to 50 fF a stage.
+
+Phase lines kicked above VDD
+   Each A and B line drives seven 50 fF coupling capacitors whose other plates follow the pump
+   nodes, so every pumping edge couples a few hundred femtocoulombs back into the line. With
+   minimum buffers the line rose past VDD by a junction drop, and the forward-biased drain
+   junctions of the buffers stopped runs with "timestep too small" at node vdd. The final
+   buffers are now 16/8 um (about 200 ohm) with a 100 fF estimate for the 800 um line.
+
+Simulator tolerances
+   Loosening chgtol to 1e-11 or vntol to 1e-5 made the whole circuit run five times faster but
+   let VREG sag by 10% over 12 us, against a reference run at reltol 1e-4. The regulator's
+   high-gain nodes need the default vntol and chgtol, so the benches keep them, and a
+   whole-circuit run costs about 7.5 s of CPU a clock period. The settle, wake, stress and return
+   benches are therefore not yet part of CI.
