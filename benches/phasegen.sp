@@ -88,5 +88,6 @@ echo "pv_rise_ns = $&pv_rise_ns"
 echo "nv_rise_ns = $&nv_rise_ns"
 echo "safe_err_v = $&safe_err_v"
 echo "lift_swing_v = $&lift_swing_v"
+rusage totalcputime
 .endc
 .end

@@ -69,6 +69,7 @@ echo "bleed_off_us = $&bleed_off_us"
 echo "run_off_ns = $&run_off_ns"
 echo "run_off_late = $&run_off_late"
 echo "code_q = $&code_q_value"
+rusage totalcputime
 .endc
 
 .end

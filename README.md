@@ -59,11 +59,12 @@ small". They are kept out of CI and listed in `signoff/pending`; `make long` run
 ## Getting started
 
 ```
-make run     # settled code-63 simulation at tt, prints VBIAS (benches/run63.sp, about an hour)
+make run     # settled code-63 simulation at tt, prints VBIAS (benches/run63.sp)
 make test    # unit tests and the sequencer's Icarus bench
 ```
 
-`.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
+`make run` does not complete yet: the run stops with "timestep too small" at node vdd after
+about 70 us of the 320 us it needs (see doc/design_notes.rst). `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints the CPU time of every bench run and the pending list.
 
 ## Sign-off
