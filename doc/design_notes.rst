@@ -50,6 +50,13 @@ Schmitt-type delay cells in transient runs
    instead of three. The departure from the specification's Schmitt-type delay cells is listed
    in signoff/pending.
 
+MOS capacitor in the delay cell
+   The delay cell's capacitor was a pMOS with source, drain and bulk on VDD. Its capacitance
+   changes steeply as the delay node passes its threshold, and several runs of the pump with its
+   phase generator stopped with "timestep too small" at node vdd while a delay node crossed
+   that region. The capacitor is now an 18 fF cap_cmim, which is linear and has no gate leakage
+   in power-down.
+
 Switch-cell clamp node left behind at start-up
    In the bootstrapped switch, the clamp node x is only tied to the well node w while the gate is
    pushed down. During a cold start w rises every cycle and x was left up to 1.9 V below it,
