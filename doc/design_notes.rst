@@ -82,3 +82,15 @@ Simulator tolerances
    high-gain nodes need the default vntol and chgtol, so the benches keep them, and a
    whole-circuit run costs about 7.5 s of CPU a clock period. The settle, wake, stress and return
    benches are therefore not yet part of CI.
+
+Whole-circuit runs that stop with "timestep too small"
+   Runs of the pump with its phase generator, and of the whole macro, stop with "timestep too
+   small" reported at node vdd after 2 us to 91 us. Every stop fell 10 ns to 14 ns after a clock
+   edge, where one half period ends (its A and pumping line fall) and the other starts. The stop
+   did not go away with an ideal supply, without the supply decoupling, with stronger or weaker
+   phase-line buffers, without the clamp limiter, with the default gmin, with more Newton
+   iterations a step, or with gear, trapezoidal or backward-Euler integration. A shunt capacitance of
+   1 fF on every node (ngspice option cshunt) let the pump bench run its 150 periods to the end
+   at tt, in 460 s, but not at ss_cold (stop at 21.5 us) or ff_hot (73.5 us). The cause is not
+   found yet, so the settle, wake, stress, return and pump benches stay out of CI
+   (benches/long.toml, make long, which keeps cshunt=1e-15).
