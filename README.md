@@ -51,10 +51,11 @@ worst case over the corners tt, ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C
 | output at codes 0 and 63, supply current, wake | see the specification | not measured | | | pending, see below |
 | step law, start-up, model agreement, logic and flow rows | see the specification | not measured | | | pending, parts not built |
 
-The whole-circuit transients (benches settle, wake, stress, retn and pump) are written but do
-not yet run to completion: with tolerances that keep the regulator right they cost about 7.5 s
-of CPU a clock period, and runs of the pump with its phase generator stop with "timestep too
-small". They are kept out of CI and listed in `signoff/pending`; `make long` runs them.
+The whole-circuit transients (benches settle, wake, stress, retn, run63 and pump) are written
+but do not yet run to completion: runs of the pump with its phase generator stop with "timestep
+too small" 10 ns to 14 ns after a clock edge, after 2 us to 91 us, and at tolerances that keep
+the regulator right a clock period costs several seconds of CPU. They are kept out of CI in
+`benches/long.toml` and listed in `signoff/pending`; doc/design_notes.rst records what was tried.
 
 ## Getting started
 
@@ -63,8 +64,8 @@ make run     # settled code-63 simulation at tt, prints VBIAS (benches/run63.sp)
 make test    # unit tests and the sequencer's Icarus bench
 ```
 
-`make run` does not complete yet: the run stops with "timestep too small" at node vdd after
-about 70 us of the 320 us it needs (see doc/design_notes.rst). `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
+`make run` does not complete yet: the run stops with "timestep too small" after 20 us to 70 us
+of the 320 us it needs. `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints the CPU time of every bench run and the pending list.
 
 ## Sign-off
