@@ -91,6 +91,9 @@ Whole-circuit runs that stop with "timestep too small"
    phase-line buffers, without the clamp limiter, with the default gmin, with more Newton
    iterations a step, or with gear, trapezoidal or backward-Euler integration. A shunt capacitance of
    1 fF on every node (ngspice option cshunt) let the pump bench run its 150 periods to the end
-   at tt, in 460 s, but not at ss_cold (stop at 21.5 us) or ff_hot (73.5 us). The cause is not
-   found yet, so the settle, wake, stress, return and pump benches stay out of CI
-   (benches/long.toml, make long, which keeps cshunt=1e-15).
+   at tt, in 460 s, but not at ss_cold (stop at 21.5 us) or ff_hot (73.5 us). A maximum step of
+   0.5 ns carried the same bench at ss_cold through 40 us without a stop, but at 10.5 s of CPU a
+   clock period, so large steps across the crossover are the trigger. The cause is not found
+   yet, so the settle, wake, stress, return and pump benches stay out of CI (benches/long.toml,
+   make long, which keeps cshunt=1e-15). At ss_cold the pump bench's operating point also fails
+   and ngspice drops the pre-charge, so that corner starts from zero.
