@@ -37,41 +37,44 @@ of the plan. A run named here is a bench of ``signoff/mica_lift.toml`` unless it
      - serious
      - About 0.4 nF of MOS decoupling on VREG, alpha taken from the pump fed by the regulator.
      - ``settle`` logs VREG minimum, mean and maximum; ``pump`` (stiff source) against
-       ``settle`` (regulator-fed) alpha.
+       ``settle`` (regulator-fed) alpha. Both written, neither completes yet (pending).
    * - R4
      - 8 pF of coupling capacitance puts 0.3 pF on each node, alpha near 0.13, supply current
        near 15 uA.
      - serious
      - One branch of 13 stages, 50 fF coupling capacitors, node capacitance under 0.3 pF.
      - ``pump`` extracts alpha (thesis equation 2.18); ``settle`` gives the supply current.
+       The one completed pump run (tt) gave an alpha of -0.025; neither bench is in CI yet.
    * - R5
      - With the gate clamped to the stage output, a cold start puts 2.7 V on switch gates.
      - serious
      - The n-well and the gate clamp follow the higher of the two switch terminals.
      - ``stress``: cold starts at codes 0 and 63, largest voltage across any sg13_lv device.
+       Written, does not complete yet (pending).
    * - R6
      - A return from power-down with the bypass open puts 5.6 V across the filter.
      - serious
      - The bypass closes on every enable, the pseudo-resistor is an anti-parallel pair, CODE is
        latched at enable and phases stop before the regulator.
      - ``retn``: code 63, 100 ms power-down with the clock stopped, then enable; and an enable at
-       code 0 after code 63.
+       code 0 after code 63. Written, not run yet (pending).
    * - R7
      - A VREG-level bypass phase leaves 0.4 V of drive at code 0 on ss_cold.
      - serious
      - VDD-level bypass phases.
-     - ``stress`` logs the largest abs(VPUMP - VBIAS) during start-up.
+     - ``stress`` logs the largest abs(VPUMP - VBIAS) during start-up (pending).
    * - R8
      - Settle runs of 100 cycles read back the pre-charge.
      - serious
      - Run until the cycle-averaged VPUMP moves less than 0.02% over 20 cycles and take VBIAS from
        an operating point of the filter and load at that VPUMP.
-     - ``settle`` from 3% high and 3% low (start_spread_pct, vpump_drift_pct).
+     - ``settle`` from 3% high and 3% low (start_spread_pct, vpump_drift_pct), pending.
    * - R9
      - A 2.1 ms whole-circuit run takes over 20 minutes.
      - serious
      - Release after 1024 clocks, logic in d_cosim, filter tail in the model.
-     - CI prints the CPU time of every bench run.
+     - CI prints the CPU time of every bench run. The whole-circuit runs cost several
+       seconds a clock period, far above the plan's 0.5 s, and are not in CI yet.
    * - R10
      - The HV margin rests on a typical 12 V breakdown figure.
      - serious
@@ -102,13 +105,13 @@ of the plan. A run named here is a bench of ``signoff/mica_lift.toml`` unless it
        pass device cannot sink, so READY rises with the output about 30% high.
      - serious
      - A 20 uA bleed from VREG while BYPASS is high, ended 100 clocks before the release.
-     - ``retn`` (enable at code 0 after code 63); model case pending with the model.
+     - ``retn`` (enable at code 0 after code 63), pending; model case pending with the model.
    * - C2
      - A settle run with the bypass released reads back its own pre-charge of VBIAS.
      - serious
      - The figure is the settled VPUMP less the filter's DC drop from an operating point at the
        same load, code and corner, from pre-charges above and below.
-     - ``settle`` (start_spread_pct).
+     - ``settle`` (start_spread_pct), pending.
    * - C3
      - A hold-off stage one pump step above VPUMP puts an n-well near 11.5 V.
      - serious
