@@ -44,7 +44,8 @@ of the plan. A run named here is a bench of ``signoff/mica_lift.toml`` unless it
      - serious
      - One branch of 13 stages, 50 fF coupling capacitors, node capacitance under 0.3 pF.
      - ``pump`` extracts alpha (thesis equation 2.18); ``settle`` gives the supply current.
-       The one completed pump run (tt) gave an alpha of -0.025; neither bench is in CI yet.
+       The one completed pump run (tt, 150 periods, still drifting 0.12% over the last 20) gave
+       an alpha of -0.025; neither bench is in CI yet.
    * - R5
      - With the gate clamped to the stage output, a cold start puts 2.7 V on switch gates.
      - serious
