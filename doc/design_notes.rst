@@ -89,7 +89,8 @@ Whole-circuit runs that stop with "timestep too small"
    edge, where one half period ends (its A and pumping line fall) and the other starts. The stop
    did not go away with an ideal supply, without the supply decoupling, with stronger or weaker
    phase-line buffers, without the clamp limiter, with the default gmin, with more Newton
-   iterations a step, or with gear, trapezoidal or backward-Euler integration. A shunt capacitance of
+   iterations a step, with rshunt, with extra breakpoints across the crossover, or with gear,
+   trapezoidal or backward-Euler integration. A shunt capacitance of
    1 fF on every node (ngspice option cshunt) let the pump bench run its 150 periods to the end
    at tt, in 460 s, but not at ss_cold (stop at 21.5 us) or ff_hot (73.5 us). A maximum step of
    0.5 ns carried the same bench at ss_cold through 40 us without a stop, but at 10.5 s of CPU a
