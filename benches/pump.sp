@@ -3,7 +3,7 @@ MICA-LIFT pump from a stiff input at code 63, alpha and input load
 .csparam vin={vin}
 * a tight truncation tolerance and 1 fF on every node carry the run across the half-period
 * crossovers, where looser settings stop with timestep too small
-.options trtol=1 cshunt=1e-15 gmin=1e-12
+.options trtol=1 cshunt=1e-15 gmin=1e-15
 
 .include mica_stimulus.inc
 

@@ -94,7 +94,10 @@ Whole-circuit runs that stop with "timestep too small"
    1 fF on every node (ngspice option cshunt) let the pump bench run its 150 periods to the end
    at tt, in 460 s, but not at ss_cold (stop at 21.5 us) or ff_hot (73.5 us). A maximum step of
    0.5 ns carried the same bench at ss_cold through 40 us without a stop, but at 10.5 s of CPU a
-   clock period, so large steps across the crossover are the trigger. The cause is not found
-   yet, so the settle, wake, stress, return and pump benches stay out of CI (benches/long.toml,
-   make long, which keeps cshunt=1e-15). At ss_cold the pump bench's operating point also fails
+   clock period, so large steps across the crossover are the trigger. A truncation tolerance of
+   trtol=1 (default 7) with cshunt=1e-15 carried the pump bench through its 150 periods at all
+   three corners in 830 s to 900 s of CPU, but the same bench with gmin=1e-12 stopped again at
+   ss_cold and ff_hot, so the cure is not robust and the pump bench stays out of CI with the
+   whole-circuit benches (benches/long.toml, make long). The whole macro with trtol=1 costs about
+   14 s of CPU a clock period. At ss_cold the pump bench's operating point also fails
    and ngspice drops the pre-charge, so that corner starts from zero.
