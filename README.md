@@ -52,9 +52,10 @@ worst case over the corners tt, ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C
 | step law, start-up, model agreement, logic and flow rows | see the specification | not measured | | | pending, parts not built |
 
 The whole-circuit transients (benches settle, wake, stress, retn, run63 and pump) are written
-but do not yet run to completion: runs of the pump with its phase generator stop with "timestep
-too small" 10 ns to 14 ns after a clock edge, after 2 us to 91 us, and at tolerances that keep
-the regulator right a clock period costs several seconds of CPU. They are kept out of CI in
+but do not yet run reliably: runs of the pump with its phase generator stop with "timestep too
+small" 10 ns to 14 ns after a clock edge, after 2 us to 91 us, unless the truncation tolerance
+is tightened, and at tolerances that keep the regulator right a clock period of the whole macro
+costs 7.5 s to 14 s of CPU. They are kept out of CI in
 `benches/long.toml` and listed in `signoff/pending`; doc/design_notes.rst records what was tried.
 
 ## Getting started
