@@ -21,8 +21,6 @@ alter rgate = 1
 alter vx dc = x_v
 alter rx = 1
 alter vlift dc = 0
-* pa-level currents need tight tolerances in the operating point
-option abstol=1e-12 vntol=1e-6 reltol=1e-4 chgtol=1e-14
 alter @vlift[pulse] = [ 0 0 0 2n 2n 498n 1u ]
 op
 let drop = v(vpump) - v(vbias)
