@@ -74,7 +74,10 @@ Phase lines kicked above VDD
    nodes, so every pumping edge couples a few hundred femtocoulombs back into the line. With
    minimum buffers the line rose past VDD by a junction drop, and the forward-biased drain
    junctions of the buffers stopped runs with "timestep too small" at node vdd. The final
-   buffers are now 16/8 um (about 200 ohm) with a 100 fF estimate for the 800 um line.
+   buffers are now 16/8 um (about 200 ohm) with a 100 fF estimate for the 800 um line. Their
+   off-state leakage raised the power-down current at ff_hot from 119 nA to 268 nA, against the
+   100 nA stretch limit. No fix is in place yet; longer or stacked output devices gated by RUN
+   are the next step.
 
 Simulator tolerances
    Loosening chgtol to 1e-11 or vntol to 1e-5 made the whole circuit run five times faster but

@@ -44,7 +44,7 @@ worst case over the corners tt, ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C
 | regulator start-up | at most 100 us | 34.6 us | ss_cold | schematic | bench regstart |
 | filter corner | at most 0.1 Hz | 0.078 Hz | ff_hot | schematic | bench filter |
 | output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms | ff_hot | schematic | bench noise |
-| power-down current (stretch) | at most 100 nA | 119 nA, missed | ff_hot | schematic | bench powerdown |
+| power-down current (stretch) | at most 100 nA | 268 nA, missed | ff_hot | schematic | bench powerdown |
 | VREG against target, codes 0 and 63 | at most 0.5% (own row) | 0.19% | ff_hot | schematic | bench regdc |
 | hold-off lift above VPUMP | 0.3 V to 0.5 V (own rows) | 0.31 V to 0.47 V | ss_cold, ff_hot | schematic | bench filter |
 | enable to bypass release | 1024 us to 1030 us (own row) | 1026.2 us | tt | RTL in d_cosim with kit buffers | bench seqio |
