@@ -211,8 +211,8 @@ def read_library(paths):
     return library
 
 
-def flatten(library, top, instance, top_nets=None, ground=("0",)):
-    """Lists every sg13_lv device below `instance` of `top`, with flattened net names."""
+def flatten(library, top, instance, top_nets=None, ground=("0",), models=LV_MODELS):
+    """Lists every device of `models` below `instance` of `top`, with flattened net names."""
     if top not in library:
         raise NetlistError(f"top subcircuit {top} is not defined")
     ports = library[top].ports
@@ -248,7 +248,7 @@ def flatten(library, top, instance, top_nets=None, ground=("0",)):
             elif element.model in KIT_LEAVES:
                 if len(resolved) != KIT_LEAVES[element.model]:
                     raise NetlistError(f"{element.origin}: {element.name} has {len(resolved)} nodes for {element.model}")
-                if element.model in LV_MODELS:
+                if element.model in models:
                     devices.append(Device(child_path, element.model, dict(zip(MOS_PINS, resolved))))
             else:
                 raise NetlistError(f"{element.origin}: no definition of subcircuit {element.model}")
