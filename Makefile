@@ -1,14 +1,14 @@
 PYTHON ?= python3
 CONFIG := signoff/mica_lift.toml
 
-.PHONY: all run test signoff probes long clean
-all: rtl
+.PHONY: all run test signoff generated long clean
+all: rtl generated
 
 -include mk/gmid.mk
 -include mk/logic.mk
 
 # settled code-63 simulation at tt, printing vbias
-run: rtl
+run: rtl generated
 	signoff sim benches/long.toml run63 --corner tt
 
 test: rtl
@@ -21,12 +21,40 @@ signoff: rtl
 clean:
 	rm -rf build
 
-# stress probes for the stress and return benches, generated from the circuits
-probes:
-	$(PYTHON) -m mica.stress --top mica_core --instance xdut --circuits circuits --bench benches/stress.sp --ground vss --out benches/stress_probes.inc --save-out benches/stress_saves.inc
-	$(PYTHON) -m mica.stress --top mica_lift --instance xdut --circuits circuits --bench benches/retn.sp --ground vss --out benches/retn_probes.inc --save-out benches/retn_saves.inc
+# generated bench fragments
+CIRCUITS := $(wildcard circuits/*.spice)
+BENCH_FILES := $(wildcard benches/*.sp benches/*.inc)
+NETLIST_TOOLS := mica/stress.py mica/gatecurrent.py
+GATE_OFF := pump settle wake stress retn run63 regdc
+GATE_ON := regdc
+PRECHARGE := pump settle run63 retn
+GENERATED := build/taps/vreg.inc \
+	$(GATE_OFF:%=build/gate/%_off.inc) $(GATE_ON:%=build/gate/%_on.inc) \
+	$(PRECHARGE:%=build/precharge/%.inc) \
+	build/probes/stress_probes.inc build/probes/retn_probes.inc
 
-# whole-circuit transients at one corner each, too long for CI
-CORNER ?= tt
-long: rtl
-	for bench in pump stress settle retn wake; do signoff sim benches/long.toml $$bench --corner $(CORNER); done
+generated: $(GENERATED)
+
+build/taps/vreg.inc: circuits/mica_divider.spice mica/taps.py
+	$(PYTHON) -m mica.taps --vreg-params $@ --divider $<
+
+build/gate/%_off.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
+	$(PYTHON) -m mica.gatecurrent --bench $< --value 0 --out $@
+
+build/gate/%_on.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
+	$(PYTHON) -m mica.gatecurrent --bench $< --value 1 --out $@
+
+build/precharge/%.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS) mica/precharge.py
+	$(PYTHON) -m mica.precharge --bench $< --out $@
+
+build/probes/stress_probes.inc: benches/stress.sp $(CIRCUITS) mica/stress.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m mica.stress --top mica_core --instance xdut --circuits circuits --bench $< --ground vss --out $@ --save-out build/probes/stress_saves.inc
+
+build/probes/retn_probes.inc: benches/retn.sp $(CIRCUITS) mica/stress.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m mica.stress --top mica_lift --instance xdut --circuits circuits --bench $< --ground vss --out $@ --save-out build/probes/retn_saves.inc
+
+# whole-circuit transients too long for CI, written to doc/long_runs.rst
+long: rtl generated
+	$(PYTHON) -m mica.longruns run --config benches/long.toml --record doc/long_runs.rst

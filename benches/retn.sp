@@ -21,7 +21,7 @@ vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 xdut vdd vss clk vref en c0 c1 c2 c3 c4 c5 vbias ready mica_lift
 
 .include retn_precharge.inc
-.include retn_saves.inc
+.include ../build/probes/retn_saves.inc
 .save v(xdut.xcore.vpump) v(vbias) v(ready) v(en)
 .control
 tran 100n 101.08m 0 2m
@@ -44,5 +44,5 @@ echo "vbias_ready_v = $&vbias_ready"
 echo "ready_error_pct = $&ready_error_pct"
 rusage totalcputime
 .endc
-.include retn_probes.inc
+.include ../build/probes/retn_probes.inc
 .end

@@ -21,7 +21,7 @@ vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
 xdut vdd vss clk vref en run byp bleed c0 c1 c2 c3 c4 c5 vbias mica_core
 
-.include stress_saves.inc
+.include ../build/probes/stress_saves.inc
 .save v(xdut.vpump) v(vbias)
 .control
 tran 100n 300u
@@ -32,5 +32,5 @@ echo "gap_max_v = $&gap_max_v"
 echo "vbias_end_v = $&vbias_end"
 rusage totalcputime
 .endc
-.include stress_probes.inc
+.include ../build/probes/stress_probes.inc
 .end

@@ -38,8 +38,10 @@ def deck_lines(deck, seen=()):
         elif lowered.startswith(".ends"):
             depth -= 1
         elif depth == 0 and lowered.startswith(".include"):
-            target = line.split(None, 1)[1].strip().strip("\"'")
-            lines += deck_lines(deck.parent / target, seen + (deck,))
+            target = Path(line.split(None, 1)[1].strip().strip("\"'"))
+            # generated fragments hold parameters and initial conditions, never instances
+            if "build" not in target.parts:
+                lines += deck_lines(deck.parent / target, seen + (deck,))
         elif depth == 0:
             lines.append((where, lowered))
     return lines

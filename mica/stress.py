@@ -211,8 +211,11 @@ def read_library(paths):
     return library
 
 
-def flatten(library, top, instance, top_nets=None, ground=("0",), models=LV_MODELS):
-    """Lists every device of `models` below `instance` of `top`, with flattened net names."""
+def elements(library, top, instance, top_nets=None, ground=("0",)):
+    """Every instance below `instance` of `top`, parents before children, as (path, model, nets).
+
+    nets maps a subcircuit's port names, or a kit leaf's pin positions, to flattened net names.
+    """
     if top not in library:
         raise NetlistError(f"top subcircuit {top} is not defined")
     ports = library[top].ports
@@ -223,7 +226,7 @@ def flatten(library, top, instance, top_nets=None, ground=("0",), models=LV_MODE
     grounds = {net.lower() for net in ground} | {"0"}
     net_map = {port: ("0" if net.lower() in grounds else net.lower()) for port, net in zip(ports, top_nets)}
 
-    devices = []
+    found = []
 
     def walk(name, path, nets, stack):
         if name in stack:
@@ -244,17 +247,25 @@ def flatten(library, top, instance, top_nets=None, ground=("0",), models=LV_MODE
                     raise NetlistError(
                         f"{element.origin}: {element.name} has {len(resolved)} nodes, "
                         f"{element.model} has {len(child.ports)} ports")
-                walk(element.model, child_path, dict(zip(child.ports, resolved)), stack + (name,))
+                child_nets = dict(zip(child.ports, resolved))
+                found.append((child_path, element.model, child_nets))
+                walk(element.model, child_path, child_nets, stack + (name,))
             elif element.model in KIT_LEAVES:
                 if len(resolved) != KIT_LEAVES[element.model]:
                     raise NetlistError(f"{element.origin}: {element.name} has {len(resolved)} nodes for {element.model}")
-                if element.model in models:
-                    devices.append(Device(child_path, element.model, dict(zip(MOS_PINS, resolved))))
+                found.append((child_path, element.model, dict(enumerate(resolved))))
             else:
                 raise NetlistError(f"{element.origin}: no definition of subcircuit {element.model}")
 
     walk(top, instance.lower(), net_map, ())
-    return devices
+    return found
+
+
+def flatten(library, top, instance, top_nets=None, ground=("0",), models=LV_MODELS):
+    """Lists every device of `models` below `instance` of `top`, with flattened net names."""
+    return [Device(path, model, {pin: nets[index] for index, pin in enumerate(MOS_PINS)})
+            for path, model, nets in elements(library, top, instance, top_nets, ground)
+            if model in models]
 
 
 def probe(net):
