@@ -1,15 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/mica_lift.toml
 
-.PHONY: all run test signoff generated long clean
+.PHONY: all run test signoff generated long long-record clean
 all: rtl generated
 
 -include mk/gmid.mk
 -include mk/logic.mk
 
-# settled code-63 simulation at tt, printing vbias
+# settled output at codes 0 and 63 at tt, printing vbias and the cpu time a clock period
 run: rtl generated
-	signoff sim benches/long.toml run63 --corner tt
+	signoff sim $(CONFIG) settle --corner tt
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -25,9 +25,9 @@ clean:
 CIRCUITS := $(wildcard circuits/*.spice)
 BENCH_FILES := $(wildcard benches/*.sp benches/*.inc)
 NETLIST_TOOLS := mica/stress.py mica/gatecurrent.py
-GATE_OFF := pump settle wake stress retn run63 regdc
-GATE_ON := regdc
-PRECHARGE := pump settle run63 retn
+GATE_OFF := pump settle settle_gate wake stress retn regdc
+GATE_ON := regdc settle settle_gate
+PRECHARGE := pump settle retn
 GENERATED := build/taps/vreg.inc \
 	$(GATE_OFF:%=build/gate/%_off.inc) $(GATE_ON:%=build/gate/%_on.inc) \
 	$(PRECHARGE:%=build/precharge/%.inc) \
@@ -44,6 +44,12 @@ build/gate/%_off.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
 build/gate/%_on.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
 	$(PYTHON) -m mica.gatecurrent --bench $< --value 1 --out $@
 
+build/gate/%_off.inc: benches/%.inc $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
+	$(PYTHON) -m mica.gatecurrent --bench $< --value 0 --out $@
+
+build/gate/%_on.inc: benches/%.inc $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
+	$(PYTHON) -m mica.gatecurrent --bench $< --value 1 --out $@
+
 build/precharge/%.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS) mica/precharge.py
 	$(PYTHON) -m mica.precharge --bench $< --out $@
 
@@ -51,10 +57,13 @@ build/probes/stress_probes.inc: benches/stress.sp $(CIRCUITS) mica/stress.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m mica.stress --top mica_core --instance xdut --circuits circuits --bench $< --ground vss --out $@ --save-out build/probes/stress_saves.inc
 
-build/probes/retn_probes.inc: benches/retn.sp $(CIRCUITS) mica/stress.py
+build/probes/retn_probes.inc: benches/retn.inc $(CIRCUITS) mica/stress.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m mica.stress --top mica_lift --instance xdut --circuits circuits --bench $< --ground vss --out $@ --save-out build/probes/retn_saves.inc
+	$(PYTHON) -m mica.stress --top mica_lift --instance xdut --circuits circuits --bench benches/retn.inc --ground vss --out $@ --save-out build/probes/retn_saves.inc
 
 # whole-circuit transients too long for CI, written to doc/long_runs.rst
 long: rtl generated
 	$(PYTHON) -m mica.longruns run --config benches/long.toml --record doc/long_runs.rst
+
+long-record:
+	$(PYTHON) -m mica.longruns record --record doc/long_runs.rst

@@ -27,7 +27,6 @@ rgate gate_set xdut.xbyp.g 1e18
 vx x_set vpump 0
 rx x_set xdut.xbyp.x 1e18
 
-* start near the answer, the drop is refined by filter_op.inc
-.param drop_guess=0.2
-.nodeset v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess}
-.ic v(pin)={vpump_dc} v(vpump)={vpump_dc} v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess} v(xdut.xbyp.hold)={vpump_dc+0.3} v(xdut.xbyp.fly)={vpump_dc} v(xdut.xbyp.g)={vpump_dc+0.3} v(xdut.xbyp.x)={vpump_dc+0.3-0.7}
+* a start near the answer, because the 10 tohm nodes defeat gmin stepping at ss_cold
+.nodeset v(vbias)={vpump_dc-0.2} v(pad)={vpump_dc-0.2}
+.ic v(pin)={vpump_dc} v(vpump)={vpump_dc} v(vbias)=10.0 v(pad)=10.0 v(xdut.xbyp.hold)={vpump_dc+0.3} v(xdut.xbyp.fly)={vpump_dc} v(xdut.xbyp.g)={vpump_dc+0.3} v(xdut.xbyp.x)={vpump_dc+0.3-0.7}

@@ -8,16 +8,15 @@
 .param pre_vreg={vreg_target} pre_alpha={pump_alpha} pre_scale={start} pre_drop=0.2 pre_lift=0.35
 .param vpump_start={start*vreg_target*(1 + 13/(1 + pump_alpha))}
 .csparam run_at={run_at} stop_time={stop_time} periods={periods} vpump_start={vpump_start}
-.csparam vreg_target={vreg_target} vdd_level={vdd}
 
 .include mica_stimulus.inc
 
-* phases start once the regulator is up, bypass released
+* bleed from enable, as the sequencer sets it, then phases with the bypass released
 vrun run_source 0 pwl(0 0 {run_at} 0 {run_at + 2n} {vdd})
 rrun run_source run 1k
 vbyp byp_source 0 0
 rbyp byp_source byp 1k
-vbleed bleed_source 0 0
+vbleed bleed_source 0 pwl(0 0 1u 0 1.002u {vdd} {run_at} {vdd} {run_at + 2n} 0)
 rbleed bleed_source bleed 1k
 venable enable_source 0 pwl(0 0 1u 0 1.002u {vdd})
 renable enable_source en 1k
@@ -90,24 +89,6 @@ echo "vreg_max_v = $&vreg_high"
 echo "alpha = $&alpha"
 echo "idd_tran_ua = $&idd_tran_ua"
 rusage totalcputime
-
-* gate current of the macro at the same code, phases held, on against off
-reset
-alter @vsupply[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
-alter @venable[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
-.include ../build/gate/settle_on.inc
-op
-let idd_gate_on = -i(vsupply)
-let vreg_gate_on = v(xdut.vreg)
-.include ../build/gate/settle_off.inc
-op
-let idd_gate_off = -i(vsupply)
-let idd_gate_ua = 1e6 * (idd_gate_on - idd_gate_off)
-if abs(vreg_gate_on / vreg_target - 1) gt 0.05
-  echo "error: held-phase operating point is not a solution, vreg $&vreg_gate_on"
-  quit 1
-end
-echo "idd_gate_ua = $&idd_gate_ua"
 
 * filter drop from the copy, gate current on
 reset

@@ -36,12 +36,15 @@ xpp vreg gate vdd vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.7u pd=20
 * miller compensation
 xc1 gate x cap_cmim w=45u l=45u $ top plate on the high-impedance gate
 xc2 gate x cap_cmim w=45u l=45u $ second half
-xrz x vreg vss rhigh w=0.5u l=150u $ nulling resistor, its zero adds phase near crossover at ff_hot
+xrz x y vss rhigh w=0.5u l=150u $ nulling resistor, its zero adds phase near crossover at ff_hot
+xtn y en vreg vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ short channel, a long one leaked 6 na from y at ff_hot once open
+xtp y enb vreg vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the switch at code 63 where the nmos is weak
 cbx x vss 0.3p $ estimate: cap_cmim bottom plates, 5 percent
 
 * power-down
 xo1 ibias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the mirror gates off
 xo2 gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ turns the pass device off
+xo3 x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the miller capacitor so the pass device starts fully on
 xo4 vreg enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ thick oxide, a thin gate held at vdd leaks 5 na per um2 at ff_hot
 
 * bleed sink
@@ -49,5 +52,5 @@ xb1 vreg bleed nb vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb2 nb en vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the bleed while en is low
 
 * decoupling
-xd vss vreg vss vss sg13_hv_nmos w=10u l=10u m=1150 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide, no gate leakage; 0.40 nf at code 63 on ss_cold, 0.14 nf at code 0 where the gate is below threshold
+xd vss vreg vss vss sg13_lv_nmos w=10u l=10u m=330 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 0.4 nf of gate capacitance, gate leakage is about 1 ua at tt and code 63
 .ends mica_regulator

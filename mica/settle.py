@@ -1,5 +1,6 @@
 """Settled output at codes 0 and 63, one ngspice process a code, side by side."""
 
+import argparse
 import math
 import os
 import re
@@ -14,7 +15,9 @@ BODY = Path(__file__).resolve().parents[1] / "benches" / "settle.inc"
 
 # every figure a code's run must print
 RUN_FIGURES = ("vpump_v", "vpump_drift_pct", "vreg_min_v", "vreg_mean_v", "vreg_max_v", "alpha",
-               "idd_tran_ua", "idd_gate_ua", "vout_v")
+               "idd_tran_ua", "vout_v")
+GATE_FIGURES = tuple(f"idd_gate_code{code}_ua" for code in CODES)
+GATE_BODY = BODY.with_name("settle_gate.inc")
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 CPU = re.compile(r"^Total (?:elapsed|cpu) time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
@@ -26,24 +29,25 @@ class RunError(RuntimeError):
 
 
 def deck(code, header, netlist, body=BODY, start=None):
-    lines = [f"MICA-LIFT settled output at code {code}",
+    lines = [f"MICA-LIFT settled output at code {code}" if code is not None else "MICA-LIFT gate current",
              f".include {header}",
-             f".include {netlist}",
-             f".param code={code}"]
+             f".include {netlist}"]
+    if code is not None:
+        lines.append(f".param code={code}")
     if start is not None:
         lines.append(f".param start={start}")
     lines += [f".include {body}", ".end", ""]
     return "\n".join(lines)
 
 
-def parse_run(log, periods):
-    """Figures of one code's run; a missing, repeated or non-finite figure, or an error line, raises."""
+def parse_figures(log, wanted):
+    """The wanted figures of a log; a missing, repeated or non-finite figure, or an error line, raises."""
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
     if errors:
         raise RunError(f"simulator reported: {errors[0]}")
     figures = {}
     for name, text in FIGURE.findall(log):
-        if name not in RUN_FIGURES:
+        if name not in wanted:
             continue
         if name in figures:
             raise RunError(f"{name} printed twice")
@@ -54,9 +58,15 @@ def parse_run(log, periods):
         if not math.isfinite(value):
             raise RunError(f"{name} is not finite: {text}")
         figures[name] = value
-    missing = [name for name in RUN_FIGURES if name not in figures]
+    missing = [name for name in wanted if name not in figures]
     if missing:
         raise RunError(f"run printed no {', '.join(missing)}")
+    return figures
+
+
+def parse_run(log, periods):
+    """Figures of one code's transient run, with its CPU time a clock period."""
+    figures = parse_figures(log, RUN_FIGURES)
     cpu = CPU.findall(log)
     if not cpu:
         raise RunError("run printed no CPU time")
@@ -66,8 +76,8 @@ def parse_run(log, periods):
     return figures
 
 
-def combine(runs):
-    """Bench figures from the runs at codes 0 and 63."""
+def combine(runs, gate):
+    """Bench figures from the runs at codes 0 and 63 and the gate-current run."""
     if sorted(runs) != sorted(CODES):
         raise RunError(f"runs for codes {sorted(runs)}, expected {list(CODES)}")
     figures = {}
@@ -79,51 +89,84 @@ def combine(runs):
             figures[f"vreg_code{code}_{level}_v"] = run[f"vreg_{level}_v"]
         figures[f"alpha_code{code}"] = run["alpha"]
         figures[f"idd_tran_code{code}_ua"] = run["idd_tran_ua"]
-        figures[f"idd_gate_code{code}_ua"] = run["idd_gate_ua"]
+        figures[f"idd_gate_code{code}_ua"] = gate[f"idd_gate_code{code}_ua"]
         figures[f"cpu_period_code{code}_s"] = run["cpu_period_s"]
-    figures["idd_code63_ua"] = runs[63]["idd_tran_ua"] + runs[63]["idd_gate_ua"]
+    figures["idd_code63_ua"] = runs[63]["idd_tran_ua"] + gate["idd_gate_code63_ua"]
     figures["vpump_drift_pct"] = max(runs[code]["vpump_drift_pct"] for code in CODES)
     return figures
 
 
-def main():
+def agreement(runs):
+    """Largest spread of the settled output between starts, over the codes, in percent of the mean."""
+    spreads = []
+    for code in CODES:
+        outputs = [figures["vout_v"] for (run_code, _), figures in runs.items() if run_code == code]
+        if len(outputs) < 2:
+            raise RunError(f"code {code} has {len(outputs)} starts, at least two are needed")
+        spreads.append(100 * (max(outputs) - min(outputs)) / (sum(outputs) / len(outputs)))
+    return max(spreads)
+
+
+def launch(folder, name, text):
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / ".spiceinit").write_text(spiceinit_text() + "set norefvalue\nset ng_nomodcheck\n")
+    (run_folder / "run.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_folder.resolve()), PDK="ihp-sg13g2")
+    log = open(run_folder / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, env=environment,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log, run_folder
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mica.settle", description=__doc__)
+    parser.add_argument("--starts", nargs="+", type=float,
+                        help="pre-charge factors to compare, for example 1.03 0.97 (default: one run a code)")
+    args = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as error:
         print(f"settle: {error.args[0]} is not set; run through signoff", file=sys.stderr)
         return 2
-    start = os.environ.get("SIGNOFF_START")
     periods = int(PERIODS.search(BODY.read_text()).group(1))
 
     processes = {}
-    for code in CODES:
-        run_folder = Path(folder) / f"code{code}"
-        run_folder.mkdir(parents=True, exist_ok=True)
-        (run_folder / ".spiceinit").write_text(spiceinit_text())
-        (run_folder / "run.sp").write_text(deck(code, header, netlist, start=start))
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_folder.resolve()), PDK="ihp-sg13g2")
-        log = open(run_folder / "run.log", "w")
-        processes[code] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, env=environment,
-                                            stdout=log, stderr=subprocess.STDOUT), log, run_folder)
+    if args.starts:
+        for code in CODES:
+            for start in args.starts:
+                processes[(code, start)] = launch(folder, f"code{code}_start{start:g}",
+                                                  deck(code, header, netlist, start=start))
+    else:
+        for code in CODES:
+            processes[code] = launch(folder, f"code{code}", deck(code, header, netlist))
+        processes[None] = launch(folder, "gate", deck(None, header, netlist, body=GATE_BODY))
 
     runs = {}
     failed = []
-    for code, (process, log, run_folder) in processes.items():
+    for key, (process, log, run_folder) in processes.items():
         status = process.wait()
         log.close()
         text = (run_folder / "run.log").read_text(errors="replace")
         try:
             if status != 0:
                 raise RunError(f"ngspice exited with status {status}")
-            runs[code] = parse_run(text, periods)
+            runs[key] = parse_run(text, periods) if key is not None else parse_figures(text, GATE_FIGURES)
         except RunError as error:
-            failed.append(f"code {code}: {error} (see {run_folder / 'run.log'})")
+            failed.append(f"{run_folder.name}: {error} (see {run_folder / 'run.log'})")
     for message in failed:
         print(f"settle: {message}", file=sys.stderr)
     if failed:
         return 1
 
-    for name, value in combine(runs).items():
+    if args.starts:
+        for (code, start), figures in runs.items():
+            label = f"{start:g}".replace(".", "p")
+            print(f"vout_code{code}_start{label}_v = {figures['vout_v']:.6g}")
+        print(f"start_spread_pct = {agreement(runs):.6g}")
+        return 0
+    gate = runs.pop(None)
+    for name, value in combine(runs, gate).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1,0 +1,252 @@
+"""Whole-circuit runs too long for CI: start them, then write their record."""
+
+import argparse
+import csv
+import datetime
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+OUT = Path("build/long")
+
+
+@dataclass
+class Case:
+    name: str
+    bench: str
+    corners: list
+    at: dict = field(default_factory=dict)
+    purpose: str = ""
+
+    def runs(self):
+        count = len(self.corners)
+        for values in self.at.values():
+            count *= len(values)
+        return count
+
+    def command(self, config, out, cores):
+        words = ["signoff", "sim", config, self.bench, "--corner", ",".join(self.corners),
+                 "-j", str(cores), "--out", str(out)]
+        for name, values in self.at.items():
+            words += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+        return words
+
+
+# in the order they are started, so the longest come first
+CASES = [
+    Case("wake", "wake", ["tt"], {}, "enable to release at code 63 with the sequencer in d_cosim"),
+    Case("return_ff_hot", "retn", ["ff_hot"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
+    Case("return_short", "retn_short", ["ff_hot"], {"code": [63]}, "1 ms power-down with the pump still charged"),
+    Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
+    Case("stress", "stress", ["ss_cold", "ff_hot"], {"code": [0, 63]}, "cold start with the bypass on"),
+    Case("agreement_high", "settle", ["tt"], {"start": [1.03]}, "settle from a pre-charge 3% high"),
+    Case("agreement_low", "settle", ["tt"], {"start": [0.97]}, "settle from a pre-charge 3% low"),
+    Case("pump_gate_on", "pump_gate", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current on, 1 ns steps"),
+]
+
+ECHO = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|-?inf)\s*$", re.MULTILINE)
+CPU = re.compile(r"^Total (?:elapsed|cpu) time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+
+
+class RecordError(ValueError):
+    pass
+
+
+def start(cases, config, cores, out=OUT):
+    """Runs the cases, several at once within the core budget; returns their exit codes."""
+    out.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True).stdout.strip())
+    waiting = list(cases)
+    running = {}
+    codes = {}
+    while waiting or running:
+        used = sum(case.runs() for case, _, _ in running.values())
+        while waiting and (not running or used + min(waiting[0].runs(), cores) <= cores):
+            case = waiting.pop(0)
+            folder = out / case.name
+            folder.mkdir(parents=True, exist_ok=True)
+            info = {"commit": commit + ("+" if dirty else ""), "started": now(), "bench": case.bench,
+                    "corners": case.corners, "at": case.at, "purpose": case.purpose}
+            (folder / "case.json").write_text(json.dumps(info, indent=1))
+            log = open(folder / "sim.out", "w")
+            process = subprocess.Popen(case.command(config, folder / "sim", min(case.runs(), cores)),
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running[case.name] = (case, process, log)
+            used += min(case.runs(), cores)
+        time.sleep(10)
+        for name, (case, process, log) in list(running.items()):
+            if process.poll() is not None:
+                log.close()
+                info = json.loads((out / name / "case.json").read_text())
+                info.update(finished=now(), exit=process.returncode)
+                (out / name / "case.json").write_text(json.dumps(info, indent=1))
+                codes[name] = process.returncode
+                del running[name]
+    return codes
+
+
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def run_figures(log):
+    """Figures a deck echoed as 'name = number', the last value of each."""
+    figures = {}
+    for name, text in ECHO.findall(log):
+        figures[name] = float(text)
+    return figures
+
+
+def run_cpu(log):
+    found = CPU.findall(log)
+    return float(found[-1]) if found else None
+
+
+def read_rows(folder):
+    """(row, where, value, unit) from signoff's values.csv; a missing file raises."""
+    path = folder / "spec" / "values.csv"
+    if not path.exists():
+        raise RecordError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    for row in rows:
+        for key in ("row", "where", "value", "unit"):
+            if key not in row:
+                raise RecordError(f"{path}: no column {key}")
+    return [(row["row"], row["where"], row["value"], row["unit"]) for row in rows]
+
+
+def row_limits(folder):
+    """Row name to its limit text, from signoff's table.md, matched through the rows' 'about' text."""
+    path = folder / "spec" / "table.md"
+    limits = {}
+    if path.exists():
+        for line in path.read_text().splitlines()[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) >= 8:
+                limits[cells[0]] = (cells[1], cells[7])
+    return limits
+
+
+def failures(text):
+    """Lines of signoff's output that say a run failed or gave no value."""
+    marks = ("exited with", "not measured", "gave no value", "error", "failed", "timed out", "time-out",
+             "stopped", "timestep too small")
+    return [line.strip() for line in text.splitlines() if any(mark in line.lower() for mark in marks)]
+
+
+def case_record(folder):
+    """Everything the record says about one case's folder."""
+    info_path = folder / "case.json"
+    if not info_path.exists():
+        raise RecordError(f"{info_path} is missing")
+    info = json.loads(info_path.read_text())
+    sim = folder / "sim" if (folder / "sim").exists() else folder
+    out_path = folder / "sim.out" if (folder / "sim.out").exists() else folder.with_suffix(".out")
+    output = out_path.read_text(errors="replace") if out_path.exists() else ""
+    record = {"name": folder.name, "info": info, "runs": [], "rows": [], "failures": failures(output)}
+    if "exit" not in info:
+        record["failures"].insert(0, "still running or stopped before it finished")
+    bench_root = sim / "spec" / info["bench"]
+    for run in sorted(bench_root.glob("*")) if bench_root.exists() else []:
+        logs = [run / "run.log"] if (run / "run.log").exists() else sorted(run.glob("*/run.log"))
+        command = run / "command.log"
+        figures, cpu = {}, 0.0
+        for log in logs:
+            text = log.read_text(errors="replace")
+            seconds = run_cpu(text)
+            if seconds is None:
+                cause = [line.strip() for line in text.splitlines() if "too small" in line.lower() or "error" in line.lower()]
+                record["failures"].append(f"{run.name}: the run did not finish" + (f" ({cause[0]})" if cause else ""))
+            cpu = cpu + seconds if seconds is not None and cpu is not None else None
+            if not command.exists():
+                figures.update(run_figures(text))
+        if command.exists():
+            figures.update(run_figures(command.read_text(errors="replace")))
+        record["runs"].append({"where": run.name, "figures": figures, "cpu": cpu if logs else None})
+    try:
+        record["rows"] = read_rows(sim)
+    except RecordError as error:
+        record["failures"].append(str(error))
+    return record
+
+
+def format_value(value):
+    return f"{value:.6g}"
+
+
+def write_record(records, path):
+    lines = [
+        "Long runs",
+        "=========",
+        "",
+        "Whole-circuit transients too long for CI, run by ``make long`` on the schematics with",
+        "PSP gate current off (see the verification section of the datasheet) and recorded here",
+        "by ``python3 -m mica.longruns record``. This file is generated, so edit the script, not the file.",
+        "",
+    ]
+    for record in records:
+        info = record["info"]
+        title = f"{record['name']}: {info.get('purpose', '')}"
+        lines += [title, "-" * len(title), ""]
+        state = "finished" if info.get("exit") == 0 else (
+            f"stopped with exit status {info['exit']}" if "exit" in info else "not finished")
+        lines += [f"Bench ``{info['bench']}`` at {', '.join(info['corners'])}"
+                  + (f" with {', '.join(f'{k} = {v}' for k, v in info['at'].items())}" if info["at"] else "")
+                  + f", commit {info['commit']}, started {info['started']}"
+                  + (f", ended {info['finished']}" if "finished" in info else "") + f", {state}.", ""]
+        if record["rows"]:
+            lines += ["==============================  ==================  ============  ======",
+                      "row                             where               value         unit",
+                      "==============================  ==================  ============  ======"]
+            for row, where, value, unit in record["rows"]:
+                lines.append(f"{row:<30}  {where:<18}  {value:<12}  {unit}")
+            lines += ["==============================  ==================  ============  ======", ""]
+        for run in record["runs"]:
+            cpu = "not printed" if run["cpu"] is None else f"{run['cpu']:.0f} s"
+            shown = ", ".join(f"{name} {format_value(value)}" for name, value in sorted(run["figures"].items()))
+            lines += [f"Run {run['where']}, CPU {cpu}: {shown or 'no figure printed'}.", ""]
+        if not record["runs"]:
+            lines += ["No run folder was written.", ""]
+        for failure in record["failures"]:
+            lines += [f"Failure: {failure}", ""]
+    missing = [case.name for case in CASES if case.name not in {record["name"] for record in records}]
+    for name in missing:
+        lines += [f"{name}: not run", "-" * (len(name) + 9), "", "This case has no run folder in this record.", ""]
+    Path(path).write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mica.longruns", description=__doc__)
+    parser.add_argument("action", choices=("run", "record"))
+    parser.add_argument("--config", default="benches/long.toml")
+    parser.add_argument("--record", default="doc/long_runs.rst")
+    parser.add_argument("--cores", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--only", action="append", help="case name (default: every case)")
+    args = parser.parse_args(argv)
+
+    cases = [case for case in CASES if not args.only or case.name in args.only]
+    if args.only and len(cases) != len(args.only):
+        print(f"longruns: unknown case among {args.only}", file=sys.stderr)
+        return 2
+    status = 0
+    if args.action == "run":
+        codes = start(cases, args.config, args.cores)
+        status = 1 if any(codes.values()) else 0
+    folders = sorted(folder for folder in OUT.glob("*") if (folder / "case.json").exists())
+    order = {case.name: index for index, case in enumerate(CASES)}
+    records = [case_record(folder) for folder in sorted(folders, key=lambda f: order.get(f.name, 99))]
+    write_record(records, args.record)
+    print(f"wrote {args.record} from {len(records)} cases")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

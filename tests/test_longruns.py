@@ -1,0 +1,68 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from mica import longruns
+
+CASES = Path(__file__).parent / "cases" / "long"
+
+
+def test_figures_are_echo_lines_only():
+    text = (CASES / "stress/sim/spec/stress/ss_cold_code_0.0/run.log").read_text()
+    assert longruns.run_figures(text) == {"gap_max_v": 0.41, "vbias_end_v": 6.01, "lv_max_v": 1.31}
+    assert longruns.run_cpu(text) == 2900.5
+    assert longruns.run_cpu("no cpu line") is None
+
+
+def test_case_record_keeps_figures_cpu_and_failures():
+    record = longruns.case_record(CASES / "stress")
+    assert [run["where"] for run in record["runs"]] == ["ff_hot_code_0.0", "ss_cold_code_0.0"]
+    stopped, finished = record["runs"]
+    assert stopped["figures"] == {} and stopped["cpu"] is None
+    assert finished["figures"]["lv_max_v"] == 1.31 and finished["cpu"] == 2900.5
+    assert record["rows"][0] == ("stress_devices", "ss_cold code=0.0", "1.31", "V")
+    assert any("timestep too small" in line for line in record["failures"])
+    assert any("gave no value" in line for line in record["failures"])
+
+
+def test_record_says_what_ran_what_failed_and_what_did_not(tmp_path):
+    path = tmp_path / "long_runs.rst"
+    longruns.write_record([longruns.case_record(CASES / "stress")], path)
+    text = path.read_text()
+    assert "commit abc1234" in text and "stopped with exit status 1" in text
+    assert "Run ss_cold_code_0.0, CPU 2900 s:" in text and "lv_max_v 1.31" in text
+    assert "Run ff_hot_code_0.0, CPU not printed: no figure printed." in text
+    assert "Failure:" in text
+    assert "wake: not run" in text and "agreement_low: not run" in text
+
+
+def test_missing_case_file_or_values_fail(tmp_path):
+    with pytest.raises(longruns.RecordError):
+        longruns.case_record(tmp_path)
+    copy = tmp_path / "stress"
+    shutil.copytree(CASES / "stress", copy)
+    (copy / "sim/spec/values.csv").unlink()
+    record = longruns.case_record(copy)
+    assert any("values.csv is missing" in line for line in record["failures"])
+    (copy / "sim/spec/values.csv").write_text("where,value\nx,1\n")
+    with pytest.raises(longruns.RecordError, match="column row"):
+        longruns.read_rows(copy / "sim")
+
+
+def test_unfinished_case_is_said_so(tmp_path):
+    copy = tmp_path / "stress"
+    shutil.copytree(CASES / "stress", copy)
+    info = json.loads((copy / "case.json").read_text())
+    del info["exit"], info["finished"]
+    (copy / "case.json").write_text(json.dumps(info))
+    assert longruns.case_record(copy)["failures"][0].startswith("still running")
+
+
+def test_command_lines_carry_corners_and_sweeps():
+    case = longruns.Case("x", "retn", ["tt", "ff_hot"], {"code": [0, 63]})
+    assert case.runs() == 4
+    words = case.command("benches/long.toml", "build/long/x/sim", 4)
+    assert words[:4] == ["signoff", "sim", "benches/long.toml", "retn"]
+    assert "tt,ff_hot" in words and "code=0,63" in words and words[words.index("-j") + 1] == "4"

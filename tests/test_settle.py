@@ -1,0 +1,84 @@
+from pathlib import Path
+
+import pytest
+
+from mica import settle
+
+CASES = Path(__file__).parent / "cases" / "settle"
+
+
+def runs():
+    return {code: settle.parse_run((CASES / f"code{code}.log").read_text(), 130) for code in (0, 63)}
+
+
+def gate():
+    return settle.parse_figures((CASES / "gate.log").read_text(), settle.GATE_FIGURES)
+
+
+def test_run_figures_and_cpu_a_period():
+    run = runs()[63]
+    assert run["vout_v"] == 10.15 and run["vpump_v"] == 10.40
+    assert run["cpu_period_s"] == pytest.approx(10.0)
+    assert runs()[0]["cpu_period_s"] == pytest.approx(5.0)
+
+
+def test_codes_are_not_swapped_and_supply_adds_gate_current():
+    figures = settle.combine(runs(), gate())
+    assert figures["vout_code0_v"] == 6.05 and figures["vout_code63_v"] == 10.15
+    assert figures["idd_code63_ua"] == pytest.approx(6.875)
+    assert figures["idd_tran_code63_ua"] == 6.50 and figures["idd_gate_code63_ua"] == 0.375
+    assert figures["idd_gate_code0_ua"] == 0.125
+    assert figures["vreg_code0_min_v"] == 0.4480 and figures["vreg_code63_max_v"] == 0.7470
+
+
+@pytest.mark.parametrize("drifts", [(0.010, 0.015), (0.015, 0.010)])
+def test_worst_drift_in_either_order(drifts):
+    both = runs()
+    both[0]["vpump_drift_pct"], both[63]["vpump_drift_pct"] = drifts
+    assert settle.combine(both, gate())["vpump_drift_pct"] == 0.015
+
+
+def test_missing_code_or_figure_fails():
+    with pytest.raises(settle.RunError, match="codes"):
+        settle.combine({63: runs()[63]}, gate())
+    text = (CASES / "code63.log").read_text().replace("vout_v = 10.15\n", "")
+    with pytest.raises(settle.RunError, match="vout_v"):
+        settle.parse_run(text, 130)
+    with pytest.raises(settle.RunError, match="idd_gate_code63_ua"):
+        settle.parse_figures("idd_gate_code0_ua = 0.1\nidd_gate_code63_ua = \n", settle.GATE_FIGURES)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("vout_v = 10.15", "vout_v = nan"), "finite"),
+    (("vout_v = 10.15", "vout_v = 10.1x"), "number"),
+    (("alpha = 0.0008", "alpha = 0.0008\nalpha = 0.0009"), "twice"),
+    (("idd_tran_ua = 6.50", "error: filter operating point is not a dc solution\nidd_tran_ua = 6.50"), "simulator"),
+    (("Total elapsed time (seconds) = 1300.0", ""), "CPU"),
+])
+def test_garbled_run_fails(change, message):
+    text = (CASES / "code63.log").read_text().replace(*change)
+    with pytest.raises(settle.RunError, match=message):
+        settle.parse_run(text, 130)
+
+
+def test_deck_names_its_code_and_start():
+    text = settle.deck(63, "h.spice", "n.spice", start=1.03)
+    assert ".param code=63" in text and ".param start=1.03" in text
+    assert text.splitlines()[0] == "MICA-LIFT settled output at code 63"
+    assert ".param code" not in settle.deck(None, "h", "n", body=settle.GATE_BODY)
+
+
+def test_body_sets_the_period_count():
+    assert settle.PERIODS.search(settle.BODY.read_text()) is not None
+
+
+@pytest.mark.parametrize("order", [(1.03, 0.97), (0.97, 1.03)])
+def test_agreement_takes_the_worse_code_in_either_start_order(order):
+    outputs = {(0, 1.03): 6.06, (0, 0.97): 6.00, (63, 1.03): 10.10, (63, 0.97): 10.09}
+    runs = {(code, start): {"vout_v": outputs[(code, start)]} for code in (0, 63) for start in order}
+    assert settle.agreement(runs) == pytest.approx(100 * 0.06 / 6.03)
+
+
+def test_agreement_needs_two_starts_a_code():
+    with pytest.raises(settle.RunError, match="code 63"):
+        settle.agreement({(0, 1.03): {"vout_v": 6.0}, (0, 0.97): {"vout_v": 6.0}, (63, 1.03): {"vout_v": 10.0}})
