@@ -53,6 +53,9 @@ build/gate/%_on.inc: benches/%.inc $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
 build/precharge/%.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS) mica/precharge.py
 	$(PYTHON) -m mica.precharge --bench $< --out $@
 
+build/precharge/%.inc: benches/%.inc $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS) mica/precharge.py
+	$(PYTHON) -m mica.precharge --bench $< --out $@
+
 build/probes/stress_probes.inc: benches/stress.sp $(CIRCUITS) mica/stress.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m mica.stress --top mica_core --instance xdut --circuits circuits --bench $< --ground vss --out $@ --save-out build/probes/stress_saves.inc
