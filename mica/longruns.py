@@ -22,9 +22,10 @@ class Case:
     corners: list
     at: dict = field(default_factory=dict)
     purpose: str = ""
+    processes: int = 1
 
     def runs(self):
-        count = len(self.corners)
+        count = len(self.corners) * self.processes
         for values in self.at.values():
             count *= len(values)
         return count
@@ -44,8 +45,7 @@ CASES = [
     Case("return_short", "retn_short", ["ff_hot"], {"code": [63]}, "1 ms power-down with the pump still charged"),
     Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
     Case("stress", "stress", ["ss_cold", "ff_hot"], {"code": [0, 63]}, "cold start with the bypass on"),
-    Case("agreement_high", "settle", ["tt"], {"start": [1.03]}, "settle from a pre-charge 3% high"),
-    Case("agreement_low", "settle", ["tt"], {"start": [0.97]}, "settle from a pre-charge 3% low"),
+    Case("agreement", "agreement", ["tt"], {}, "settle from pre-charges 3% high and 3% low", processes=4),
     Case("pump_gate_on", "pump_gate", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current on, 1 ns steps"),
 ]
 
@@ -76,7 +76,7 @@ def start(cases, config, cores, out=OUT):
                     "corners": case.corners, "at": case.at, "purpose": case.purpose}
             (folder / "case.json").write_text(json.dumps(info, indent=1))
             log = open(folder / "sim.out", "w")
-            process = subprocess.Popen(case.command(config, folder / "sim", min(case.runs(), cores)),
+            process = subprocess.Popen(case.command(config, folder / "sim", max(1, min(case.runs() // case.processes, cores))),
                                        stdout=log, stderr=subprocess.STDOUT)
             running[case.name] = (case, process, log)
             used += min(case.runs(), cores)

@@ -35,7 +35,7 @@ def test_record_says_what_ran_what_failed_and_what_did_not(tmp_path):
     assert "Run ss_cold_code_0.0, CPU 2900 s:" in text and "lv_max_v 1.31" in text
     assert "Run ff_hot_code_0.0, CPU not printed: no figure printed." in text
     assert "Failure:" in text
-    assert "wake: not run" in text and "agreement_low: not run" in text
+    assert "wake: not run" in text and "agreement: not run" in text
 
 
 def test_missing_case_file_or_values_fail(tmp_path):
