@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mica_lift.toml
 
-.PHONY: all run test signoff generated long long-record clean
+.PHONY: all run test signoff generated taps long long-record clean
 all: rtl generated
 
 -include mk/gmid.mk
@@ -20,6 +20,12 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# divider taps from the settled transfer of the whole macro at every corner
+TAPS_RUN := build/taps/settle
+taps: rtl generated
+	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot -j 6 --out $(TAPS_RUN)
+	$(PYTHON) -m mica.taps --settled $(TAPS_RUN)
 
 # generated bench fragments
 CIRCUITS := $(wildcard circuits/*.spice)

@@ -1,6 +1,7 @@
-* settled output at one code: macro from a zero supply on the no-load staircase,
-* bypass released, then vbias from the filter's operating point at the settled vpump
-.param start=1 clock_start={run_at - 2u} supply_start=0 run_at=30u periods=130
+* settled output at one code: pump and filter on the no-load staircase, every other block
+* in its loaded operating point, bypass released, then vbias from the filter's operating
+* point at the settled vpump
+.param start=1 clock_start=1u supply_start={vdd} run_at=2u periods=130
 .param stop_time={run_at + periods*1u}
 .include ../build/taps/vreg.inc
 .include pump_load.inc
@@ -11,14 +12,14 @@
 
 .include mica_stimulus.inc
 
-* bleed from enable, as the sequencer sets it, then phases with the bypass released
+* phases start on a clock edge, bypass released
 vrun run_source 0 pwl(0 0 {run_at} 0 {run_at + 2n} {vdd})
 rrun run_source run 1k
 vbyp byp_source 0 0
 rbyp byp_source byp 1k
-vbleed bleed_source 0 pwl(0 0 1u 0 1.002u {vdd} {run_at} {vdd} {run_at + 2n} 0)
+vbleed bleed_source 0 0
 rbleed bleed_source bleed 1k
-venable enable_source 0 pwl(0 0 1u 0 1.002u {vdd})
+venable enable_source 0 {vdd}
 renable enable_source en 1k
 vc0 c0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}

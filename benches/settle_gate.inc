@@ -1,4 +1,4 @@
-* gate current at codes 0 and 63 of every block an operating point can hold
+* loaded state and gate current at codes 0 and 63 of every block an operating point can hold
 * the pump and filter are left out, because their floating pumped nodes defeat the
 * operating point; the phase generator is held in its safe state
 .include pump_load.inc
@@ -30,6 +30,8 @@ rpump vreg 0 {pump_rin0}
 * code 0
 .include ../build/gate/settle_gate_on.inc
 op
+echo "state of code 0"
+print all
 let supply_on = -i(vsupply)
 set supply_on_value = "$&supply_on"
 .include ../build/gate/settle_gate_off.inc
@@ -44,6 +46,8 @@ end
 alter rpump r = $&rin63
 .include ../build/gate/settle_gate_on.inc
 op
+echo "state of code 63"
+print all
 let supply_on = -i(vsupply)
 set supply_on_value = "$&supply_on"
 .include ../build/gate/settle_gate_off.inc

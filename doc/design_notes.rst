@@ -87,20 +87,21 @@ Simulator tolerances
    benches are therefore not yet part of CI.
 
 Whole-circuit runs that stop with "timestep too small"
-   Runs of the pump with its phase generator, and of the whole macro, stop with "timestep too
-   small" reported at node vdd after 2 us to 91 us. Every stop fell 10 ns to 14 ns after a clock
-   edge, where one half period ends (its A and pumping line fall) and the other starts. The stop
-   did not go away with an ideal supply, without the supply decoupling, with stronger or weaker
-   phase-line buffers, without the clamp limiter, with the default gmin, with more Newton
-   iterations a step, with rshunt, with extra breakpoints across the crossover, or with gear,
-   trapezoidal or backward-Euler integration. A shunt capacitance of
-   1 fF on every node (ngspice option cshunt) let the pump bench run its 150 periods to the end
-   at tt, in 460 s, but not at ss_cold (stop at 21.5 us) or ff_hot (73.5 us). A maximum step of
-   0.5 ns carried the same bench at ss_cold through 40 us without a stop, but at 10.5 s of CPU a
-   clock period, so large steps across the crossover are the trigger. A truncation tolerance of
-   trtol=1 (default 7) with cshunt=1e-15 carried the pump bench through its 150 periods at all
-   three corners in 830 s to 900 s of CPU, but the same bench with gmin=1e-12 stopped again at
-   ss_cold and ff_hot, so the cure is not robust and the pump bench stays out of CI with the
-   whole-circuit benches (benches/long.toml, make long). The whole macro with trtol=1 costs about
-   14 s of CPU a clock period. At ss_cold the pump bench's operating point also fails
-   and ngspice drops the pre-charge, so that corner starts from zero.
+   Runs of the pump with its phase generator, and of the whole macro, stopped with "timestep too
+   small" 10 ns to 14 ns after a clock edge, after 2 us to 91 us. Extra breakpoints, other
+   integration methods, more Newton iterations, a maximum step or rshunt did not cure it. The
+   cause is a NaN that PSP's gate-current branch (model switch swigate) returns in a Newton
+   iterate. The kit's PSP build has no Newton limiting, and once an iterate holds NaN every
+   smaller retry fails too. The message names node vdd only because vdd is the first unfixed node
+   in matrix order. Whole-circuit and pump transients now switch gate current off in every MOS
+   model card (``altermod CARD swigate=0``). The kit scopes each card to its device subcircuit,
+   so mica/gatecurrent.py writes the list of cards from the netlist into build/gate/ and reads
+   every card back in the run, which stops the run if one was not set. Gate current alone was not
+   enough, so every simulation runs with gear integration, trtol=1 and 1 fF from every node to
+   ground (cshunt), which is the schematics' wire-load floor (signoff/parts/mica_cells.toml).
+   The ss_cold operating point of the pump fails from a second NaN source, so these transients
+   start from a zero supply with ``uic`` and an .ic pre-charge written by mica/precharge.py for
+   every pump node, switch-cell gate, well and clamp node and cap_cmim internal node. Gate
+   current stays on in every DC, AC, noise and leakage figure; the settle bench adds the gate
+   current of the blocks an operating point can hold to its supply current, and the long runs
+   compare the pump with gate current on and off.

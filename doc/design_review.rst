@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had only the requirements and the plan.
 Each finding below keeps its failing case, its severity, the fix taken and the test or run
 that covers it. Rows R1 to R14 come from the first review, rows C1 to C4 from a second reading
-of the plan. A run named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
+of the plan, and rows R15 to R23 from a review of the first cut's netlists and whole-circuit runs. A run named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,64 @@ of the plan. A run named here is a bench of ``signoff/mica_lift.toml`` unless it
      - serious
      - No pair in the bypass cell; its n-well is the hold-off rail fed from VPUMP alone.
      - ``filter`` (corner_hz with every device between VPUMP and VBIAS as transistors).
+   * - R15
+     - Enabled at code 0 after settling at code 63, VBIAS forward-biases the bypass drain into the
+       hold-off rail's n-well, nothing pulls the rail down, and READY rises with VBIAS at 6.7 V
+       to 6.8 V while the flying node holds 2.5 V across an sg13_lv device.
+     - serious
+     - The hold-off rail is clamped to VPUMP and discharged while BYPASS is high, and the lift
+       clock starts at the release.
+     - ``reenable`` at every corner (VBIAS at READY, largest sg13_lv voltage); ``retn`` in the
+       long runs.
+   * - R16
+     - After READY the output creeps down by the pseudo-resistor's DC drop at the load's 1 pA on
+       66 pF, 2.1% high 1 s after READY at tt.
+     - serious
+     - The drop is made as small as the 0.1 Hz corner allows and the creep is stated.
+     - ``release`` at every corner (error 1 s after READY), pending while above one step.
+   * - R17
+     - The loop bench's placeholder load hid a 54.2 degree phase margin with the pump's measured
+       439 kohm at ff_hot.
+     - serious
+     - The loop bench takes the pump's measured input resistance and capacitance
+       (benches/pump_load.inc), and the compensation is resized.
+     - ``loop`` at codes 0 and 63 on every corner; ``pump`` row pump_input_match ties the table
+       to the measured input resistance.
+   * - R18
+     - Taps from a placeholder law put code 0 at 5.74 V at ss_cold.
+     - serious
+     - ``make taps`` places the taps from the settled transfer of the whole macro at every
+       corner, centred between the corners.
+     - ``settle`` at every corner.
+   * - R19
+     - Whole-circuit transients stop on a NaN from PSP's gate-current branch.
+     - serious
+     - Gate current off by a generated ``altermod`` list in whole-circuit and pump transients,
+       trtol=1 and a 1 fF wire-load floor on every node, ``uic`` with a generated pre-charge;
+       gate current on in every DC, AC, noise and leakage figure, and added to the supply current.
+     - ``pump`` and ``settle`` at every corner; ``regdc`` (vreg_gate_shift_pct); ``pump_gate``
+       in the long runs.
+   * - R20
+     - At 14 s of CPU a clock period, settle needs 18,000 s a corner and the wake 16,000 s.
+     - serious
+     - One settle run a code and corner from the no-load staircase, a leaner phase generator,
+       and the wake, stress and return runs as recorded long runs.
+     - CI prints each bench's CPU time; ``settle`` prints the CPU time a clock period;
+       doc/long_runs.rst.
+   * - R21
+     - Thin-oxide decoupling leaks 0.94 uA at tt and 5.45 uA at ff_hot.
+     - minor
+     - Thick-oxide or MIM decoupling.
+     - ``regdc`` (decoupling leakage), ``settle`` (supply current).
+   * - R22
+     - A 90 uA start-up step at code 63, ss_cold, drops VREG by 18% for 31 us.
+     - minor
+     - None required; the start-up runs must show no overstress.
+     - ``regstart`` with the pump's start-up draw; ``stress`` in the long runs.
+   * - R23
+     - With BLEED low VREG stood 0.1 V to 0.3 V above target after enable, so a return with the
+       pump still charged could overstress an off switch.
+     - serious
+     - BLEED is high from enable and the regulator starts softly.
+     - ``regstart`` (VREG peak at codes 0 and 63, own row at 2%); the 1 ms return at ff_hot in
+       the long runs.

@@ -22,13 +22,18 @@ GATE_BODY = BODY.with_name("settle_gate.inc")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 CPU = re.compile(r"^Total (?:elapsed|cpu) time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 PERIODS = re.compile(r"^\.param .*\bperiods=(\d+)", re.MULTILINE)
+STATE = re.compile(r"^state of code (\d+)\s*$", re.MULTILINE)
+STATE_LINE = re.compile(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)\s*$")
+
+# mica_core's own nets that the gate-current deck names at its top level
+CORE_NETS = ("ibias", "fb", "pv", "nv", "ae", "be", "ao", "bo", "abyp", "bbyp", "lift")
 
 
 class RunError(RuntimeError):
     pass
 
 
-def deck(code, header, netlist, body=BODY, start=None):
+def deck(code, header, netlist, body=BODY, start=None, state=None):
     lines = [f"MICA-LIFT settled output at code {code}" if code is not None else "MICA-LIFT gate current",
              f".include {header}",
              f".include {netlist}"]
@@ -36,6 +41,8 @@ def deck(code, header, netlist, body=BODY, start=None):
         lines.append(f".param code={code}")
     if start is not None:
         lines.append(f".param start={start}")
+    if state is not None:
+        lines.append(f".include {state}")
     lines += [f".include {body}", ".end", ""]
     return "\n".join(lines)
 
@@ -62,6 +69,35 @@ def parse_figures(log, wanted):
     if missing:
         raise RunError(f"run printed no {', '.join(missing)}")
     return figures
+
+
+def parse_states(log, instance="xdut"):
+    """Loaded operating point of each code from the gate-current deck, as nets of the macro."""
+    marks = list(STATE.finditer(log))
+    states = {}
+    for index, mark in enumerate(marks):
+        end = marks[index + 1].start() if index + 1 < len(marks) else len(log)
+        state = {}
+        for line in log[mark.end():end].splitlines():
+            found = STATE_LINE.match(line.strip())
+            if not found:
+                continue
+            name, value = found.group(1), float(found.group(2))
+            if not math.isfinite(value):
+                raise RunError(f"state of code {mark.group(1)}: {name} is not finite")
+            if name.startswith("x") or name in CORE_NETS:
+                state[f"{instance}.{name}"] = value
+        if not state:
+            raise RunError(f"state of code {mark.group(1)} lists no node")
+        states[int(mark.group(1))] = state
+    missing = [code for code in CODES if code not in states]
+    if missing:
+        raise RunError(f"no operating point printed for code {missing[0]}")
+    return states
+
+
+def state_lines(state):
+    return "".join(f".ic v({net})={value:.6g}\n" for net, value in state.items())
 
 
 def parse_run(log, periods):
@@ -119,6 +155,20 @@ def launch(folder, name, text):
     return process, log, run_folder
 
 
+def finish(launched, parse):
+    """Waits for a launched run and parses its log; a failed run raises with its folder."""
+    process, log, run_folder = launched
+    status = process.wait()
+    log.close()
+    text = (run_folder / "run.log").read_text(errors="replace")
+    try:
+        if status != 0:
+            raise RunError(f"ngspice exited with status {status}")
+        return parse(text)
+    except RunError as error:
+        raise RunError(f"{run_folder.name}: {error} (see {run_folder / 'run.log'})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mica.settle", description=__doc__)
     parser.add_argument("--starts", nargs="+", type=float,
@@ -131,29 +181,34 @@ def main(argv=None):
         return 2
     periods = int(PERIODS.search(BODY.read_text()).group(1))
 
+    gate_process = launch(folder, "gate", deck(None, header, netlist, body=GATE_BODY))
+    try:
+        gate, states = finish(gate_process, lambda text: (parse_figures(text, GATE_FIGURES), parse_states(text)))
+    except RunError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    state_files = {}
+    for code, state in states.items():
+        state_files[code] = Path(folder) / "gate" / f"state_code{code}.inc"
+        state_files[code].write_text(state_lines(state))
+
     processes = {}
     if args.starts:
         for code in CODES:
             for start in args.starts:
                 processes[(code, start)] = launch(folder, f"code{code}_start{start:g}",
-                                                  deck(code, header, netlist, start=start))
+                                                  deck(code, header, netlist, start=start, state=state_files[code]))
     else:
         for code in CODES:
-            processes[code] = launch(folder, f"code{code}", deck(code, header, netlist))
-        processes[None] = launch(folder, "gate", deck(None, header, netlist, body=GATE_BODY))
+            processes[code] = launch(folder, f"code{code}", deck(code, header, netlist, state=state_files[code]))
 
     runs = {}
     failed = []
-    for key, (process, log, run_folder) in processes.items():
-        status = process.wait()
-        log.close()
-        text = (run_folder / "run.log").read_text(errors="replace")
+    for key, process in processes.items():
         try:
-            if status != 0:
-                raise RunError(f"ngspice exited with status {status}")
-            runs[key] = parse_run(text, periods) if key is not None else parse_figures(text, GATE_FIGURES)
+            runs[key] = finish(process, lambda text: parse_run(text, periods))
         except RunError as error:
-            failed.append(f"{run_folder.name}: {error} (see {run_folder / 'run.log'})")
+            failed.append(str(error))
     for message in failed:
         print(f"settle: {message}", file=sys.stderr)
     if failed:
@@ -165,7 +220,6 @@ def main(argv=None):
             print(f"vout_code{code}_start{label}_v = {figures['vout_v']:.6g}")
         print(f"start_spread_pct = {agreement(runs):.6g}")
         return 0
-    gate = runs.pop(None)
     for name, value in combine(runs, gate).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -91,6 +91,41 @@ def tap_fractions(points, vref=VREF):
     return [vref / invert(points, target_vout(code)) for code in range(CODES)]
 
 
+SETTLED_CORNERS = ("tt", "ss_cold", "ff_hot")
+SETTLED_FIGURES = ("vreg_code0_mean_v", "vout_code0_v", "vreg_code63_mean_v", "vout_code63_v")
+SETTLED_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def read_settled(folder, corners=SETTLED_CORNERS):
+    """Each corner's settled (vreg, vout) at codes 0 and 63 from a settle run's command logs."""
+    transfers = {}
+    for corner in corners:
+        log = Path(folder) / "spec" / "settle" / corner / "command.log"
+        if not log.exists():
+            raise ValueError(f"{log} is missing")
+        figures = {name: float(value) for name, value in SETTLED_LINE.findall(log.read_text())}
+        missing = [name for name in SETTLED_FIGURES if name not in figures]
+        if missing:
+            raise ValueError(f"{log}: no {', '.join(missing)}")
+        points = [(figures["vreg_code0_mean_v"], figures["vout_code0_v"]),
+                  (figures["vreg_code63_mean_v"], figures["vout_code63_v"])]
+        if not all(math.isfinite(value) and value > 0 for point in points for value in point):
+            raise ValueError(f"{log}: settled figures must be positive and finite")
+        if not (points[1][0] > points[0][0] and points[1][1] > points[0][1]):
+            raise ValueError(f"{log}: code 63 must settle above code 0")
+        transfers[corner] = points
+    return transfers
+
+
+def centred_transfer(transfers):
+    """A transfer whose vreg at each code lies midway between the corners' own."""
+    points = []
+    for code in range(CODES):
+        wanted = [invert(corner_points, target_vout(code)) for corner_points in transfers.values()]
+        points.append(((min(wanted) + max(wanted)) / 2, target_vout(code)))
+    return points
+
+
 def device_ohm(length_um, head=HEAD_OHM):
     return OHM_PER_UM * length_um + head
 
@@ -309,6 +344,7 @@ def vreg_params(segments, codes=(0, CODES - 1), vref=VREF):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Place the divider taps and write mica_divider.")
     parser.add_argument("--transfer", help="CSV of vreg_v,vout_v from the pump bench")
+    parser.add_argument("--settled", help="signoff output folder of the settle bench at tt, ss_cold and ff_hot")
     parser.add_argument("--out", default=str(DEFAULT_OUT))
     parser.add_argument("--work", default=str(DEFAULT_WORK), help="folder for the string runs")
     parser.add_argument("--uncorrected", action="store_true", help="skip the ngspice correction")
@@ -324,7 +360,13 @@ def main(argv=None):
         print(f"wrote {out}")
         return 0
 
-    if args.transfer:
+    if args.settled:
+        transfers = read_settled(args.settled)
+        points = centred_transfer(transfers)
+        figures = "; ".join(f"{corner} vreg {p[0][0]:.4f} V to vout {p[0][1]:.4f} V and vreg {p[1][0]:.4f} V "
+                            f"to vout {p[1][1]:.4f} V" for corner, p in transfers.items())
+        source = f"the settled transfer centred over the corners, from the settle bench in {args.settled} ({figures})"
+    elif args.transfer:
         points = read_transfer(args.transfer)
         source = f"the pump transfer in {args.transfer}"
     else:

@@ -82,3 +82,18 @@ def test_agreement_takes_the_worse_code_in_either_start_order(order):
 def test_agreement_needs_two_starts_a_code():
     with pytest.raises(settle.RunError, match="code 63"):
         settle.agreement({(0, 1.03): {"vout_v": 6.0}, (0, 0.97): {"vout_v": 6.0}, (63, 1.03): {"vout_v": 10.0}})
+
+
+def test_states_map_onto_the_macro_and_keep_codes_apart():
+    states = settle.parse_states((CASES / "gate.log").read_text())
+    assert states[0] == {"xdut.fb": 0.3001, "xdut.xreg.gate": 0.81, "xdut.xreg.xc1.1": 0.81}
+    assert states[63]["xdut.xreg.gate"] == 0.69
+    assert settle.state_lines(states[63]).splitlines()[1] == ".ic v(xdut.xreg.gate)=0.69"
+
+
+def test_missing_or_empty_state_fails():
+    text = (CASES / "gate.log").read_text()
+    with pytest.raises(settle.RunError, match="code 63"):
+        settle.parse_states(text.split("state of code 63")[0])
+    with pytest.raises(settle.RunError, match="no node"):
+        settle.parse_states("state of code 0\nvreg = 0.45\nstate of code 63\nxreg.gate = 0.7\n")

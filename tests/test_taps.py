@@ -97,3 +97,37 @@ def test_implausible_factor_raises():
     factors[30] = 2.5
     with pytest.raises(ValueError):
         taps.place(fractions, factors)
+
+
+SETTLED = Path(__file__).parent / "cases" / "taps" / "settled"
+
+
+def test_settled_transfer_is_centred_between_corners():
+    transfers = taps.read_settled(SETTLED)
+    assert transfers["ss_cold"] == [(0.45, 5.9), (0.75, 9.9)]
+    points = taps.centred_transfer(transfers)
+    # ss_cold is 0.1 V low and ff_hot 0.1 V high on a slope of 4/0.3 V/V, so the centre is tt's own
+    assert points[0] == (pytest.approx(0.45), pytest.approx(6.0))
+    assert points[63][0] == pytest.approx(0.45 + 0.3 * (taps.target_vout(63) - 6.0) / 4.0)
+
+
+def test_centre_follows_the_extremes_in_either_order():
+    transfers = taps.read_settled(SETTLED)
+    swapped = {"ff_hot": transfers["ss_cold"], "ss_cold": transfers["ff_hot"], "tt": [(0.45, 6.05), (0.75, 10.05)]}
+    assert taps.centred_transfer(swapped)[0][0] == pytest.approx(taps.centred_transfer(transfers)[0][0])
+
+
+def test_settled_figures_missing_or_garbled_fail(tmp_path):
+    import shutil
+    copy = tmp_path / "settled"
+    shutil.copytree(SETTLED, copy)
+    log = copy / "spec/settle/ff_hot/command.log"
+    log.write_text(log.read_text().replace("vout_code63_v = 10.1\n", ""))
+    with pytest.raises(ValueError, match="vout_code63_v"):
+        taps.read_settled(copy)
+    log.write_text("vout_code0_v = 10.1\nvout_code63_v = 6.1\nvreg_code0_mean_v = 0.45\nvreg_code63_mean_v = 0.75\n")
+    with pytest.raises(ValueError, match="above code 0"):
+        taps.read_settled(copy)
+    (copy / "spec/settle/tt/command.log").unlink()
+    with pytest.raises(ValueError, match="missing"):
+        taps.read_settled(copy)
