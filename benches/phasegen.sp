@@ -1,13 +1,16 @@
 phase generator with pumping-line and a/b load estimates
 .options method=gear reltol=1e-4
+.param vreg_level=0.44
 
 vsup vdd 0 {vdd}
-vregsrc vregs 0 0.44
+vregsrc vregs 0 {vreg_level}
 rreg vregs vreg 100
 cdec vreg 0 0.4n
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1000n)
 vrun run 0 pwl(0 0 1.005u 0 1.006u {vdd} 8.005u {vdd} 8.006u 0)
-vbyp byp 0 {vdd}
+
+* bypass released one period before run falls, as the sequencer does on a clock edge
+vbyp byp 0 pwl(0 {vdd} 7.005u {vdd} 7.006u 0)
 
 xdut vdd 0 vreg clk run byp pv nv ae be ao bo abyp bbyp lift mica_phasegen
 
@@ -59,8 +62,12 @@ meas tran ae_off find v(ae) at=9.9u
 meas tran be_off find v(be) at=9.9u
 meas tran pv_off find v(pv) at=9.9u
 meas tran lift_off find v(lift) at=9.9u
-meas tran lift_hi find v(lift) at=5.3u
-meas tran lift_lo find v(lift) at=5.8u
+
+* lift clock held while the bypass is on, running once it is released
+meas tran lift_byp_max max v(lift) from=2u to=7u
+meas tran lift_byp_min min v(lift) from=2u to=7u
+meas tran lift_run_max max v(lift) from=7.1u to=8u
+meas tran lift_run_min min v(lift) from=7.1u to=8u
 
 let dead_line_a_ns = 1e9*min(ae_up - pv_up, ao_up - nv_up)
 let dead_a_b_ns = 1e9*min(be_dn - ae_up, bo_dn - ao_up)
@@ -74,7 +81,8 @@ let idd_off_na = -1e9*idd_off
 let pv_rise_ns = 1e9*pv_rise
 let nv_rise_ns = 1e9*nv_rise
 let safe_err_v = abs(ae_off) + abs(be_off - 2*half) + abs(pv_off) + abs(lift_off)
-let lift_swing_v = lift_hi - lift_lo
+let lift_swing_byp_v = lift_byp_max - lift_byp_min
+let lift_swing_v = lift_run_max - lift_run_min
 echo "dead_line_a_ns = $&dead_line_a_ns"
 echo "dead_a_b_ns = $&dead_a_b_ns"
 echo "dead_b_a_ns = $&dead_b_a_ns"
@@ -87,6 +95,7 @@ echo "idd_off_na = $&idd_off_na"
 echo "pv_rise_ns = $&pv_rise_ns"
 echo "nv_rise_ns = $&nv_rise_ns"
 echo "safe_err_v = $&safe_err_v"
+echo "lift_swing_byp_v = $&lift_swing_byp_v"
 echo "lift_swing_v = $&lift_swing_v"
 rusage totalcputime
 .endc

@@ -38,6 +38,34 @@ Operating point that was not a solution
 Phase generator and pump
 ------------------------
 
+Phase A rose before its pumping line
+   A and the line were driven from the same envelope node through buffers of equal depth, and
+   the A buffer was the faster one, so A crossed its midpoint 0.2 ns to 0.5 ns before the line.
+   The hand-off between the lines was one gate delay against a 3 um pull-down on 4.5 pF, so PV
+   and NV overlapped by up to 0.21 ns. A now has a weak pull-up (2/0.5 um) and a strong
+   pull-down, each line envelope is held by the A line itself, and the line pull-downs are 8 um.
+
+Lift clock ran with the bypass on
+   The lift inverters followed the clock alone, so the hold-off rail was pumped while the bypass
+   was closed. Lift is now NOR(clock, BYP), low while BYP is high and in the safe state.
+
+Schmitt hysteresis of 0.58 V
+   Three nMOS in series against two pMOS put the clock input's rising trip at 0.89 V and its
+   falling one at 0.31 V. A wider nMOS stack and smaller feedback devices give 0.69 V and 0.39 V
+   at tt, and 0.74 V and 0.19 V at ss_cold.
+
+B pull-down timing that depended on the bench load
+   Once the switch gates float, B carries only its wire and a few femtofarads a cell, so a weak
+   nMOS brought B down 0.2 ns after A in the pump, while the phasegen bench's lumped 367.5 fF
+   hid it. The pull-down gate now ramps through its own RC cell (0.15/4 um into 10 fF), which
+   does not depend on the line load.
+
+Line hand-off shortened too far
+   A single-gate line envelope saved 2% of the time points but left 0.07 ns between the lines,
+   so it was not kept. The phase generator now takes about 390 points a clock period with the
+   pump as load, against 465 for the first cut, and 3.3 s of CPU a period at tt with the pump,
+   against 4.1 s; three recorded attempts did not reach the 6 s a period goal for the whole macro.
+
 Schmitt-type delay cells in transient runs
    The first phase generator used three Schmitt-type RC delay cells a half period, with the
    hysteresis feedback on the slow RC node. In ngspice each hysteresis snap on a slow ramp cost
