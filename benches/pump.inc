@@ -4,7 +4,7 @@
 .include pump_load.inc
 .param vin={code < 32 ? vreg_code0 : vreg_code63}
 .param rin_table={code < 32 ? pump_rin0 : pump_rin63}
-.param pre_vreg={vin} pre_alpha={pump_alpha} pre_scale=1 pre_drop=0 pre_lift=0
+.param pre_vreg={vin} pre_alpha={code < 32 ? pump_alpha0 : pump_alpha63} pre_scale=1 pre_drop=0 pre_lift=0
 .csparam vin={vin} rin_table={rin_table} run_at={run_at} gate_switch={gate_switch} tran_step={tran_step}
 
 .include mica_stimulus.inc

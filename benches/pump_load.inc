@@ -8,5 +8,9 @@
 .param pump_rin63={vdd < 1.14 ? pump_rin63_ss : (vdd > 1.26 ? pump_rin63_ff : pump_rin63_tt)}
 .param pump_cin0={vdd < 1.14 ? pump_cin0_ss : (vdd > 1.26 ? pump_cin0_ff : pump_cin0_tt)}
 .param pump_cin63={vdd < 1.14 ? pump_cin63_ss : (vdd > 1.26 ? pump_cin63_ff : pump_cin63_tt)}
-.param pump_alpha_ss=0 pump_alpha_tt=0 pump_alpha_ff=0
-.param pump_alpha={vdd < 1.14 ? pump_alpha_ss : (vdd > 1.26 ? pump_alpha_ff : pump_alpha_tt)}
+* effective parasitic ratio of the no-load staircase, 13 vreg/(vpump - vreg) - 1, by code
+.param pump_alpha0_ss=-0.0658 pump_alpha63_ss=0.0205
+.param pump_alpha0_tt=-0.0371 pump_alpha63_tt=0.0020
+.param pump_alpha0_ff=-0.0309 pump_alpha63_ff=0.0037
+.param pump_alpha0={vdd < 1.14 ? pump_alpha0_ss : (vdd > 1.26 ? pump_alpha0_ff : pump_alpha0_tt)}
+.param pump_alpha63={vdd < 1.14 ? pump_alpha63_ss : (vdd > 1.26 ? pump_alpha63_ff : pump_alpha63_tt)}

@@ -4,7 +4,7 @@
 .param vout_target={6.0*pwr(10, 0.0704*code/20)}
 .include ../build/taps/vreg.inc
 .include pump_load.inc
-.param pre_vreg={vreg_code63} pre_alpha={pump_alpha} pre_scale=1 pre_drop=0.2 pre_lift=0.35
+.param pre_vreg={vreg_code63} pre_alpha={pump_alpha63} pre_scale=1 pre_drop=0.2 pre_lift=0.35
 .param stop_time={enable_at + 1.07m}
 .csparam enable_time={enable_at} vout_target={vout_target} stop_time={stop_time}
 
@@ -24,7 +24,7 @@ vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 xdut vdd vss clk vref en c0 c1 c2 c3 c4 c5 vbias ready mica_lift
 
 .include ../build/precharge/retn.inc
-.ic v(pad)={vreg_code63*(1 + 13/(1 + pump_alpha)) - 0.2}
+.ic v(pad)={vreg_code63*(1 + 13/(1 + pump_alpha63)) - 0.2}
 .include ../build/probes/retn_saves.inc
 .save v(xdut.xcore.vpump) v(vbias) v(ready) v(en)
 .control

@@ -6,8 +6,8 @@
 .include ../build/taps/vreg.inc
 .include pump_load.inc
 .param vreg_target={code < 32 ? vreg_code0 : vreg_code63}
-.param pre_vreg={vreg_target} pre_alpha={pump_alpha} pre_scale={start} pre_drop=0.2 pre_lift=0.35
-.param vpump_start={start*vreg_target*(1 + 13/(1 + pump_alpha))}
+.param pre_vreg={vreg_target} pre_alpha={code < 32 ? pump_alpha0 : pump_alpha63} pre_scale={start} pre_drop=0.2 pre_lift=0.35
+.param vpump_start={start*vreg_target*(1 + 13/(1 + (code < 32 ? pump_alpha0 : pump_alpha63)))}
 .csparam run_at={run_at} stop_time={stop_time} periods={periods} vpump_start={vpump_start}
 
 .include mica_stimulus.inc
