@@ -43,10 +43,10 @@ CASES = [
     Case("wake", "wake", ["tt"], {}, "enable to release at code 63 with the sequencer in d_cosim"),
     Case("return_ff_hot", "retn", ["ff_hot"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
     Case("return_short", "retn_short", ["ff_hot"], {"code": [63]}, "1 ms power-down with the pump still charged"),
-    Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
+    Case("pump_gate", "pump_gate", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current on, 1 ns steps"),
     Case("stress", "stress", ["ss_cold", "ff_hot"], {"code": [0, 63]}, "cold start with the bypass on"),
     Case("agreement", "agreement", ["tt"], {}, "settle from pre-charges 3% high and 3% low", processes=4),
-    Case("pump_gate", "pump_gate", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current on, 1 ns steps"),
+    Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
 ]
 
 ECHO = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|-?inf)\s*$", re.MULTILINE)
