@@ -17,11 +17,19 @@ def run_seconds(log_text):
 
 
 def collect(root):
-    """(bench, corner, seconds) for each run.log of a spec run below root."""
+    """(bench, corner, seconds) for each deck run below root; a command bench's runs are added up."""
     rows = []
-    for log in sorted(pathlib.Path(root).glob("*/spec/*/*/run.log")):
-        bench, corner = log.parent.parent.name, log.parent.name
-        rows.append((bench, corner, run_seconds(log.read_text(errors="replace"))))
+    for folder in sorted(pathlib.Path(root).glob("*/spec/*/*/")):
+        if (folder / "run.log").exists():
+            logs = [folder / "run.log"]
+        elif (folder / "command.log").exists():
+            logs = sorted(folder.glob("*/run.log"))
+            if not logs:
+                raise ValueError(f"{folder}: command bench with no ngspice run")
+        else:
+            continue
+        seconds = sum(run_seconds(log.read_text(errors="replace")) for log in logs)
+        rows.append((folder.parent.name, folder.name, seconds))
     return rows
 
 
@@ -42,6 +50,7 @@ def main(argv=None):
         print(f"{bench:<12} {corner:<16} {seconds:8.1f}")
     bench, corner, seconds = max(rows, key=lambda row: row[2])
     print(f"longest run: {bench} at {corner}, {seconds:.1f} s")
+    print(f"total: {sum(row[2] for row in rows):.0f} s of CPU in {len(rows)} runs")
     return 0
 
 

@@ -40,3 +40,23 @@ def test_log_without_total_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert cputime.main([str(tmp_path)]) == 1
+
+
+def test_command_bench_runs_are_added_and_total_printed(tmp_path, capsys):
+    folder = tmp_path / "mica_lift" / "spec" / "settle" / "tt"
+    for name, seconds in [("code0", 100.0), ("code63", 250.0), ("gate", 2.5)]:
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(f"Total elapsed time (seconds) = {seconds} \n")
+    (folder / "command.log").write_text("vout_code0_v = 6.0\n")
+    write_log(tmp_path, "pump", "tt", "Total elapsed time (seconds) = 50.0 \n")
+    assert cputime.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "longest run: settle at tt, 352.5 s" in out
+    assert "total: 402 s of CPU in 2 runs" in out
+
+
+def test_command_bench_without_runs_fails(tmp_path):
+    folder = tmp_path / "mica_lift" / "spec" / "settle" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("settle: code63 failed\n")
+    assert cputime.main([str(tmp_path)]) == 1
