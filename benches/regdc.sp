@@ -1,8 +1,6 @@
-mica-lift regulator dc levels, quiescent and power-down current
-.param rpump0=150k rpump63=250k
-.param gain=13.6 drop=0.12
-.param vreg0={(6.0 + drop)/gain}
-.param vreg63={(6.0*pwr(10, 0.0704*63/20) + drop)/gain}
+mica-lift regulator dc levels, gate-current shift, decoupling leakage, quiescent and power-down current
+.include ../build/taps/vreg.inc
+.include pump_load.inc
 
 * supply, enable and code
 vdd vdd 0 {vdd}
@@ -24,9 +22,9 @@ xbias vdd 0 en ibias mica_bias
 xreg vdd 0 en bleed vref fb ibias vreg mica_regulator
 xdiv vdd 0 vreg c0 c1 c2 c3 c4 c5 fb mica_divider
 
-* pump input, placeholder
-rpump vreg 0 {rpump0}
-.csparam vreg0={vreg0} vreg63={vreg63} rpump63={rpump63} vddc={vdd}
+* pump input measured by the pump bench
+rpump vreg 0 {pump_rin0}
+.csparam vreg0={vreg_code0} vreg63={vreg_code63} rpump0={pump_rin0} rpump63={pump_rin63} vddc={vdd}
 
 .options method=gear reltol=1e-4
 .control
@@ -34,9 +32,14 @@ rpump vreg 0 {rpump0}
 op
 let vgate=v(xreg.gate)
 let err=100*abs(v(vreg)/vreg0-1)
+let decap_leak_code0_na=1e9*@n.xreg.xd.nsg13_hv_nmos[ige]
+let decap_code0_pf=1e12*@n.xreg.xd.nsg13_hv_nmos[cgg]
 echo "vreg_code0_v = $&v(vreg)"
 echo "vgate_code0_v = $&vgate"
+echo "decap_leak_code0_na = $&decap_leak_code0_na"
+echo "decap_code0_pf = $&decap_code0_pf"
 set err0=$&err
+set vreg0_on=$&v(vreg)
 
 * code 0, divider alone
 alter rpump r=1e12
@@ -64,10 +67,15 @@ op
 let vgate=v(xreg.gate)
 let err=100*abs(v(vreg)/vreg63-1)
 let idd_reg_ua=1e6*(-i(vdd)-v(vreg)/rpump63)
+let decap_leak_code63_na=1e9*@n.xreg.xd.nsg13_hv_nmos[ige]
+let decap_code63_pf=1e12*@n.xreg.xd.nsg13_hv_nmos[cgg]
 echo "vreg_code63_v = $&v(vreg)"
 echo "vgate_code63_v = $&vgate"
 echo "idd_reg_ua = $&idd_reg_ua"
+echo "decap_leak_code63_na = $&decap_leak_code63_na"
+echo "decap_code63_pf = $&decap_code63_pf"
 set err3=$&err
+set vreg63_on=$&v(vreg)
 let errors=vector(4)
 let errors[0]=$err0
 let errors[1]=$err1
@@ -76,7 +84,28 @@ let errors[3]=$err3
 let worst=vecmax(errors)
 echo "vreg_err_pct = $&worst"
 
-* power-down, from a transient because a failed op would pass for one
+* gate current off, code 63 then code 0, pump load
+.include ../build/gate/regdc_off.inc
+op
+set vreg63_off=$&v(vreg)
+foreach bit vc0 vc1 vc2 vc3 vc4 vc5
+  alter $bit dc=0
+end
+alter rpump r=$&rpump0
+op
+set vreg0_off=$&v(vreg)
+let shift0=100*abs($vreg0_off / $vreg0_on - 1)
+let shift63=100*abs($vreg63_off / $vreg63_on - 1)
+let vreg_gate_shift_pct=shift0
+if shift63 gt shift0
+  let vreg_gate_shift_pct=shift63
+end
+echo "vreg_code0_gate_off_v = $vreg0_off"
+echo "vreg_code63_gate_off_v = $vreg63_off"
+echo "vreg_gate_shift_pct = $&vreg_gate_shift_pct"
+
+* power-down with gate current back on, from a transient because a failed op would pass for one
+.include ../build/gate/regdc_on.inc
 alter ven dc=0
 tran 100n 20u
 meas tran ioff avg i(vdd) from=15u to=20u

@@ -13,7 +13,7 @@ xpb ibias ibias vdd vdd sg13_lv_pmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd
 xpt tail ibias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 75 na at tt, weak inversion
 
 xpt2 boost ibias vdd vdd sg13_lv_pmos w=1u l=4u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four times the tail while bleed is high
-xpsw tail bleedb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the 20 ua bleed lifts the output pole, so the faster loop keeps its margin
+xpsw tail bleedb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while bleed is high
 
 * input pair
 xp1 n1 vref tail vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion for gm per current, 8 um2 for about 1.5 mv offset
@@ -34,23 +34,30 @@ xf foot en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpp vreg gate vdd vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 90 ua at 0.34 v drop at ss_cold, l = 1 um keeps off leakage near 5 na
 
 * miller compensation
+* in power-down xo3 holds x at vss and xo2 the gate at vdd, so the capacitor starts charged,
+* the pass device starts off and the first stage releases it at its slew rate
 xc1 gate x cap_cmim w=45u l=45u $ top plate on the high-impedance gate
 xc2 gate x cap_cmim w=45u l=45u $ second half
-xrz x y vss rhigh w=0.5u l=150u $ nulling resistor, its zero adds phase near crossover at ff_hot
-xtn y en vreg vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ short channel, a long one leaked 6 na from y at ff_hot once open
-xtp y enb vreg vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the switch at code 63 where the nmos is weak
+xrz1 x z vss rhigh w=0.5u l=80u $ nulling resistor while bleed is high, when the bleed current puts the output pole near 100 khz
+xrz2 z vreg vss rhigh w=0.5u l=320u $ with xrz1 about 1.1 mohm, which places the zero near the light-load output pole
+xzn z bleed vreg vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrz2 while bleed is high
+xzp z bleedb vreg vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the switch at code 63 where the nmos is weak
 cbx x vss 0.3p $ estimate: cap_cmim bottom plates, 5 percent
 
 * power-down
 xo1 ibias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the mirror gates off
 xo2 gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ turns the pass device off
-xo3 x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the miller capacitor so the pass device starts fully on
+xo3 x enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges the miller capacitor with the supply, through rz it took 50 us
 xo4 vreg enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ thick oxide, a thin gate held at vdd leaks 5 na per um2 at ff_hot
 
 * bleed sink
-xb1 vreg bleed nb vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 20 ua in series with xb2
+* bg falls slowly after bleed so that the loop follows the lost load
+xbu bg bleedb vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges bg within a microsecond when bleed rises, long to cut its off-state leakage into xbr
+xbr bg vss vss rhigh w=0.5u l=2940u $ about 8 mohm, so that with xbc the sink fades over some 30 us
+xbc vss bg vss vss sg13_hv_nmos w=10u l=10u m=24 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide, on vss so that supply steps do not reach bg
+xb1 vreg bg nb vss sg13_lv_nmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 1.7 ua, a larger sink needs a pass gate swing that the loop cannot follow before the release
 xb2 nb en vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the bleed while en is low
 
 * decoupling
-xd vss vreg vss vss sg13_lv_nmos w=10u l=10u m=330 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 0.4 nf of gate capacitance, gate leakage is about 1 ua at tt and code 63
+xd vss vreg vss vss sg13_hv_nmos w=10u l=10u m=1150 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide without gate current, 115,000 um2 under the pump mim; 0.39 to 0.45 nf at code 63, 0.12 to 0.28 nf at code 0 where the gate is near threshold
 .ends mica_regulator

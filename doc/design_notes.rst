@@ -35,6 +35,54 @@ Operating point that was not a solution
    the 1 pA load. The benches now run with gmin = 1e-15 S, start from a node set near the
    answer, and check that the filter's channel currents account for the load current.
 
+Regulator
+---------
+
+Thin-oxide decoupling on VREG
+   The 0.4 nF of sg13_lv_nmos gate on VREG leaked 0.94 uA at tt and 5.45 uA at ff_hot. It is now
+   sg13_hv_nmos gate (10/10 um, m=1150, 115,000 um2 under the pump and filter MIM), which has no
+   gate current. Its gate is near the thick-oxide threshold at code 0, so it gives 0.39 nF to
+   0.45 nF at code 63 but only 0.12 nF to 0.28 nF at code 0. cap_cmim would have needed
+   267,000 um2.
+
+Phase margin lost with the decoupling leakage
+   With the pump's input at 439 kohm the margin was 53.9 degrees at ff_hot. Removing the
+   thin-oxide gate current took 1 uA to 5 uA of load off the pass device, and the margin fell to
+   49.2 degrees, because the output pole of a pass device carrying 1.3 uA to 2 uA lies near
+   15 kHz. The nulling resistor was raised from 408 kohm to about 1.1 Mohm, which places its zero
+   near that pole, and the margin is now 67.4 degrees at ff_hot.
+
+Nulling resistor too large while bleed is high
+   With 1.1 Mohm the loop had a negative margin while bleed was high, because the boosted tail
+   and the bleed current lift the crossover to several hundred kilohertz, where the resistor
+   flattens the gain. A transmission gate driven by bleed now shorts all but 80 um of the
+   resistor, which gives 45 to 93 degrees while bleed is high.
+
+Pass device that started fully on
+   The Miller capacitor was emptied in power-down, so the pass device started fully on and VREG
+   overshot at enable (R23). The capacitor is now held charged in power-down (gate at VDD, x at
+   VSS), so the pass device starts off and the first stage releases it at its slew rate. The
+   peak at enable is 0.49% or less, and the settling time grew to 88 us at ss_cold.
+
+Bleed sink switched off in one step
+   The bleed sink carried 30 uA to 40 uA. When BLEED fell at count 924 the pass device had to
+   drop its current by a factor of 15 to 20, and VREG rose 8.4% at tt, code 63, because the gate
+   has to move about 0.1 V and the light-load loop cannot do that within the 100 clocks before
+   the release. The sink is now about 1.7 uA, and its gate falls through 8 Mohm onto a
+   2,400 um2 thick-oxide capacitor, so its current fades over some 30 us. The peak is 0.85% or
+   less.
+
+Fade capacitor referred to VDD
+   The first fade capacitor was a thick-oxide pMOS to VDD, which also carried the Miller
+   capacitor's recharge through the nulling resistor, and the power-down bench read 40 nA
+   instead of 6.6 nA at tt. The fade capacitor now goes to VSS, and a small thick-oxide nMOS
+   holds x at VSS in power-down, so the capacitor charges with the supply.
+
+Sequencer co-simulation in regstart
+   Running the sequencer RTL in Icarus with a 1 MHz clock for 1.07 ms cost 346 s of CPU.
+   Sources with the RTL's timing, through kit buffers, give the same figures in 20 s to 30 s,
+   so regstart uses them and seqio keeps the co-simulation.
+
 Phase generator and pump
 ------------------------
 
