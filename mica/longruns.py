@@ -44,6 +44,7 @@ CASES = [
     Case("return_ff_hot", "retn", ["ff_hot"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
     Case("return_short", "retn_short", ["ff_hot"], {"code": [63]}, "1 ms power-down with the pump still charged"),
     Case("pump_gate", "pump_gate", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current on, 1 ns steps"),
+    Case("pump_fine", "pump_fine", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current off, 1 ns steps"),
     Case("stress", "stress", ["ss_cold", "ff_hot"], {"code": [0, 63]}, "cold start with the bypass on"),
     Case("agreement", "agreement", ["tt"], {}, "settle from pre-charges 3% high and 3% low", processes=4),
     Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
@@ -67,21 +68,22 @@ def start(cases, config, cores, out=OUT):
     running = {}
     codes = {}
     while waiting or running:
-        used = sum(case.runs() for case, _, _ in running.values())
-        while waiting and (not running or used + min(waiting[0].runs(), cores) <= cores):
+        used = sum(share for _, _, _, share in running.values())
+        while waiting and used < cores:
             case = waiting.pop(0)
+            share = max(1, min(case.runs(), cores - used))
             folder = out / case.name
             folder.mkdir(parents=True, exist_ok=True)
             info = {"commit": commit + ("+" if dirty else ""), "started": now(), "bench": case.bench,
                     "corners": case.corners, "at": case.at, "purpose": case.purpose}
             (folder / "case.json").write_text(json.dumps(info, indent=1))
             log = open(folder / "sim.out", "w")
-            process = subprocess.Popen(case.command(config, folder / "sim", max(1, min(case.runs() // case.processes, cores))),
-                                       stdout=log, stderr=subprocess.STDOUT)
-            running[case.name] = (case, process, log)
-            used += min(case.runs(), cores)
+            jobs = max(1, share // case.processes)
+            process = subprocess.Popen(case.command(config, folder / "sim", jobs), stdout=log, stderr=subprocess.STDOUT)
+            running[case.name] = (case, process, log, share)
+            used += share
         time.sleep(10)
-        for name, (case, process, log) in list(running.items()):
+        for name, (case, process, log, _) in list(running.items()):
             if process.poll() is not None:
                 log.close()
                 info = json.loads((out / name / "case.json").read_text())
