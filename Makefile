@@ -37,7 +37,7 @@ PRECHARGE := pump settle retn
 GENERATED := build/taps/vreg.inc \
 	$(GATE_OFF:%=build/gate/%_off.inc) $(GATE_ON:%=build/gate/%_on.inc) \
 	$(PRECHARGE:%=build/precharge/%.inc) \
-	build/probes/stress_probes.inc build/probes/retn_probes.inc
+	build/probes/stress_probes.inc build/probes/retn_probes.inc build/probes/reenable_probes.inc
 
 generated: $(GENERATED)
 
@@ -69,6 +69,10 @@ build/probes/stress_probes.inc: benches/stress.sp $(CIRCUITS) mica/stress.py
 build/probes/retn_probes.inc: benches/retn.inc $(CIRCUITS) mica/stress.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m mica.stress --top mica_lift --instance xdut --circuits circuits --bench benches/retn.inc --ground vss --out $@ --save-out build/probes/retn_saves.inc
+
+build/probes/reenable_probes.inc: benches/reenable.sp $(CIRCUITS) mica/stress.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m mica.stress --top mica_filter --instance xdut --circuits circuits --bench $< --ground vss --out $@ --save-out build/probes/reenable_saves.inc
 
 # whole-circuit transients too long for CI, written to doc/long_runs.rst
 long: rtl generated

@@ -19,14 +19,20 @@ rmems pad vss 10t
 
 * bypass cell state for the small-signal runs
 * an operating point cannot hold a pumped rail or a bootstrapped gate, so the
-* hold-off rail, gate and clamp node are set relative to vpump from the transient
+* hold-off rail, gate, clamp node and flying node are set relative to vpump from the transient
 vhold hold_set vpump 0
 rhold hold_set xdut.xbyp.hold 1e18
 vgate gate_set vpump 0
 rgate gate_set xdut.xbyp.g 1e18
 vx x_set vpump 0
 rx x_set xdut.xbyp.x 1e18
+vfly fly_set vpump 0
+rfly fly_set xdut.xbyp.fly 1e18
 
-* a start near the answer, because the 10 tohm nodes defeat gmin stepping at ss_cold
-.nodeset v(vbias)={vpump_dc-0.2} v(pad)={vpump_dc-0.2}
-.ic v(pin)={vpump_dc} v(vpump)={vpump_dc} v(vbias)=10.0 v(pad)=10.0 v(xdut.xbyp.hold)={vpump_dc+0.3} v(xdut.xbyp.fly)={vpump_dc} v(xdut.xbyp.g)={vpump_dc+0.3} v(xdut.xbyp.x)={vpump_dc+0.3-0.7}
+* start at the release, vbias at vpump
+* filter_op.inc moves the bypass cell to its lifted levels and vbias to the settled drop
+.param drop_guess=0 hold_start=0.3 gate_start=0.3 x_start=-0.4 fly_start=0
+.nodeset v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess}
+.ic v(pin)={vpump_dc} v(vpump)={vpump_dc} v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess}
++ v(xdut.xbyp.hold)={vpump_dc+hold_start} v(xdut.xbyp.fly)={vpump_dc+fly_start}
++ v(xdut.xbyp.g)={vpump_dc+gate_start} v(xdut.xbyp.x)={vpump_dc+x_start}

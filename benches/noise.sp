@@ -12,7 +12,6 @@ MICA-LIFT output noise at code 63, estimate from .noise
 
 delete all
 noise v(vbias) vpump dec 40 20 20k
-setplot noise2
 let vout_noise_uvrms = onoise_total * 1e6
 echo "vout_noise_uvrms = $&vout_noise_uvrms"
 rusage totalcputime

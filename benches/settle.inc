@@ -1,6 +1,5 @@
-* settled output at one code: pump and filter on the no-load staircase, every other block
-* in its loaded operating point, bypass released, then vbias from the filter's operating
-* point at the settled vpump
+* settled pump at one code: pump and filter on the no-load staircase, every other block in
+* its loaded operating point, bypass released
 .param start=1 clock_start=1u supply_start={vdd} run_at=2u periods=130
 .param stop_time={run_at + periods*1u}
 .include ../build/taps/vreg.inc
@@ -33,30 +32,9 @@ xdut vdd vss clk vref en run byp bleed c0 c1 c2 c3 c4 c5 vbias mica_core
 .include ../build/precharge/settle.inc
 .ic v(pad)={vpump_start - 0.2}
 
-* filter copy for the dc drop at the settled vpump, same load
-* an operating point cannot hold the pumped hold-off rail or the bootstrapped
-* gate, so these are set relative to vpump from the transient
-vpump_copy copy_source 0 {vpump_start}
-rpump_copy copy_source vpump_copy 10k
-vabyp_copy abyp_copy 0 0
-vbbyp_copy bbyp_copy 0 {vdd}
-vlift_copy lift_copy 0 0
-xcopy vpump_copy vbias_copy abyp_copy bbyp_copy lift_copy vss mica_filter
-rroute_copy vbias_copy pad_copy 1k
-croute_copy pad_copy 0 1p
-cmems_copy pad_copy 0 5p
-rmems_copy pad_copy 0 10t
-vhold_copy hold_set vpump_copy 0.35
-rhold_copy hold_set xcopy.xbyp.hold 1
-vgate_copy gate_set vpump_copy 0.35
-rgate_copy gate_set xcopy.xbyp.g 1
-vx_copy x_set vpump_copy -0.8
-rx_copy x_set xcopy.xbyp.x 1
-.nodeset v(vbias_copy)={vpump_start - 0.2} v(pad_copy)={vpump_start - 0.2}
-
 .control
 .include ../build/gate/settle_off.inc
-save v(xdut.vpump) v(xdut.vreg) v(xdut.xfilt.xbyp.hold) v(xdut.xfilt.xbyp.g) v(xdut.xfilt.xbyp.x) vsupply#branch
+save v(xdut.vpump) v(xdut.vreg) vsupply#branch
 tran 100n $&stop_time uic
 
 * settled: the last 20 periods against the 20 before
@@ -69,19 +47,9 @@ meas tran vreg_avg avg v(xdut.vreg) from=$&late_from to=$&stop_time
 meas tran vreg_high max v(xdut.vreg) from=$&late_from to=$&stop_time
 let current = -vsupply#branch
 meas tran idd avg current from=$&late_from to=$&stop_time
-let hold_wave = v(xdut.xfilt.xbyp.hold) - v(xdut.vpump)
-let gate_wave = v(xdut.xfilt.xbyp.g) - v(xdut.vpump)
-let x_wave = v(xdut.xfilt.xbyp.x) - v(xdut.vpump)
-meas tran hold_avg avg hold_wave from=$&late_from to=$&stop_time
-meas tran gate_avg avg gate_wave from=$&late_from to=$&stop_time
-meas tran x_avg avg x_wave from=$&late_from to=$&stop_time
 let vpump_drift_pct = 100 * abs(vpump_late - vpump_early) / vpump_late
 let alpha = 13 * vreg_avg / (vpump_late - vreg_avg) - 1
 let idd_tran_ua = idd * 1e6
-set vpump_value = "$&vpump_late"
-set hold_value = "$&hold_avg"
-set gate_value = "$&gate_avg"
-set x_value = "$&x_avg"
 echo "vpump_v = $&vpump_late"
 echo "vpump_drift_pct = $&vpump_drift_pct"
 echo "vreg_min_v = $&vreg_low"
@@ -91,20 +59,4 @@ echo "alpha = $&alpha"
 echo "idd_tran_ua = $&idd_tran_ua"
 rusage totalcputime
 
-* filter drop from the copy, gate current on
-reset
-.include ../build/gate/settle_on.inc
-alter vpump_copy dc = $vpump_value
-alter vhold_copy dc = $hold_value
-alter vgate_copy dc = $gate_value
-alter vx_copy dc = $x_value
-option abstol=1e-12 vntol=1e-6 reltol=1e-4 chgtol=1e-14
-op
-let iload = v(pad_copy) / 10e12
-let ifilter = @n.xcopy.xmf.nsg13_hv_pmos[ids] + @n.xcopy.xmr.nsg13_hv_pmos[ids] + @n.xcopy.xbyp.xmb.nsg13_hv_pmos[ids]
-if ifilter lt 0.2 * iload or ifilter gt 1.05 * iload
-  echo "error: filter operating point is not a dc solution"
-  quit 1
-end
-echo "vout_v = $&v(pad_copy)"
 .endc

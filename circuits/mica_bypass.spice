@@ -16,8 +16,12 @@ xd1 fly fly vpump hold sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xd2 hold hold fly hold sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rectifies fly onto hold
 xch hold vpump cap_cmim w=11.6u l=11.6u $ 200 fF, ripple on hold below 10 mV
 
+* hold-off rail discharge and clamp
+xdis vpump g hold hold sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the rail into vpump whenever bbyp pushes g down, so only while bypass is high
+xcl vpump vpump hold hold sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ 1 na at 0.5 v on ff_hot, 40 na at 1.0 v on ss_cold
+
 * estimated parasitics
-cwell hold vss 40f $ estimate: n-well of xmb, xp1, xp2, xd1, xd2 to substrate
+cwell hold vss 45f $ estimate: n-wells of xmb, xp1, xp2, xd1, xd2, xdis and xcl to substrate
 cfly fly vss 8f $ estimate: wiring and junctions
 cbot1 abyp vss 3f $ estimate: bottom plates
 cbot2 bbyp vss 10f $ estimate: bottom plate

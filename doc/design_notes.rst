@@ -7,6 +7,41 @@ Figures are from schematic simulations with ``signoff sim`` unless an entry says
 Output filter
 -------------
 
+Hold-off rail left high on a return to a lower code
+   With the filter block settled at code 63 and enabled at code 0 (pump as 6.2 V behind
+   1.3 Mohm), VBIAS stayed near 10 V while VPUMP fell, the bypass drain junction charged the
+   hold-off rail and nothing discharged it. The rail stood 2.1 V above VPUMP at READY, the
+   clamped bypass gate never turned the device on, and VBIAS was 6.81 V (tt) and 6.92 V
+   (ss_cold) with 2.6 V to 2.8 V across sg13_lv devices. A pMOS from the rail to VPUMP, gated
+   by the bootstrapped gate, now empties the rail whenever the bypass phases push the gate down,
+   which they do only while BYPASS is high, and a 0.3/10 um thick-oxide diode clamps the rail to
+   about 1 V above VPUMP. With the lift clock held low during the bypass, VBIAS at READY is
+   6.196 V at tt, the rail is within 20 mV of VPUMP and the largest sg13_lv voltage is 1.46 V.
+
+Filter operating point with the common option set
+   With a 1 fF shunt on every node the filter bench's operating point at ss_cold failed from its
+   0.2 V starting drop (the answer is 0.41 V), and a DC sweep of the pump from zero did not
+   converge either. The bench now integrates the released, held state for 300 s with large
+   steps from VBIAS = VPUMP and starts the operating point from the drop at the end, which also
+   makes the start follow vpump_dc at code 0 and code 63. An operating point more than 10 mV
+   from the settled run is flagged. The settle bench takes VBIAS from the same procedure at the
+   settled VPUMP.
+
+Flat pseudo-resistor curve at ff_hot
+   At ff_hot the pseudo-resistor conducts about 3e-11 S, so a current tolerance equal to the
+   load's 1 pA leaves the settled drop uncertain by a few millivolts. A 1e-15 A tolerance in the
+   300 s run cost 200 s of CPU instead of 4 s, so the benches keep 1e-12 A and a 10 mV
+   agreement check. At ff_hot and a small drop the junctions, not the channels, carry most of
+   the load current, so the channel-current check only bounds it from above.
+
+Output creep after the release
+   Held at its released state, the filter leaves VBIAS 2.2% (tt), 4.0% (ss_cold) and 0.1%
+   (ff_hot) above its settled value 1 s after READY at code 63, and 3.1%, 6.4% and 0.04% at
+   code 0, against one step (0.81%). Within the 0.1 Hz corner, resized fixed devices lower the
+   ss_cold drop by at most about 30 mV: a shorter forward device takes the ff_hot corner to
+   0.125 Hz, and thin-oxide devices take the ss_cold corner to 0.097 Hz. The drop needs a gate
+   bias that tracks process and temperature, so the release row stays pending.
+
 Pseudo-resistor drop at ss_cold
    Long thick-oxide diodes (sg13_hv_pmos 0.3/10 um) met the plan's 0.2 pA zero-bias budget at
    ff_hot, but needed about 0.4 V to carry the load's 1 pA at ss_cold, against 0.09 V at

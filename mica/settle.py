@@ -15,9 +15,12 @@ BODY = Path(__file__).resolve().parents[1] / "benches" / "settle.inc"
 
 # every figure a code's run must print
 RUN_FIGURES = ("vpump_v", "vpump_drift_pct", "vreg_min_v", "vreg_mean_v", "vreg_max_v", "alpha",
-               "idd_tran_ua", "vout_v")
+               "idd_tran_ua")
+FILTER_FIGURES = ("vout_v",)
 GATE_FIGURES = tuple(f"idd_gate_code{code}_ua" for code in CODES)
 GATE_BODY = BODY.with_name("settle_gate.inc")
+FILTER_BENCH = BODY.with_name("filter_bench.inc")
+FILTER_STATE = BODY.with_name("filter_state.inc")
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 CPU = re.compile(r"^Total (?:elapsed|cpu) time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
@@ -45,6 +48,24 @@ def deck(code, header, netlist, body=BODY, start=None, state=None):
         lines.append(f".include {state}")
     lines += [f".include {body}", ".end", ""]
     return "\n".join(lines)
+
+
+def filter_deck(vpump, header, netlist):
+    """The filter block with its load at a settled pump output, released bypass held lifted."""
+    return "\n".join([
+        "MICA-LIFT output filter at the settled pump output",
+        f".include {header}",
+        f".include {netlist}",
+        f".param vpump_dc={vpump:.6g} rpump=10k",
+        ".options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14",
+        f".include {FILTER_BENCH}",
+        ".control",
+        f".include {FILTER_STATE}",
+        'echo "vout_v = $&v(pad)"',
+        "rusage totalcputime",
+        ".endc",
+        ".end",
+        ""])
 
 
 def parse_figures(log, wanted):
@@ -143,6 +164,12 @@ def agreement(runs):
     return max(spreads)
 
 
+def run_name(key):
+    if isinstance(key, tuple):
+        return f"code{key[0]}_start{key[1]:g}"
+    return f"code{key}"
+
+
 def launch(folder, name, text):
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
@@ -196,11 +223,11 @@ def main(argv=None):
     if args.starts:
         for code in CODES:
             for start in args.starts:
-                processes[(code, start)] = launch(folder, f"code{code}_start{start:g}",
+                processes[(code, start)] = launch(folder, run_name((code, start)),
                                                   deck(code, header, netlist, start=start, state=state_files[code]))
     else:
         for code in CODES:
-            processes[code] = launch(folder, f"code{code}", deck(code, header, netlist, state=state_files[code]))
+            processes[code] = launch(folder, run_name(code), deck(code, header, netlist, state=state_files[code]))
 
     runs = {}
     failed = []
@@ -209,6 +236,14 @@ def main(argv=None):
             runs[key] = finish(process, lambda text: parse_run(text, periods))
         except RunError as error:
             failed.append(str(error))
+    if not failed:
+        filters = {key: launch(folder, f"{run_name(key)}_filter", filter_deck(run["vpump_v"], header, netlist))
+                   for key, run in runs.items()}
+        for key, process in filters.items():
+            try:
+                runs[key].update(finish(process, lambda text: parse_figures(text, FILTER_FIGURES)))
+            except RunError as error:
+                failed.append(str(error))
     for message in failed:
         print(f"settle: {message}", file=sys.stderr)
     if failed:

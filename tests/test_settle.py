@@ -8,7 +8,9 @@ CASES = Path(__file__).parent / "cases" / "settle"
 
 
 def runs():
-    return {code: settle.parse_run((CASES / f"code{code}.log").read_text(), 130) for code in (0, 63)}
+    found = {code: settle.parse_run((CASES / f"code{code}.log").read_text(), 130) for code in (0, 63)}
+    found[0]["vout_v"], found[63]["vout_v"] = 6.05, 10.15
+    return found
 
 
 def gate():
@@ -17,7 +19,7 @@ def gate():
 
 def test_run_figures_and_cpu_a_period():
     run = runs()[63]
-    assert run["vout_v"] == 10.15 and run["vpump_v"] == 10.40
+    assert run["vpump_v"] == 10.40 and runs()[0]["vpump_v"] == 6.29
     assert run["cpu_period_s"] == pytest.approx(10.0)
     assert runs()[0]["cpu_period_s"] == pytest.approx(5.0)
 
@@ -41,16 +43,18 @@ def test_worst_drift_in_either_order(drifts):
 def test_missing_code_or_figure_fails():
     with pytest.raises(settle.RunError, match="codes"):
         settle.combine({63: runs()[63]}, gate())
-    text = (CASES / "code63.log").read_text().replace("vout_v = 10.15\n", "")
-    with pytest.raises(settle.RunError, match="vout_v"):
+    text = (CASES / "code63.log").read_text().replace("vpump_v = 10.40\n", "")
+    with pytest.raises(settle.RunError, match="vpump_v"):
         settle.parse_run(text, 130)
+    with pytest.raises(settle.RunError, match="vout_v"):
+        settle.parse_figures("lift_v = 0.34\nvout_v = \n", settle.FILTER_FIGURES)
     with pytest.raises(settle.RunError, match="idd_gate_code63_ua"):
         settle.parse_figures("idd_gate_code0_ua = 0.1\nidd_gate_code63_ua = \n", settle.GATE_FIGURES)
 
 
 @pytest.mark.parametrize("change, message", [
-    (("vout_v = 10.15", "vout_v = nan"), "finite"),
-    (("vout_v = 10.15", "vout_v = 10.1x"), "number"),
+    (("vpump_v = 10.40", "vpump_v = nan"), "finite"),
+    (("vpump_v = 10.40", "vpump_v = 10.4x"), "number"),
     (("alpha = 0.0008", "alpha = 0.0008\nalpha = 0.0009"), "twice"),
     (("idd_tran_ua = 6.50", "error: filter operating point is not a dc solution\nidd_tran_ua = 6.50"), "simulator"),
     (("Total elapsed time (seconds) = 1300.0", ""), "CPU"),
@@ -97,3 +101,10 @@ def test_missing_or_empty_state_fails():
         settle.parse_states(text.split("state of code 63")[0])
     with pytest.raises(settle.RunError, match="no node"):
         settle.parse_states("state of code 0\nvreg = 0.45\nstate of code 63\nxreg.gate = 0.7\n")
+
+
+def test_filter_deck_sets_the_settled_pump_output():
+    text = settle.filter_deck(10.3851234, "h.spice", "n.spice")
+    assert ".param vpump_dc=10.3851 rpump=10k" in text
+    assert text.index(f".include {settle.FILTER_BENCH}") < text.index(".control") < text.index(f".include {settle.FILTER_STATE}")
+    assert 'echo "vout_v = $&v(pad)"' in text
