@@ -1,5 +1,5 @@
 * pump and phase generator from a stiff input: alpha, input load, phase generator supply
-.param clock_start=10u supply_start=0 run_at=11.2u
+.param clock_start=1u supply_start={vdd} run_at=2.2u
 .include ../build/taps/vreg.inc
 .include pump_load.inc
 .param vin={code < 32 ? vreg_code0 : vreg_code63}
@@ -14,7 +14,7 @@ vinput input_source 0 {vin}
 rinput input_source vreg 10
 cinput vreg 0 0.4n
 
-* phases start once the supply is up, bypass released
+* phases start from the safe state on a clock edge, bypass released
 vrun run_source 0 pwl(0 0 {run_at} 0 {run_at + 2n} {vdd})
 rrun run_source run 1k
 vbyp byp 0 0

@@ -168,6 +168,35 @@ MOS capacitor in the delay cell
    that region. The capacitor is now an 18 fF cap_cmim, which is linear and has no gate leakage
    in power-down.
 
+Pump pre-charge one stage high
+   The pump bench pre-charged node k to VREG (1 + k/(1 + alpha)), its level with its pumping
+   line high, but under ``uic`` both lines start low, so the chain held one VREG step too many.
+   VPUMP rose to about 15 VREG at the first line edge and drained back into VREG over more than
+   100 periods, which showed as an output above 14 VREG at code 0, a negative input current
+   and a result that depended on the start. Node k now starts at VREG (1 + (k - 1)/(1 + alpha))
+   with VPUMP at the top step.
+
+Scrambled first step of a pump run
+   At ff_hot a start that did not match the line state gave a first accepted point far from
+   the pre-charge (PV at 0.9 V, BO at -1 V, a well 4 V low), and VPUMP fell to 5.2 V within
+   100 ns before climbing back at the chain's slow rate, which looked like a second operating
+   state. Runs now start at full supply with the pump on the line-low staircase, the other
+   blocks in their operating point and RUN low, so the phases start from the safe state.
+
+Floating well in the bootstrapped switch
+   The well and the gate's off level were picked by a pair gated from in and out. During the
+   transfer in equals out, so the well stayed at out's high level and drifted by leakage. The
+   transfer overdrive was only 0.9 VDD - VREG (0.23 V at ss_cold, code 63), and the output
+   sagged to 10.25 V. The well and the clamp pair now sit on out, which is never below in once
+   the pump runs (10.35 V). During a start from zero the in-to-well junction can conduct while
+   in is above out, which loses some current to the substrate through the parasitic pnp; that
+   is not modelled.
+
+Clamp node overstress at the line edge
+   With the well on out, x falls with A just before out steps up by VREG, and out - x reached
+   1.654 V at ff_hot, code 63. The clamp diode was widened from 0.3 um to 1 um so x follows the
+   step (peak 1.445 V).
+
 Switch-cell clamp node left behind at start-up
    In the bootstrapped switch, the clamp node x is only tied to the well node w while the gate is
    pushed down. During a cold start w rises every cycle and x was left up to 1.9 V below it,

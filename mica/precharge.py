@@ -7,7 +7,8 @@ cells' wells, gates and clamp nodes would start far below their terminals. The l
 written here set every such node from bench parameters:
 
   pre_vreg   regulated input at the start
-  pre_alpha  parasitic ratio of the no-load staircase, node k at pre_vreg (1 + k/(1 + pre_alpha))
+  pre_alpha  parasitic ratio of the no-load staircase: with both pumping lines low, node k
+             sits at pre_vreg (1 + (k - 1)/(1 + pre_alpha)) and VPUMP at the top step
   pre_scale  factor on the staircase (1.03 starts 3% high)
   pre_drop   VPUMP minus VBIAS
   pre_lift   hold-off rail above VPUMP
@@ -56,8 +57,11 @@ def expressions(library, instances):
     for path, model, nets in found:
         if model == "mica_pump":
             values[nets["vreg"]] = "pre_vreg"
+            # both lines start low, so each node sits one step below its line-high level
+            nodes = internal_nets(library, model, path)
             for k in range(1, STAGES + 1):
-                values[f"{path}.n{k}"] = stage(k)
+                if f"{path}.n{k}" in nodes:
+                    values[f"{path}.n{k}"] = stage(k - 1)
             values[nets["vpump"]] = stage(STAGES)
     if not values:
         raise NetlistError("no mica_pump below the top instances")

@@ -65,10 +65,11 @@ def test_precharge_staircase_cells_and_cap_nodes():
     instances = [("xpump", "mica_pump", ["vreg", "pv", "nv", "ae", "be", "ao", "bo", "vpump", "0"])]
     values = precharge.expressions(library, instances)
     assert values["vreg"] == "pre_vreg"
-    assert values["xpump.n1"] == "pre_scale*pre_vreg*(1 + 1/(1 + pre_alpha))"
+    assert values["xpump.n1"] == "pre_scale*pre_vreg*(1 + 0/(1 + pre_alpha))"
     assert values["vpump"] == "pre_scale*pre_vreg*(1 + 13/(1 + pre_alpha))"
     # gate and well of a switch at its higher terminal, clamp node below it
     assert values["xpump.xsw1.w"] == values["xpump.n1"] == values["xpump.xsw1.g"]
+    assert "xpump.n13" not in values
     assert values["xpump.xsw2.w"] == values["vpump"]
     assert values["xpump.xsw2.x"] == values["vpump"] + " - 0.5"
     # the hidden node of each cap_cmim follows its first pin, and only where that pin is set
