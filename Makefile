@@ -31,11 +31,12 @@ taps: rtl generated
 CIRCUITS := $(wildcard circuits/*.spice)
 BENCH_FILES := $(wildcard benches/*.sp benches/*.inc)
 NETLIST_TOOLS := mica/stress.py mica/gatecurrent.py
-GATE_OFF := pump settle settle_gate wake stress retn regdc
-GATE_ON := regdc settle settle_gate
+GATE_OFF := settle_gate regdc
+GATE_ON := settle_gate regdc
+GATE_TRAN := pump settle wake stress retn
 PRECHARGE := pump settle retn
 GENERATED := build/taps/vreg.inc \
-	$(GATE_OFF:%=build/gate/%_off.inc) $(GATE_ON:%=build/gate/%_on.inc) \
+	$(GATE_OFF:%=build/gate/%_off.inc) $(GATE_ON:%=build/gate/%_on.inc) $(GATE_TRAN:%=build/gate/%_tran.inc) \
 	$(PRECHARGE:%=build/precharge/%.inc) \
 	build/probes/stress_probes.inc build/probes/retn_probes.inc build/probes/reenable_probes.inc
 
@@ -49,6 +50,12 @@ build/gate/%_off.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
 
 build/gate/%_on.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
 	$(PYTHON) -m mica.gatecurrent --bench $< --value 1 --out $@
+
+build/gate/%_tran.inc: benches/%.sp $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
+	$(PYTHON) -m mica.gatecurrent --bench $< --value 0 --transient --out $@
+
+build/gate/%_tran.inc: benches/%.inc $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
+	$(PYTHON) -m mica.gatecurrent --bench $< --value 0 --transient --out $@
 
 build/gate/%_off.inc: benches/%.inc $(CIRCUITS) $(BENCH_FILES) $(NETLIST_TOOLS)
 	$(PYTHON) -m mica.gatecurrent --bench $< --value 0 --out $@

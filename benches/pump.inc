@@ -28,7 +28,7 @@ rleak vpump 0 10t
 
 .control
 if gate_switch eq 0
-.include ../build/gate/pump_off.inc
+.include ../build/gate/pump_tran.inc
 end
 save v(vpump) v(vreg) vinput#branch vsupply#branch
 tran $&tran_step 72u uic

@@ -28,7 +28,7 @@ xdut vdd vss clk vref en c0 c1 c2 c3 c4 c5 vbias ready mica_lift
 .include ../build/probes/retn_saves.inc
 .save v(xdut.xcore.vpump) v(vbias) v(ready) v(en)
 .control
-.include ../build/gate/retn_off.inc
+.include ../build/gate/retn_tran.inc
 tran 100n $&stop_time 0 2m uic
 let gap = abs(v(xdut.xcore.vpump) - v(vbias))
 let gap_max_v = vecmax(gap)

@@ -33,7 +33,7 @@ xdut vdd vss clk vref en run byp bleed c0 c1 c2 c3 c4 c5 vbias mica_core
 .ic v(pad)={vpump_start - 0.2}
 
 .control
-.include ../build/gate/settle_off.inc
+.include ../build/gate/settle_tran.inc
 save v(xdut.vpump) v(xdut.vreg) vsupply#branch
 tran 100n $&stop_time uic
 

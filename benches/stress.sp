@@ -24,7 +24,7 @@ xdut vdd vss clk vref en run byp bleed c0 c1 c2 c3 c4 c5 vbias mica_core
 .include ../build/probes/stress_saves.inc
 .save v(xdut.vpump) v(vbias)
 .control
-.include ../build/gate/stress_off.inc
+.include ../build/gate/stress_tran.inc
 tran 100n 310u uic
 let gap = abs(v(xdut.vpump) - v(vbias))
 let gap_max_v = vecmax(gap)

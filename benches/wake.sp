@@ -20,7 +20,7 @@ rc5 code_source c5 1k
 xdut vdd vss clk vref en c0 c1 c2 c3 c4 c5 vbias ready mica_lift
 
 .control
-.include ../build/gate/wake_off.inc
+.include ../build/gate/wake_tran.inc
 save v(vbias) v(pad) v(ready) v(en) v(xdut.xcore.vpump) v(xdut.xcore.vreg) v(xdut.byp) v(xdut.run) vsupply#branch
 tran 100n 1.15m uic
 let vdd_half = v(en)[length(v(en)) - 1] / 2

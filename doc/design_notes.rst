@@ -245,3 +245,13 @@ Whole-circuit runs that stop with "timestep too small"
    current stays on in every DC, AC, noise and leakage figure; the settle bench adds the gate
    current of the blocks an operating point can hold to its supply current, and the long runs
    compare the pump with gate current on and off.
+
+Whole-macro runs that still stopped with gate current off
+   With gate current alone switched off, the settle runs at code 63 stopped on a NaN at 35 us
+   (tt) and 83 us (ff_hot), the wake at 250 us (tt), and the returns from power-down at ff_hot
+   11 us to 27 us after enable, while the code 0 and ss_cold runs went through. The same tt
+   settle deck with gate-induced drain leakage (swgidl) and impact ionisation (swimpact) also
+   switched off ran past the stop. The transient lists (build/gate/*_tran.inc) therefore switch
+   all three PSP branches off. All three are leakage or breakdown currents, far below the pump's
+   microamperes, and the pump_gate and pump_fine long runs compare the pump with all three on
+   and off at the same 1 ns steps. DC, AC, noise and leakage figures keep all three on.

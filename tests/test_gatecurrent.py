@@ -139,3 +139,35 @@ def test_unknown_card_stops_the_run(tmp_path):
     with pytest.raises(RuntimeError):
         gmid.run_ngspice(tmp_path, "run.sp")
     assert "after the list" not in (tmp_path / "run.log").read_text()
+
+
+def test_transient_list_switches_three_branches_and_checks_all():
+    text = gatecurrent.fragment(["c:sg13g2_hv_pmos_psp"], 0, "test", gatecurrent.TRANSIENT_SWITCHES)
+    lines = text.splitlines()
+    assert lines[1:4] == ["altermod c:sg13g2_hv_pmos_psp swigate=0", "altermod c:sg13g2_hv_pmos_psp swgidl=0",
+                          "altermod c:sg13g2_hv_pmos_psp swimpact=0"]
+    assert ("let gate_cards_set = gate_cards_set + ((@c:sg13g2_hv_pmos_psp[swigate] eq 0) and "
+            "(@c:sg13g2_hv_pmos_psp[swgidl] eq 0) and (@c:sg13g2_hv_pmos_psp[swimpact] eq 0))") in lines
+
+
+def test_transient_list_needs_value_zero(tmp_path):
+    with pytest.raises(NetlistError, match="value 0"):
+        gatecurrent.main(["--bench", str(CASES / "gate_bench.sp"), "--value", "1", "--transient",
+                          "--library", str(CASES / "gate_cells.spice"), "--circuits", str(CASES),
+                          "--out", str(tmp_path / "x.inc")])
+
+
+@pytest.mark.skipif(not ngspice_ready(), reason="needs ngspice and the SG13G2 kit")
+def test_transient_list_in_ngspice(tmp_path):
+    from mica import gmid
+
+    names = ["x1:sg13g2_lv_nmos_psp"]
+    (tmp_path / "gate.inc").write_text(gatecurrent.fragment(names, 0, "test", gatecurrent.TRANSIENT_SWITCHES))
+    deck = "\n".join([
+        "gate switch check", ".lib cornerMOSlv.lib mos_tt",
+        "x1 out in 0 0 sg13_lv_nmos w=1u l=0.13u", "vin in 0 0.6", "vout out 0 0.6",
+        ".control", "altermod x1:sg13g2_lv_nmos_psp swgidl=1", ".include gate.inc", "op",
+        "let gidl = @x1:sg13g2_lv_nmos_psp[swgidl]", 'echo "gidl = $&gidl"', ".endc", ".end", ""])
+    (tmp_path / "run.sp").write_text(deck)
+    log = gmid.run_ngspice(tmp_path, "run.sp")
+    assert "gidl = 0" in log and "gate_off_cards = 1" in log
