@@ -217,6 +217,8 @@ def write_record(records, path):
             lines += [f"Run {run['where']}, CPU {cpu}: {shown or 'no figure printed'}.", ""]
         if not record["runs"]:
             lines += ["No run folder was written.", ""]
+        if info.get("note"):
+            lines += [f"Note: {info['note']}", ""]
         for failure in record["failures"]:
             lines += [f"Failure: {failure}", ""]
     missing = [case.name for case in CASES if case.name not in {record["name"] for record in records}]

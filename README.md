@@ -35,39 +35,52 @@ supply; only the capacitors and the n-well junctions hold the high voltage.
 
 ## Results
 
-Figures from `signoff run signoff/mica_lift.toml` on the schematics (no layout is drawn yet),
-worst case over the corners tt, ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C).
+Figures from `signoff run signoff/mica_lift.toml` (CI) on the schematics, no layout being drawn
+yet, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C). Each row
+names the worst corner. The whole-circuit figures come from transients with the PSP gate-current,
+gate-induced drain leakage and impact-ionisation branches off (see Verification).
 
-| figure | limit | value | corner | source | run |
-|---|---|---|---|---|---|
-| regulator phase margin | at least 55 deg | 67.4 deg | ff_hot, code 0 | schematic | bench loop |
-| regulator start-up | at most 100 us | 34.6 us | ss_cold | schematic | bench regstart |
-| filter corner | at most 0.1 Hz | 0.078 Hz | ff_hot | schematic | bench filter |
-| output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms | ff_hot | schematic | bench noise |
-| power-down current (stretch) | at most 100 nA | 268 nA, missed | ff_hot | schematic | bench powerdown |
-| VREG against target, codes 0 and 63 | at most 0.5% (own row) | 0.19% | ff_hot | schematic | bench regdc |
-| hold-off lift above VPUMP | 0.3 V to 0.5 V (own rows) | 0.31 V to 0.47 V | ss_cold, ff_hot | schematic | bench filter |
-| enable to bypass release | 1024 us to 1030 us (own row) | 1026.2 us | tt | RTL in d_cosim with kit buffers | bench seqio |
-| output at codes 0 and 63, supply current, wake | see the specification | not measured | | | pending, see below |
-| step law, start-up, model agreement, logic and flow rows | see the specification | not measured | | | pending, parts not built |
+RESULTS_TABLE
 
-The whole-circuit transients (benches settle, wake, stress, retn, run63 and pump) are written
-but do not yet run reliably: runs of the pump with its phase generator stop with "timestep too
-small" 10 ns to 14 ns after a clock edge, after 2 us to 91 us, unless the truncation tolerance
-is tightened, and at tolerances that keep the regulator right a clock period of the whole macro
-costs 7.5 s to 14 s of CPU. They are kept out of CI in
-`benches/long.toml` and listed in `signoff/pending`; doc/design_notes.rst records what was tried.
+## Verification
+
+Every block bench runs at the three corners in CI. The pump bench drives the pump and its phase
+generator from a stiff VREG with 0.4 nF of decoupling at the VREG of codes 0 and 63 and prints
+the parasitic ratio, the input resistance and capacitance (kept in `benches/pump_load.inc` for
+the loop, regulator and settle benches) and the phase generator's supply current. The settle
+bench runs the whole macro at codes 0 and 63 as two ngspice processes: the pump starts on the
+no-load staircase of its corner, the regulator, bias and divider in their loaded operating
+point, and the macro runs 130 clock periods with the bypass released. VBIAS is then the
+operating point of the filter block at the settled VPUMP with the load, and the supply current
+adds the gate current of the regulator, bias and divider measured at the same code.
+
+PSP's gate-current branch returns NaN in ngspice's Newton iterations, and the kit's models have
+no Newton limiting, so whole-circuit and pump transients switch gate current, gate-induced drain
+leakage and impact ionisation off in every model card. `mica/gatecurrent.py` writes the list
+into `build/gate/` from the netlist and the run reads every card back. Every DC, AC, noise and
+leakage figure keeps the three branches on; `regdc` holds the shift of VREG with gate current off
+under 0.1% at every corner. Every simulation runs with gear integration, trtol=1 and 1 fF from
+every node to ground (cshunt), which is the schematics' wire-load floor
+(`signoff/parts/mica_cells.toml`). Transients start under `uic` from the pre-charge that
+`mica/precharge.py` writes for every pump node, switch-cell gate and clamp node, filter node and
+cap_cmim internal node.
+
+The wake, the cold-start stress, the returns from power-down, the 3% high and low settle
+agreement and the pump with every PSP branch on are too long for CI. `make long` runs them and
+writes `doc/long_runs.rst`, failures included; `make taps` places the divider taps from the
+settled transfer of the whole macro at the three corners.
 
 ## Getting started
 
 ```
-make run     # settled code-63 simulation at tt, prints VBIAS (benches/run63.sp)
+make all     # sequencer build and the generated bench fragments in build/
 make test    # unit tests and the sequencer's Icarus bench
+make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a clock period
 ```
 
-`make run` does not complete yet: the run stops with "timestep too small" after 20 us to 70 us
-of the 320 us it needs. `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints the CPU time of every bench run and the pending list.
+`make run` takes RUN_TIME. `.ci/run` installs what it needs, runs `make all` and `make test`,
+then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
+run, their total and the pending list.
 
 ## Sign-off
 
@@ -81,9 +94,9 @@ from the project's lock.
 | folder | contents |
 |---|---|
 | circuits | one SPICE subcircuit a block; `mica_core` is the analog top, `mica_lift` adds the sequencer |
-| benches | ngspice decks; `benches/long.toml` holds the whole-circuit transients |
+| benches | ngspice decks; `benches/long.toml` holds the runs too long for CI |
 | rtl, tb | the sequencer and its Icarus bench |
-| mica | Python: gm/ID tables, divider taps, stress probes, CPU-time report |
-| signoff | sign-off configuration, locked limits and the pending list |
-| doc | design review table and design notes |
+| mica | Python: gm/ID tables, divider taps, settle bench, gate-current lists, pre-charge, stress probes, long-run record, CPU-time report |
+| signoff | sign-off configuration, locked limits, shared parts and the pending list |
+| doc | design review table, design notes and the long-run record |
 | tests | unit tests, with their inputs in tests/cases |
