@@ -222,9 +222,24 @@ Phase lines kicked above VDD
 Simulator tolerances
    Loosening chgtol to 1e-11 or vntol to 1e-5 made the whole circuit run five times faster but
    let VREG sag by 10% over 12 us, against a reference run at reltol 1e-4. The regulator's
-   high-gain nodes need the default vntol and chgtol, so the benches keep them, and a
-   whole-circuit run costs about 7.5 s of CPU a clock period. The settle, wake, stress and return
-   benches are therefore not yet part of CI.
+   high-gain nodes need the default vntol and chgtol, so every simulation keeps them.
+
+Settle runs that read back the regulator's start
+   A settle run that ramped the supply from zero left VREG 8% high at code 63 and 11% high at
+   code 0 after 20 periods, because the regulator was still recovering from its start when the
+   phases began. The settle bench now first takes the operating point of the regulator, its
+   bias and the divider at the code with the pump's measured input resistance as load, and the
+   transient starts at full supply from that state, with the pump and filter pre-charged and the
+   phase generator starting from zero with RUN low. The phase generator's own held state is not
+   used, because that operating point does not converge at ss_cold.
+
+Taps from the settled transfer
+   The first taps followed a placeholder law. ``make taps`` now runs the settle bench at the
+   three corners and places the 64 taps so that each code's VREG lies midway between the VREG
+   that each corner would need, which centres the corner spread of the pump gain and of the
+   filter drop (0.38 V to 0.41 V at ss_cold against 0.01 V to 0.02 V at ff_hot). Before the
+   move the settled output was 5.82 V to 6.14 V at code 0 and 9.82 V to 10.21 V at code 63; the
+   move shifted VREG by +0.18% at code 0 and -0.27% at code 63.
 
 Whole-circuit runs that stop with "timestep too small"
    Runs of the pump with its phase generator, and of the whole macro, stopped with "timestep too
