@@ -60,4 +60,5 @@ set supply_on_value = "$&supply_on"
 op
 let idd_gate_code63_ua = 1e6 * ($supply_on_value + i(vsupply))
 echo "idd_gate_code63_ua = $&idd_gate_code63_ua"
+rusage totalcputime
 .endc
