@@ -164,15 +164,22 @@ def case_record(folder):
         for log in logs:
             text = log.read_text(errors="replace")
             seconds = run_cpu(text)
+            cpu = cpu + seconds if seconds is not None and cpu is not None else None
+            if "simulation(s) aborted" in text:
+                # a stopped transient leaves its measures at zero, so none of its figures is kept
+                record["failures"].append(f"{run.name}: the transient stopped before its end, figures not kept")
+                figures["stopped"] = True
+                continue
             if seconds is None:
                 cause = [line.strip() for line in text.splitlines() if "too small" in line.lower() or "error" in line.lower()]
                 record["failures"].append(f"{run.name}: the run did not finish" + (f" ({cause[0]})" if cause else ""))
-            cpu = cpu + seconds if seconds is not None and cpu is not None else None
             if not command.exists():
                 figures.update(run_figures(text))
         if command.exists():
             figures.update(run_figures(command.read_text(errors="replace")))
-        record["runs"].append({"where": run.name, "figures": figures, "cpu": cpu if logs else None})
+        stopped = figures.pop("stopped", False)
+        record["runs"].append({"where": run.name, "figures": {} if stopped else figures,
+                               "cpu": cpu if logs else None, "stopped": stopped})
     try:
         record["rows"] = read_rows(sim)
     except RecordError as error:
@@ -189,9 +196,9 @@ def write_record(records, path):
         "Long runs",
         "=========",
         "",
-        "Whole-circuit transients too long for CI, run by ``make long`` on the schematics with",
-        "PSP gate current off (see the verification section of the datasheet) and recorded here",
-        "by ``python3 -m mica.longruns record``. This file is generated, so edit the script, not the file.",
+        "Whole-circuit transients too long for CI, run by ``make long`` on the schematics with the",
+        "PSP branches of the transient list off (README, Verification) and recorded here by",
+        "``python3 -m mica.longruns record``. This file is generated, so edit the script, not the file.",
         "",
     ]
     for record in records:
@@ -214,6 +221,8 @@ def write_record(records, path):
         for run in record["runs"]:
             cpu = "not printed" if run["cpu"] is None else f"{run['cpu']:.0f} s"
             shown = ", ".join(f"{name} {format_value(value)}" for name, value in sorted(run["figures"].items()))
+            if run.get("stopped"):
+                shown = "stopped before its end, no figure kept"
             lines += [f"Run {run['where']}, CPU {cpu}: {shown or 'no figure printed'}.", ""]
         if not record["runs"]:
             lines += ["No run folder was written.", ""]

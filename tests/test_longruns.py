@@ -20,7 +20,8 @@ def test_case_record_keeps_figures_cpu_and_failures():
     record = longruns.case_record(CASES / "stress")
     assert [run["where"] for run in record["runs"]] == ["ff_hot_code_0.0", "ss_cold_code_0.0"]
     stopped, finished = record["runs"]
-    assert stopped["figures"] == {} and stopped["cpu"] is None
+    # the stopped run printed a zero gap and a cpu line, neither of which is a result
+    assert stopped["figures"] == {} and stopped["stopped"]
     assert finished["figures"]["lv_max_v"] == 1.31 and finished["cpu"] == 2900.5
     assert record["rows"][0] == ("stress_devices", "ss_cold code=0.0", "1.31", "V")
     assert any("timestep too small" in line for line in record["failures"])
@@ -33,7 +34,7 @@ def test_record_says_what_ran_what_failed_and_what_did_not(tmp_path):
     text = path.read_text()
     assert "commit abc1234" in text and "stopped with exit status 1" in text
     assert "Run ss_cold_code_0.0, CPU 2900 s:" in text and "lv_max_v 1.31" in text
-    assert "Run ff_hot_code_0.0, CPU not printed: no figure printed." in text
+    assert "Run ff_hot_code_0.0, CPU 50 s: stopped before its end, no figure kept." in text
     assert "Failure:" in text
     assert "wake: not run" in text and "agreement: not run" in text
 

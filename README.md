@@ -40,7 +40,39 @@ yet, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V
 names the worst corner. The whole-circuit figures come from transients with the PSP gate-current,
 gate-induced drain leakage and impact-ionisation branches off (see Verification).
 
-RESULTS_TABLE
+The figures are from the CI run of commit 5d39b59 on a fresh clone (`signoff run`, schematic,
+blocks as transistors).
+
+| figure | limit | value | corner | run |
+|---|---|---|---|---|
+| output at code 0, settled | 5.70 V to 6.30 V | 6.001 V, 5.835 V, 6.153 V | tt, ss_cold, ff_hot | settle |
+| output at code 63, settled | 9.50 V to 10.50 V | 10.001 V, 9.798 V, 10.188 V | tt, ss_cold, ff_hot | settle |
+| supply current, code 63 | at most 12 uA | 5.82 uA (transient 5.82 uA, gate current 0.3 nA) | tt | settle |
+| supply current, code 63, other corners | none | 4.93 uA, 7.53 uA | ss_cold, ff_hot | settle |
+| VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7404 V, 0.7418 V, 0.7432 V | tt | settle |
+| VPUMP drift in the last 20 of 130 periods (own row) | at most 0.02% | 0.031%, missed | tt | settle |
+| pump parasitic ratio alpha, codes 0 and 63 | none | 0.019 and 0.015, 0.017 and 0.018, 0.024 and 0.020 | tt, ss_cold, ff_hot | pump |
+| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 306 and 328 kohm, 303 and 333 kohm, 279 and 310 kohm | tt, ss_cold, ff_hot | pump |
+| phase generator supply with the pump, code 63 | none | 2.56 uA, 2.09 uA, 3.34 uA | tt, ss_cold, ff_hot | pump |
+| regulator phase margin | at least 55 deg | 75.7 deg | ff_hot, code 0 | loop |
+| regulator start-up | at most 100 us | 87.6 us | ss_cold | regstart |
+| VREG peak at enable and bleed fall (own row) | at most 2% | 0.73% | ss_cold, code 0 | regstart |
+| VREG shift with gate current off (own row) | at most 0.1% | 0.008% | ff_hot | regdc |
+| VREG against target (own row) | at most 0.5% | 0.18% | ff_hot | regdc |
+| filter corner | at most 0.1 Hz | 0.078 Hz | ff_hot | filter |
+| hold-off lift above VPUMP (own rows) | 0.3 V to 0.5 V | 0.306 V to 0.440 V | ss_cold, ff_hot | filter |
+| output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms | ff_hot | noise |
+| VBIAS at READY, code 0 after code 63 (own row) | at most 5% | 3.29% | ss_cold | reenable |
+| largest sg13_lv voltage in the filter block (own row) | at most 1.65 V | 1.46 V | ff_hot | reenable |
+| output 1 s after READY against its DC value (own row) | at most 0.81% | 6.42%, missed | ss_cold, code 0 | release |
+| phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 1.99, 0.43, 6.52, 12.4 ns | ff_hot | phasegen |
+| enable to bypass release (own row) | 1024 us to 1030 us | 1026.2 us | tt | seqio |
+| power-down current (stretch) | at most 100 nA | 197 nA, missed | ff_hot | powerdown |
+| step law, start-up, model agreement, logic and flow rows | see the specification | not measured | | pending, parts not built |
+
+The wake, the returns from power-down and the settle agreement have no figure yet, and the
+cold-start stress run holds an unexplained figure on one node; doc/long_runs.rst records each
+run with its commit, failures included, and signoff/pending lists every open row.
 
 ## Verification
 
@@ -78,7 +110,9 @@ make test    # unit tests and the sequencer's Icarus bench
 make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a clock period
 ```
 
-`make run` takes RUN_TIME. `.ci/run` installs what it needs, runs `make all` and `make test`,
+`make run` takes about 25 minutes on an idle machine: two ngspice processes run side by side, each
+about 1,500 s to 2,100 s of CPU for 130 clock periods (12 s to 16 s a period, the higher figures on
+a loaded machine), after a regulator operating point of a few seconds. `.ci/run` installs what it needs, runs `make all` and `make test`,
 then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
 run, their total and the pending list.
 
