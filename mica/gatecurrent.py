@@ -8,8 +8,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from mica.stress import (NetlistError, default_libraries, flatten, logical_lines, read_library,
-                         split_positional, tokenize)
+from mica.stress import (NetlistError, flatten, logical_lines, project_library, split_positional, tokenize,
+                         write_generated)
 
 # the kit scopes each model card to its device subcircuit, so a card is named by instance path
 MODEL_CARDS = {
@@ -116,18 +116,12 @@ def main(argv=None):
     if args.transient and args.value != 0:
         raise NetlistError("--transient switches branches off, so it needs --value 0")
 
-    circuits = sorted(Path(args.circuits).glob("*.spice"))
-    if not circuits:
-        raise NetlistError(f"no .spice files in {args.circuits}")
-    libraries = default_libraries() if args.library is None else args.library
-    library = read_library(list(libraries) + circuits)
+    library = project_library(args.circuits, args.library)
     names = model_names(library, top_instances(args.bench, library))
 
     command = "python3 -m mica.gatecurrent " + " ".join(argv if argv is not None else sys.argv[1:])
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
     switches = TRANSIENT_SWITCHES if args.transient else ("swigate",)
-    out.write_text(fragment(names, args.value, command, switches))
+    out = write_generated(args.out, fragment(names, args.value, command, switches))
     print(f"{len(names)} models written to {out}")
     return 0
 

@@ -16,10 +16,9 @@ written here set every such node from bench parameters:
 
 import argparse
 import sys
-from pathlib import Path
 
 from mica.gatecurrent import top_instances
-from mica.stress import NetlistError, default_libraries, elements, read_library
+from mica.stress import NetlistError, elements, project_library, write_generated
 
 STAGES = 13
 
@@ -105,17 +104,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    circuits = sorted(Path(args.circuits).glob("*.spice"))
-    if not circuits:
-        raise NetlistError(f"no .spice files in {args.circuits}")
-    libraries = default_libraries() if args.library is None else args.library
-    library = read_library(list(libraries) + circuits)
+    library = project_library(args.circuits, args.library)
     values = expressions(library, top_instances(args.bench, library))
 
     command = "python3 -m mica.precharge " + " ".join(argv if argv is not None else sys.argv[1:])
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(fragment(values, command))
+    out = write_generated(args.out, fragment(values, command))
     print(f"{len(values)} initial conditions written to {out}")
     return 0
 

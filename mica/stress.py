@@ -342,6 +342,22 @@ def default_libraries():
     return [cells] if cells.exists() else []
 
 
+def project_library(circuits_folder, extra=None):
+    """The project's subcircuits with the kit's standard cells, or with the extra files given."""
+    circuits = sorted(Path(circuits_folder).glob("*.spice"))
+    if not circuits:
+        raise NetlistError(f"no .spice files in {circuits_folder}")
+    libraries = default_libraries() if extra is None else extra
+    return read_library(list(libraries) + circuits)
+
+
+def write_generated(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mica.stress", description=__doc__)
     parser.add_argument("--top", required=True)
@@ -354,11 +370,7 @@ def main(argv=None):
     parser.add_argument("--library", action="append", help="extra subcircuit file (default: kit standard cells)")
     args = parser.parse_args(argv)
 
-    circuits = sorted(Path(args.circuits).glob("*.spice"))
-    if not circuits:
-        raise NetlistError(f"no .spice files in {args.circuits}")
-    libraries = default_libraries() if args.library is None else args.library
-    library = read_library(list(libraries) + circuits)
+    library = project_library(args.circuits, args.library)
     nets = bench_nets(args.bench, args.instance) if args.bench else None
     devices = flatten(library, args.top.lower(), args.instance, nets, args.ground)
 
