@@ -1,5 +1,4 @@
 * return from a power-down at code 63, re-enabled at the run's code
-.param code=63
 .param clock_start={off_time} supply_start=0 enable_at={off_time + 10u}
 .param vout_target={6.0*pwr(10, 0.0704*code/20)}
 .include ../build/taps/vreg.inc

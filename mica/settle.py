@@ -29,7 +29,7 @@ STATE = re.compile(r"^state of code (\d+)\s*$", re.MULTILINE)
 STATE_LINE = re.compile(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)\s*$")
 
 # mica_core's own nets that the gate-current deck names at its top level
-CORE_NETS = ("ibias", "fb", "pv", "nv", "ae", "be", "ao", "bo", "abyp", "bbyp", "lift")
+CORE_NETS = ("ibias", "fb")
 
 
 class RunError(RuntimeError):
@@ -41,9 +41,8 @@ def deck(code, header, netlist, body=BODY, start=None, state=None):
              f".include {header}",
              f".include {netlist}"]
     if code is not None:
-        lines.append(f".param code={code}")
-    if start is not None:
-        lines.append(f".param start={start}")
+        # the body sets no code or start of its own, so these are the only definitions
+        lines.append(f".param code={code} start={1 if start is None else start}")
     if state is not None:
         lines.append(f".include {state}")
     lines += [f".include {body}", ".end", ""]

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -67,7 +68,9 @@ def test_garbled_run_fails(change, message):
 
 def test_deck_names_its_code_and_start():
     text = settle.deck(63, "h.spice", "n.spice", start=1.03)
-    assert ".param code=63" in text and ".param start=1.03" in text
+    assert ".param code=63 start=1.03" in text
+    assert ".param code=0 start=1" in settle.deck(0, "h.spice", "n.spice")
+    assert not re.search(r"^\.param[^\n]*\b(start|code)=[0-9]", settle.BODY.read_text(), re.MULTILINE)
     assert text.splitlines()[0] == "MICA-LIFT settled output at code 63"
     assert ".param code" not in settle.deck(None, "h", "n", body=settle.GATE_BODY)
 
