@@ -1,6 +1,6 @@
 * settled pump at one code: pump and filter on the no-load staircase, every other block in
 * its loaded operating point, bypass released
-.param clock_start=1u supply_start={vdd} run_at=2u periods=130
+.param clock_start=1u supply_start={vdd} run_at=2u periods=100
 .param stop_time={run_at + periods*1u}
 .include ../build/taps/vreg.inc
 .include pump_load.inc

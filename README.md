@@ -82,7 +82,7 @@ the parasitic ratio, the input resistance and capacitance (kept in `benches/pump
 the loop, regulator and settle benches) and the phase generator's supply current. The settle
 bench runs the whole macro at codes 0 and 63 as two ngspice processes: the pump starts on the
 no-load staircase of its corner, the regulator, bias and divider in their loaded operating
-point, and the macro runs 130 clock periods with the bypass released. VBIAS is then the
+point, and the macro runs 100 clock periods with the bypass released (130 in the CI run below). VBIAS is then the
 operating point of the filter block at the settled VPUMP with the load, and the supply current
 adds the gate current of the regulator, bias and divider measured at the same code.
 
@@ -110,9 +110,12 @@ make test    # unit tests and the sequencer's Icarus bench
 make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a clock period
 ```
 
-`make run` takes about 25 minutes on an idle machine: two ngspice processes run side by side, each
-about 1,500 s to 2,100 s of CPU for 130 clock periods (12 s to 16 s a period, the higher figures on
-a loaded machine), after a regulator operating point of a few seconds. `.ci/run` installs what it needs, runs `make all` and `make test`,
+`make run` takes about 20 minutes on an idle machine: two ngspice processes run side by side, each
+about 1,400 s to 1,900 s of CPU for 100 clock periods (14 s to 16 s a period measured on a loaded
+machine in the CI runs), after a regulator operating point of a few seconds. The CI run of commit
+463064c took 32 minutes on 8 cores with four other simulations running beside it, and 15,306 s of
+CPU, of which the settle bench took 11,236 s at 130 periods; the settle runs were cut to 100
+periods so that a 2-core machine stays within CI's 120 minutes. `.ci/run` installs what it needs, runs `make all` and `make test`,
 then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
 run, their total and the pending list.
 
