@@ -111,25 +111,17 @@ Note: Every run finished. The largest sg13_lv pair is the drain-source of xbias.
 agreement: settle from pre-charges 3% high and 3% low
 -----------------------------------------------------
 
-Bench ``agreement`` at tt, commit c087855, started 2026-12-20 05:52 UTC, ended 2026-12-20 06:35 UTC, stopped with exit status 1.
+Bench ``agreement`` at tt, commit 82c75a9, started 2026-12-20 07:58 UTC, ended 2026-12-20 08:27 UTC, stopped with exit status 1.
 
-Run tt, CPU not printed: stopped before its end, no figure kept.
+==============================  ==================  ============  ======
+row                             where               value         unit
+==============================  ==================  ============  ======
+settle_agreement                tt                  1.96437       %
+==============================  ==================  ============  ======
 
-Note: Run with the gate-current-only list; the code 63 runs stopped on a NaN, as the settle runs of that commit did. Not rerun in this session.
+Run tt, CPU 6791 s: start_spread_pct 1.96437, vout_code0_start0p97_v 5.98435, vout_code0_start1p03_v 6.01157, vout_code63_start0p97_v 9.91755, vout_code63_start1p03_v 10.1143.
 
-Failure: agreement tt: the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see /work/longrun2/build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
-
-Failure: row settle_agreement, not measured: 1 of 1 runs gave no value: at tt, the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see /work/longrun2/build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
-
-Failure: tt: the transient stopped before its end, figures not kept
-
-Failure: tt: the transient stopped before its end, figures not kept
-
-Failure: tt: the transient stopped before its end, figures not kept
-
-Failure: tt: the transient stopped before its end, figures not kept
-
-Failure: tt: the run did not finish
+Note: 130 periods from pre-charges 3% above and below the staircase leave 0.45% between the two at code 0 and 1.96% at code 63, so the settle time constant at code 63 is several hundred periods, as the linear model in the tool notes gives for a 3% start (274 periods to 0.02%); the CI settle bench starts from the measured staircase instead.
 
 return_tt: 100 ms power-down after code 63, then enable
 -------------------------------------------------------
@@ -151,6 +143,29 @@ Failure: row return_ready, not measured: 2 of 2 runs gave no value: at tt code=0
 Failure: tt_code_0.0: the run did not finish
 
 Failure: tt_code_63.0: the run did not finish
+
+agreement_swigate_only: settle from pre-charges 3% high and 3% low, gate-current-only list
+------------------------------------------------------------------------------------------
+
+Bench ``agreement`` at tt, commit c087855, started 2026-12-20 05:52 UTC, ended 2026-12-20 06:35 UTC, stopped with exit status 1.
+
+Run tt, CPU not printed: stopped before its end, no figure kept.
+
+Note: Run with the gate-current-only list; the code 63 runs stopped on a NaN, as the settle runs of that commit did. Not rerun in this session. The deck also defined start once more after the caller, so both starts ran at 1.0; fixed in 82c75a9.
+
+Failure: agreement tt: the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see /work/longrun2/build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
+
+Failure: row settle_agreement, not measured: 1 of 1 runs gave no value: at tt, the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see /work/longrun2/build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
+
+Failure: tt: the transient stopped before its end, figures not kept
+
+Failure: tt: the transient stopped before its end, figures not kept
+
+Failure: tt: the transient stopped before its end, figures not kept
+
+Failure: tt: the transient stopped before its end, figures not kept
+
+Failure: tt: the run did not finish
 
 pump_fine_old_start: pump with gate current off, 1 ns steps
 -----------------------------------------------------------
