@@ -36,12 +36,12 @@ supply; only the capacitors and the n-well junctions hold the high voltage.
 ## Results
 
 Figures from `signoff run signoff/mica_lift.toml` (CI) on the schematics, no layout being drawn
-yet, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C). Each row
-names the worst corner. The whole-circuit figures come from transients with the PSP gate-current,
+yet, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C). A row
+with one value names the worst corner. The whole-circuit figures come from transients with the PSP gate-current,
 gate-induced drain leakage and impact-ionisation branches off (see Verification).
 
-The figures are from the CI run of commit 5d39b59 on a fresh clone (`signoff run`, schematic,
-blocks as transistors).
+The figures are from the CI runs of commits 5d39b59 and 463064c on a fresh clone (`signoff run`,
+schematic, blocks as transistors, settle at 130 periods), which gave the same figures.
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
