@@ -156,11 +156,12 @@ of the plan, and rows R15 to R23 from a review of the first cut's netlists and w
    * - R19
      - Whole-circuit transients stop on a NaN from PSP's gate-current branch.
      - serious
-     - Gate current off by a generated ``altermod`` list in whole-circuit and pump transients,
-       trtol=1 and a 1 fF wire-load floor on every node, ``uic`` with a generated pre-charge;
-       gate current on in every DC, AC, noise and leakage figure, and added to the supply current.
+     - Gate current, gate-induced drain leakage and impact ionisation off by a generated
+       ``altermod`` list in whole-circuit and pump transients, trtol=1 and a 1 fF wire-load floor
+       on every node, ``uic`` with a generated pre-charge; every branch on in every DC, AC, noise
+       and leakage figure, and the gate current added to the supply current.
      - ``pump`` and ``settle`` at every corner; ``regdc`` (vreg_gate_shift_pct); ``pump_gate``
-       in the long runs.
+       against ``pump_fine`` in the long runs (same VPUMP within 0.1 mV at tt).
    * - R20
      - At 14 s of CPU a clock period, settle needs 18,000 s a corner and the wake 16,000 s.
      - serious
