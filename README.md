@@ -50,7 +50,7 @@ schematic, blocks as transistors, settle at 130 periods), which gave the same fi
 | supply current, code 63 | at most 12 uA | 5.82 uA (transient 5.82 uA, gate current 0.3 nA) | tt | settle |
 | supply current, code 63, other corners | none | 4.93 uA, 7.53 uA | ss_cold, ff_hot | settle |
 | VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7404 V, 0.7418 V, 0.7432 V | tt | settle |
-| VPUMP drift in the last 20 of 130 periods (own row) | at most 0.02% | 0.031%, missed | tt | settle |
+| VPUMP drift in the last 20 of 130 periods (own row) | at most 0.02% | 0.031%, missed (0.026% at ss_cold with 100 periods) | tt | settle |
 | pump parasitic ratio alpha, codes 0 and 63 | none | 0.019 and 0.015, 0.017 and 0.018, 0.024 and 0.020 | tt, ss_cold, ff_hot | pump |
 | pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 306 and 328 kohm, 303 and 333 kohm, 279 and 310 kohm | tt, ss_cold, ff_hot | pump |
 | phase generator supply with the pump, code 63 | none | 2.56 uA, 2.09 uA, 3.34 uA | tt, ss_cold, ff_hot | pump |
@@ -110,12 +110,15 @@ make test    # unit tests and the sequencer's Icarus bench
 make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a clock period
 ```
 
-`make run` takes about 20 minutes on an idle machine: two ngspice processes run side by side, each
-about 1,400 s to 1,900 s of CPU for 100 clock periods (14 s to 16 s a period measured on a loaded
-machine in the CI runs), after a regulator operating point of a few seconds. The CI run of commit
+`make run` takes about 20 minutes: two ngspice processes run side by side, each about 1,100 s of
+CPU for 100 clock periods on an idle machine, after a regulator operating point of a few seconds. The CI run of commit
 463064c took 32 minutes on 8 cores with four other simulations running beside it, and 15,306 s of
 CPU, of which the settle bench took 11,236 s at 130 periods; the settle runs were cut to 100
-periods so that a 2-core machine stays within CI's 120 minutes. `.ci/run` installs what it needs, runs `make all` and `make test`,
+periods so that a 2-core machine stays within CI's 120 minutes. At 100 periods the CI run of
+commit c5f5a79 took 19 minutes on an idle 8-core machine and 10,098 s of CPU (10.7 s to 11.1 s a
+clock period), with the settled outputs within 0.05 V of the 130-period figures (6.00 V, 5.83 V,
+6.16 V at code 0 and 10.00 V, 9.80 V, 10.18 V at code 63, supply 5.79 uA at tt) and the drift row
+missed at ss_cold (0.026%). `.ci/run` installs what it needs, runs `make all` and `make test`,
 then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
 run, their total and the pending list.
 
