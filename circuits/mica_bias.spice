@@ -18,8 +18,8 @@ xf foot en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start-up leg
 xs1 nd kick vbn vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ draws the core out of its zero state
-xs2 ks enb vdd vdd sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ very long pull-up limits the kick current to tens of na
-xs3 kick enb ks vdd sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ second half of the long pull-up
+xs2 ks vss vdd vdd sg13_hv_pmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ always on, limits the kick current to 35 to 120 na; thick oxide, so its grounded gate leaks nothing
+xs3 kick enb ks vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum switch next to kick, so no channel forms at the enable edge that a weak node must feed
 xs4 kick vbn vss vss sg13_lv_nmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the core current overpowers the pull-up once running
 xs5 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds kick low in power-down
 

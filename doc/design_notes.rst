@@ -70,8 +70,24 @@ Operating point that was not a solution
    the 1 pA load. The benches now run with gmin = 1e-15 S, start from a node set near the
    answer, and check that the filter's channel currents account for the load current.
 
-Regulator
----------
+Regulator and bias
+------------------
+
+Start-up node of the bias pulled to -15 V
+   The cold-start stress runs read 11.1 V (ss_cold) and 16.4 V (ff_hot) across the bias's
+   start-up pull-up, two 0.15/50 um pMOS in series with their gates on the enable complement.
+   The bias alone reproduced it (stress bench's supply ramp and enable, ff_hot). The node between
+   the two devices had no DC path and about 1 fF, and when the enable edge turned both devices on,
+   the quasi-static PSP card drew the drain share of a 7.5 um2 channel's charge from that node,
+   which fell to -15.0 V for about 1 us. The p+ junctions to the n-well at VDD are reverse biased
+   at that polarity, so nothing clamped it. The kit's non-quasi-static card (rfmode=1) still gave
+   -1.9 V, and a single 100 um device gated by the enable complement moved the dip to its drain,
+   kick, which fell to -0.57 V. The pull-up is now a 0.3/20 um thick-oxide pMOS with its gate on
+   VSS, always on so its channel never forms at the edge, in series with a minimum sg13_lv switch
+   next to kick. On the bias alone the switch node stays within the supply and kick never falls more
+   than 16 mV below VSS at tt, ss_cold and ff_hot, the core reaches the same operating point, and the kick
+   current is 35 nA (ss_cold) to 120 nA (ff_hot); regdc, regstart and powerdown gave the same
+   figures as before at the three corners.
 
 Thin-oxide decoupling on VREG
    The 0.4 nF of sg13_lv_nmos gate on VREG leaked 0.94 uA at tt and 5.45 uA at ff_hot. It is now
