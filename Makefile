@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mica_lift.toml
 
-.PHONY: all run test signoff generated taps long long-record clean
+.PHONY: all run test signoff generated taps long long-record crossed crossed-record clean
 all: rtl generated
 
 -include mk/gmid.mk
@@ -83,7 +83,14 @@ build/probes/reenable_probes.inc: benches/reenable.sp $(CIRCUITS) mica/stress.py
 
 # whole-circuit transients too long for CI, written to doc/long_runs.rst
 long: rtl generated
-	$(PYTHON) -m mica.longruns run --config benches/long.toml --record doc/long_runs.rst
+	$(PYTHON) -m mica.longruns run --suite long
 
 long-record:
-	$(PYTHON) -m mica.longruns record --record doc/long_runs.rst
+	$(PYTHON) -m mica.longruns record --suite long
+
+# each block's shortest bench at corners crossed inside the proof range, written to doc/crossed_corners.rst
+crossed: rtl generated
+	$(PYTHON) -m mica.longruns run --suite crossed
+
+crossed-record:
+	$(PYTHON) -m mica.longruns record --suite crossed

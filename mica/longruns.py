@@ -1,4 +1,4 @@
-"""Whole-circuit runs too long for CI: start them, then write their record."""
+"""Runs kept outside CI, long transients and crossed corners: start them, then write their record."""
 
 import argparse
 import csv
@@ -9,10 +9,10 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-OUT = Path("build/long")
 
 
 @dataclass
@@ -38,8 +38,18 @@ class Case:
         return words
 
 
+@dataclass
+class Suite:
+    config: str
+    record: str
+    out: Path
+    title: str
+    intro: list
+    cases: list
+
+
 # in the order they are started, so the longest come first
-CASES = [
+LONG_CASES = [
     Case("wake", "wake", ["tt"], {}, "enable to release at code 63 with the sequencer in d_cosim"),
     Case("return_ff_hot", "retn", ["ff_hot"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
     Case("return_short", "retn_short", ["ff_hot"], {"code": [63]}, "1 ms power-down with the pump still charged"),
@@ -50,15 +60,54 @@ CASES = [
     Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
 ]
 
+ROOT = Path(__file__).resolve().parents[1]
+with open(ROOT / "benches" / "crossed.toml", "rb") as handle:
+    CROSSED = [corner["name"] for corner in tomllib.load(handle)["corner"]]
+BOTH_CODES = {"code": [0, 63]}
+
+# the shortest bench of each block, pump first because it takes longest
+CROSSED_CASES = [
+    Case("pump", "pump", CROSSED, BOTH_CODES, "pump and phase generator from a stiff input"),
+    Case("regdc", "regdc", CROSSED, {}, "bias, regulator and divider operating points"),
+    Case("loop", "loop", CROSSED, BOTH_CODES, "regulator loop gain with the pump load"),
+    Case("regstart", "regstart", CROSSED, BOTH_CODES, "regulator start-up with the sequencer edges"),
+    Case("phasegen", "phasegen", CROSSED, {}, "phase generator dead times"),
+    Case("filter", "filter", CROSSED, {}, "filter corner and hold-off lift"),
+    Case("noise", "noise", CROSSED, {}, "output noise estimate"),
+    Case("powerdown", "powerdown", CROSSED, {}, "power-down supply current"),
+    Case("release", "release", CROSSED, BOTH_CODES, "output 1 s after the bypass release"),
+    Case("reenable", "reenable", CROSSED, {}, "code 0 enable after code 63"),
+]
+
+SUITES = {
+    "long": Suite("benches/long.toml", "doc/long_runs.rst", Path("build/long"), "Long runs", [
+        "Whole-circuit transients too long for CI, run by ``make long`` on the schematics with the",
+        "PSP branches of the transient list off (README, Verification) and recorded here by",
+        "``python3 -m mica.longruns record``. This file is generated, so edit the script, not the file.",
+    ], LONG_CASES),
+    "crossed": Suite("benches/crossed.toml", "doc/crossed_corners.rst", Path("build/crossed"), "Crossed corners", [
+        "Each block's shortest bench at corners that cross process, supply, temperature and the",
+        "passives inside the proof range (1.08 V to 1.32 V, -20 C to 80 C), outside the three locked",
+        "corners. The corners are defined in ``benches/crossed.toml``; the runs are started by",
+        "``make crossed`` on the schematics and recorded here by",
+        "``python3 -m mica.longruns record --suite crossed``. This file is generated, so edit the",
+        "script, not the file.",
+    ], CROSSED_CASES),
+}
+
 ECHO = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|-?inf)\s*$", re.MULTILINE)
 CPU = re.compile(r"^Total (?:elapsed|cpu) time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+
+
+# a run folder named from the root of whichever checkout ran it
+ROOTED = re.compile(r"/\S*?/build/")
 
 
 class RecordError(ValueError):
     pass
 
 
-def start(cases, config, cores, out=OUT):
+def start(cases, config, cores, out):
     """Runs the cases, several at once within the core budget; returns their exit codes."""
     out.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
@@ -141,7 +190,8 @@ def failures(text):
     """Lines of signoff's output that say a run failed or gave no value."""
     marks = ("exited with", "not measured", "gave no value", "error", "failed", "timed out", "time-out",
              "stopped", "timestep too small")
-    return [line.strip() for line in text.splitlines() if any(mark in line.lower() for mark in marks)]
+    lines = [line.strip() for line in text.splitlines() if any(mark in line.lower() for mark in marks)]
+    return [ROOTED.sub("build/", line) for line in lines]
 
 
 def case_record(folder):
@@ -191,73 +241,97 @@ def format_value(value):
     return f"{value:.6g}"
 
 
-def write_record(records, path):
-    lines = [
-        "Long runs",
-        "=========",
-        "",
-        "Whole-circuit transients too long for CI, run by ``make long`` on the schematics with the",
-        "PSP branches of the transient list off (README, Verification) and recorded here by",
-        "``python3 -m mica.longruns record``. This file is generated, so edit the script, not the file.",
-        "",
-    ]
+SECTION = re.compile(r"^([a-z][a-z0-9_]*): .*\n-+\n", re.MULTILINE)
+KEPT = "Kept from the previous record: this checkout has no run folder for the case."
+
+
+def earlier_sections(text):
+    """Case name to its section of a record written before, title included."""
+    found = list(SECTION.finditer(text))
+    sections = {}
+    for index, match in enumerate(found):
+        end = found[index + 1].start() if index + 1 < len(found) else len(text)
+        sections[match.group(1)] = text[match.start():end].rstrip("\n").splitlines()
+    return sections
+
+
+def record_lines(record):
+    info = record["info"]
+    title = f"{record['name']}: {info.get('purpose', '')}"
+    lines = [title, "-" * len(title), ""]
+    state = "finished" if info.get("exit") == 0 else (
+        f"stopped with exit status {info['exit']}" if "exit" in info else "not finished")
+    lines += [f"Bench ``{info['bench']}`` at {', '.join(info['corners'])}"
+              + (f" with {', '.join(f'{k} = {v}' for k, v in info['at'].items())}" if info["at"] else "")
+              + f", commit {info['commit']}, started {info['started']}"
+              + (f", ended {info['finished']}" if "finished" in info else "") + f", {state}.", ""]
+    if record["rows"]:
+        lines += ["==============================  ==================  ============  ======",
+                  "row                             where               value         unit",
+                  "==============================  ==================  ============  ======"]
+        for row, where, value, unit in record["rows"]:
+            lines.append(f"{row:<30}  {where:<18}  {value:<12}  {unit}")
+        lines += ["==============================  ==================  ============  ======", ""]
+    for run in record["runs"]:
+        cpu = "not printed" if run["cpu"] is None else f"{run['cpu']:.0f} s"
+        shown = ", ".join(f"{name} {format_value(value)}" for name, value in sorted(run["figures"].items()))
+        if run.get("stopped"):
+            shown = "stopped before its end, no figure kept"
+        lines += [f"Run {run['where']}, CPU {cpu}: {shown or 'no figure printed'}.", ""]
+    if not record["runs"]:
+        lines += ["No run folder was written.", ""]
+    if info.get("note"):
+        lines += [f"Note: {info['note']}", ""]
+    for failure in record["failures"]:
+        lines += [f"Failure: {failure}", ""]
+    return lines
+
+
+def write_record(records, path, suite):
+    """Writes the record; a case without a run folder keeps its section of the record it replaces."""
+    path = Path(path)
+    before = earlier_sections(path.read_text()) if path.exists() else {}
+    lines = [suite.title, "=" * len(suite.title), ""] + suite.intro + [""]
     for record in records:
-        info = record["info"]
-        title = f"{record['name']}: {info.get('purpose', '')}"
-        lines += [title, "-" * len(title), ""]
-        state = "finished" if info.get("exit") == 0 else (
-            f"stopped with exit status {info['exit']}" if "exit" in info else "not finished")
-        lines += [f"Bench ``{info['bench']}`` at {', '.join(info['corners'])}"
-                  + (f" with {', '.join(f'{k} = {v}' for k, v in info['at'].items())}" if info["at"] else "")
-                  + f", commit {info['commit']}, started {info['started']}"
-                  + (f", ended {info['finished']}" if "finished" in info else "") + f", {state}.", ""]
-        if record["rows"]:
-            lines += ["==============================  ==================  ============  ======",
-                      "row                             where               value         unit",
-                      "==============================  ==================  ============  ======"]
-            for row, where, value, unit in record["rows"]:
-                lines.append(f"{row:<30}  {where:<18}  {value:<12}  {unit}")
-            lines += ["==============================  ==================  ============  ======", ""]
-        for run in record["runs"]:
-            cpu = "not printed" if run["cpu"] is None else f"{run['cpu']:.0f} s"
-            shown = ", ".join(f"{name} {format_value(value)}" for name, value in sorted(run["figures"].items()))
-            if run.get("stopped"):
-                shown = "stopped before its end, no figure kept"
-            lines += [f"Run {run['where']}, CPU {cpu}: {shown or 'no figure printed'}.", ""]
-        if not record["runs"]:
-            lines += ["No run folder was written.", ""]
-        if info.get("note"):
-            lines += [f"Note: {info['note']}", ""]
-        for failure in record["failures"]:
-            lines += [f"Failure: {failure}", ""]
-    missing = [case.name for case in CASES if case.name not in {record["name"] for record in records}]
-    for name in missing:
-        lines += [f"{name}: not run", "-" * (len(name) + 9), "", "This case has no run folder in this record.", ""]
-    Path(path).write_text("\n".join(lines).rstrip() + "\n")
+        lines += record_lines(record)
+    written = {record["name"] for record in records}
+    for name in [case.name for case in suite.cases] + sorted(set(before) - {case.name for case in suite.cases}):
+        if name in written:
+            continue
+        section = before.get(name)
+        if section and not section[0].endswith(": not run"):
+            kept = [ROOTED.sub("build/", line) for line in section if line != KEPT]
+            lines += kept[:3] + [KEPT, ""] + kept[3:] + [""]
+        elif name in {case.name for case in suite.cases}:
+            lines += [f"{name}: not run", "-" * (len(name) + 9), "", "This case has no run folder in this record.", ""]
+        written.add(name)
+    path.write_text("\n".join(lines).rstrip() + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mica.longruns", description=__doc__)
     parser.add_argument("action", choices=("run", "record"))
-    parser.add_argument("--config", default="benches/long.toml")
-    parser.add_argument("--record", default="doc/long_runs.rst")
+    parser.add_argument("--suite", choices=sorted(SUITES), default="long")
+    parser.add_argument("--record", help="record file (default: the suite's)")
     parser.add_argument("--cores", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--only", action="append", help="case name (default: every case)")
     args = parser.parse_args(argv)
 
-    cases = [case for case in CASES if not args.only or case.name in args.only]
+    suite = SUITES[args.suite]
+    record = args.record or suite.record
+    cases = [case for case in suite.cases if not args.only or case.name in args.only]
     if args.only and len(cases) != len(args.only):
         print(f"longruns: unknown case among {args.only}", file=sys.stderr)
         return 2
     status = 0
     if args.action == "run":
-        codes = start(cases, args.config, args.cores)
+        codes = start(cases, suite.config, args.cores, suite.out)
         status = 1 if any(codes.values()) else 0
-    folders = sorted(folder for folder in OUT.glob("*") if (folder / "case.json").exists())
-    order = {case.name: index for index, case in enumerate(CASES)}
+    folders = sorted(folder for folder in suite.out.glob("*") if (folder / "case.json").exists())
+    order = {case.name: index for index, case in enumerate(suite.cases)}
     records = [case_record(folder) for folder in sorted(folders, key=lambda f: order.get(f.name, 99))]
-    write_record(records, args.record)
-    print(f"wrote {args.record} from {len(records)} cases")
+    write_record(records, record, suite)
+    print(f"wrote {record} from {len(records)} cases")
     return status
 
 

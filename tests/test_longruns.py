@@ -30,7 +30,7 @@ def test_case_record_keeps_figures_cpu_and_failures():
 
 def test_record_says_what_ran_what_failed_and_what_did_not(tmp_path):
     path = tmp_path / "long_runs.rst"
-    longruns.write_record([longruns.case_record(CASES / "stress")], path)
+    longruns.write_record([longruns.case_record(CASES / "stress")], path, longruns.SUITES["long"])
     text = path.read_text()
     assert "commit abc1234" in text and "stopped with exit status 1" in text
     assert "Run ss_cold_code_0.0, CPU 2900 s:" in text and "lv_max_v 1.31" in text
@@ -67,3 +67,36 @@ def test_command_lines_carry_corners_and_sweeps():
     words = case.command("benches/long.toml", "build/long/x/sim", 4)
     assert words[:4] == ["signoff", "sim", "benches/long.toml", "retn"]
     assert "tt,ff_hot" in words and "code=0,63" in words and words[words.index("-j") + 1] == "4"
+
+
+def test_record_keeps_sections_of_cases_without_a_folder(tmp_path):
+    path = tmp_path / "long_runs.rst"
+    suite = longruns.SUITES["long"]
+    path.write_text("Long runs\n=========\n\nintro\n\n"
+                    "wake: enable to release\n-----------------------\n\nBench ``wake`` at tt, commit 1111111.\n\n"
+                    "Failure: see /work/other/build/long/wake/sim/run.log\n\n"
+                    "stress_old: cold start, older list\n----------------------------------\n\nBench ``stress``.\n")
+    longruns.write_record([longruns.case_record(CASES / "stress")], path, suite)
+    text = path.read_text()
+    wake = text.index("wake: enable to release")
+    assert text.index(longruns.KEPT, wake) < text.index("commit 1111111", wake)
+    assert "see build/long/wake/sim/run.log" in text and "/work/other" not in text
+    assert "stress_old: cold start, older list" in text
+    assert "agreement: not run" in text and "stress_old: not run" not in text
+    # written twice, the kept sentence stays single
+    longruns.write_record([longruns.case_record(CASES / "stress")], path, suite)
+    assert path.read_text().count(longruns.KEPT) == 2
+
+
+def test_failure_lines_name_paths_from_the_checkout():
+    lines = longruns.failures("settle: ngspice exited with status 1 (see /work/x2/build/long/a/run.log)\nplain line\n")
+    assert lines == ["settle: ngspice exited with status 1 (see build/long/a/run.log)"]
+
+
+def test_suites_name_their_own_config_record_and_folder():
+    long, crossed = longruns.SUITES["long"], longruns.SUITES["crossed"]
+    assert (long.config, long.record, str(long.out)) == ("benches/long.toml", "doc/long_runs.rst", "build/long")
+    assert (crossed.config, crossed.record, str(crossed.out)) == (
+        "benches/crossed.toml", "doc/crossed_corners.rst", "build/crossed")
+    assert all(set(case.corners) == set(longruns.CROSSED) for case in crossed.cases)
+    assert not set(longruns.CROSSED) & {"tt", "ss_cold", "ff_hot"}
