@@ -30,6 +30,7 @@ clift lift 0 50f
 .save v(vdd) v(vreg) v(pv) v(nv) v(ae) v(be) v(ao) v(bo) v(abyp) v(bbyp) v(lift) v(run) i(vsup) i(vregsrc)
 
 .control
+.include ../build/gate/phasegen_tran.inc
 run
 let half = v(vdd)[0]/2
 meas tran vr find v(vreg) at=5u
