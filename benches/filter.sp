@@ -1,8 +1,6 @@
 MICA-LIFT output filter, released bypass, corner frequency
 .param vpump_dc=10.1 rpump=10k
 .csparam vpump_dc={vpump_dc}
-.options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
-
 
 .include filter_bench.inc
 .control

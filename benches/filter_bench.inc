@@ -1,3 +1,6 @@
+* tolerances for picoampere currents on a 10 v node
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+
 * pump side and control phases
 vpump pin vss dc {vpump_dc} ac 1
 rpump pin vpump {rpump}

@@ -1,8 +1,6 @@
 MICA-LIFT output noise at code 63, estimate from .noise
 .param vpump_dc=10.25 rpump=1.3meg
 .csparam vpump_dc={vpump_dc}
-.options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
-
 
 * the pump is its equivalent output resistance, 13 stages / (1 MHz x 10 pF), whose thermal
 * noise stands in for the pump's own. ngspice has no periodic noise analysis, so this is an estimate.

@@ -2,7 +2,6 @@ MICA-LIFT output filter, output error 1 s after the bypass release
 .param code=63 vpump_code0=6.2 vpump_code63=10.2 rpump=1.3meg
 .param vpump_dc={vpump_code0 + (vpump_code63 - vpump_code0)*(pwr(10, 0.0704*code/20) - 1)/(pwr(10, 0.0704*63/20) - 1)}
 .csparam vpump_dc={vpump_dc} code={code}
-.options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 
 * pump as its thevenin equivalent at the code, open-circuit level between the measured ends on
 * the code law; the released bypass is held at its lifted levels (filter_op.inc)

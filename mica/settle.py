@@ -56,7 +56,6 @@ def filter_deck(vpump, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".param vpump_dc={vpump:.6g} rpump=10k",
-        ".options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14",
         f".include {FILTER_BENCH}",
         ".control",
         f".include {FILTER_STATE}",
