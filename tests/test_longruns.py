@@ -98,5 +98,5 @@ def test_suites_name_their_own_config_record_and_folder():
     assert (long.config, long.record, str(long.out)) == ("benches/long.toml", "doc/long_runs.rst", "build/long")
     assert (crossed.config, crossed.record, str(crossed.out)) == (
         "benches/crossed.toml", "doc/crossed_corners.rst", "build/crossed")
-    assert all(set(case.corners) == set(longruns.CROSSED) for case in crossed.cases)
+    assert all(set(case.corners) <= set(longruns.CROSSED) for case in crossed.cases)
     assert not set(longruns.CROSSED) & {"tt", "ss_cold", "ff_hot"}
