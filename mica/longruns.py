@@ -77,7 +77,7 @@ CROSSED_CASES = [
     Case("powerdown", "powerdown", CROSSED, {}, "power-down supply current"),
     Case("release", "release", CROSSED, BOTH_CODES, "output 1 s after the bypass release"),
     Case("reenable", "reenable", CROSSED, {}, "code 0 enable after code 63"),
-    # the whole macro where the block benches leave the least margin on the output rows
+    # the whole macro where the block benches leave the least output margin, and fast and hot at the low supply
     Case("settle", "settle", ["ss_cold_hv", "ff_hot_lv"], {}, "whole macro settled at codes 0 and 63", processes=2),
 ]
 

@@ -100,7 +100,10 @@ cap_cmim internal node.
 The wake, the cold-start stress, the returns from power-down, the 3% high and low settle
 agreement and the pump with every PSP branch on are too long for CI. `make long` runs them and
 writes `doc/long_runs.rst`, failures included; `make taps` places the divider taps from the
-settled transfer of the whole macro at the three corners.
+settled transfer of the whole macro at the three corners. `make crossed` runs each block's shortest
+bench, and the whole macro at two of them, at eight corners that cross process, supply, temperature
+and the passives inside the proof range (`benches/crossed.toml`), and writes
+`doc/crossed_corners.rst`.
 
 ## Getting started
 
