@@ -192,6 +192,18 @@ Pump pre-charge one stage high
    and a result that depended on the start. Node k now starts at VREG (1 + (k - 1)/(1 + alpha))
    with VPUMP at the top step.
 
+Delay-cell node kicked outside the supply
+   With the bias start-up mended, the cold-start stress run at ff_hot read 1.91 V across the
+   pull-up of the first delay cell (1.48 V at ss_cold). The cell's 0.15/16 um pull-down had
+   its gate on the request, so each edge moved a 2.4 um2 channel's charge onto the 18 fF delay
+   node, which went 0.59 V below VSS (held there by the drain junction) and 0.52 V above VDD.
+   The long device now has its gate on VDD and sits below a minimum switch, so its channel never
+   forms or empties at an edge. The kick had lengthened the B-rising to A-falling dead time, which
+   fell from 12.4 ns to 6.1 ns at ff_hot, so the pull-up is now 5 um long instead of 2.5 um. On
+   the phase generator bench the delay node stays within 0.1 V of the supply rails at tt,
+   ss_cold and ff_hot, and that dead time is 12.3 ns at ff_hot, 15.0 ns at tt and 21.2 ns at
+   ss_cold.
+
 Scrambled first step of a pump run
    At ff_hot a start that did not match the line state gave a first accepted point far from
    the pre-charge (PV at 0.9 V, BO at -1 V, a well 4 V low), and VPUMP fell to 5.2 V within
