@@ -268,12 +268,12 @@ def record_lines(record):
               + f", commit {info['commit']}, started {info['started']}"
               + (f", ended {info['finished']}" if "finished" in info else "") + f", {state}.", ""]
     if record["rows"]:
-        lines += ["==============================  ==================  ============  ======",
-                  "row                             where               value         unit",
-                  "==============================  ==================  ============  ======"]
+        width = max([18] + [len(where) for _, where, _, _ in record["rows"]])
+        rule = "=" * 30 + "  " + "=" * width + "  " + "=" * 12 + "  " + "=" * 6
+        lines += [rule, f"{'row':<30}  {'where':<{width}}  {'value':<12}  unit", rule]
         for row, where, value, unit in record["rows"]:
-            lines.append(f"{row:<30}  {where:<18}  {value:<12}  {unit}")
-        lines += ["==============================  ==================  ============  ======", ""]
+            lines.append(f"{row:<30}  {where:<{width}}  {value:<12}  {unit}")
+        lines += [rule, ""]
     for run in record["runs"]:
         cpu = "not printed" if run["cpu"] is None else f"{run['cpu']:.0f} s"
         shown = ", ".join(f"{name} {format_value(value)}" for name, value in sorted(run["figures"].items()))

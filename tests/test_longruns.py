@@ -100,3 +100,13 @@ def test_suites_name_their_own_config_record_and_folder():
         "benches/crossed.toml", "doc/crossed_corners.rst", "build/crossed")
     assert all(set(case.corners) <= set(longruns.CROSSED) for case in crossed.cases)
     assert not set(longruns.CROSSED) & {"tt", "ss_cold", "ff_hot"}
+
+
+def test_row_table_widens_for_long_places(tmp_path):
+    record = longruns.case_record(CASES / "stress")
+    record["rows"] = [("stress_devices", "ss_cold_hv code=63.0 extra", "1.31", "V")]
+    lines = longruns.record_lines(record)
+    rule = next(line for line in lines if line.startswith("===="))
+    row = next(line for line in lines if line.startswith("stress_devices"))
+    # every cell starts inside its column, so the table parses
+    assert row.index("1.31") == rule.index("=", rule.index("  ", 32) + 2)
