@@ -8,20 +8,62 @@ PSP branches of the transient list off (README, Verification) and recorded here 
 wake: enable to release at code 63 with the sequencer in d_cosim
 ----------------------------------------------------------------
 
-Bench ``wake`` at tt, commit 457d42c, started 2026-12-20 05:21 UTC, ended 2026-12-20 06:33 UTC, stopped with exit status 1.
+Bench ``wake`` at tt, commit 9415b85, started 2026-12-20 09:42 UTC, not finished.
 
-Run tt, CPU 4175 s: stopped before its end, no figure kept.
+Run tt, CPU not printed: gate_off_cards 386.
 
-Note: Stopped on a NaN (timestep too small) 250 us into the run, with the gate-current-only list of that commit. The rerun with the transient list needs about 3 h of CPU and was not started in this session.
+Failure: still running or stopped before it finished
 
-Failure: wake tt: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000250513, timestep = 1.25e-19: cause unrecorded., tran simulation(s) aborted and 1 more; see build/long/wake/sim/spec/wake/tt/run.log
+Failure: tt: the run did not finish
 
-Failure: row wake_typical, not measured: 1 of 1 runs gave no value: at tt, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000250513, timestep = 1.25e-19: cause unrecorded., tran simulation(s) aborted and 1 more; see build/long/wake/sim/spec/wake/tt/run.log
+Failure: build/long/wake/sim/spec/values.csv is missing
 
-Failure: tt: the transient stopped before its end, figures not kept
+return_short: 1 ms power-down with the pump still charged
+---------------------------------------------------------
+
+Bench ``retn_short`` at ff_hot with code = [63], commit 9415b85, started 2026-12-20 09:42 UTC, not finished.
+
+Run ff_hot_code_63.0, CPU not printed: gate_off_cards 386.
+
+Failure: still running or stopped before it finished
+
+Failure: ff_hot_code_63.0: the run did not finish
+
+Failure: build/long/return_short/sim/spec/values.csv is missing
+
+stress: cold start with the bypass on
+-------------------------------------
+
+Bench ``stress`` at ss_cold, ff_hot with code = [0, 63], commit 9875bb9, started 2026-12-20 10:48 UTC, ended 2026-12-20 11:39 UTC, finished.
+
+==============================  ==================  ============  ======
+row                             where               value         unit
+==============================  ==================  ============  ======
+stress_devices                  ss_cold code=0.0    1.29114       V
+stress_devices                  ss_cold code=63.0   1.47701       V
+stress_devices                  ff_hot code=0.0     1.53655       V
+stress_devices                  ff_hot code=63.0    1.53655       V
+stress_gap                      ss_cold code=0.0    0.118494      V
+stress_gap                      ss_cold code=63.0   0.118494      V
+stress_gap                      ff_hot code=0.0     0.195193      V
+stress_gap                      ff_hot code=63.0    0.260987      V
+==============================  ==================  ============  ======
+
+Run ff_hot_code_0.0, CPU 2765 s: gap_max_v 0.195193, gate_off_cards 348, lv_max_v 1.53655, vbias_end_v 5.44728.
+
+Run ff_hot_code_63.0, CPU 2730 s: gap_max_v 0.260987, gate_off_cards 348, lv_max_v 1.53655, vbias_end_v 8.91436.
+
+Run ss_cold_code_0.0, CPU 3014 s: gap_max_v 0.118494, gate_off_cards 348, lv_max_v 1.29114, vbias_end_v 5.30439.
+
+Run ss_cold_code_63.0, CPU 3015 s: gap_max_v 0.118494, gate_off_cards 348, lv_max_v 1.47701, vbias_end_v 7.59838.
+
+Note: Every run finished and both rows are met. The worst sg13_lv pair is the drain to bulk of the clock Schmitt input (xphase.xsn1) at ff_hot and a pump switch at ss_cold code 63. The earlier runs of this case read 16.4 V on the bias start-up node (commit 12ce005) and 1.91 V on a delay-cell node (commit 9415b85); both are mended in the circuits and described in doc/design_notes.rst.
 
 return_ff_hot: 100 ms power-down after code 63, then enable
 -----------------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
 
 Bench ``retn`` at ff_hot with code = [0, 63], commit 457d42c, started 2026-12-20 05:21 UTC, ended 2026-12-20 05:27 UTC, stopped with exit status 1.
 
@@ -45,21 +87,11 @@ Failure: ff_hot_code_0.0: the transient stopped before its end, figures not kept
 
 Failure: ff_hot_code_63.0: the transient stopped before its end, figures not kept
 
-return_short: 1 ms power-down with the pump still charged
----------------------------------------------------------
-
-Bench ``retn_short`` at ff_hot with code = [63], commit 457d42c, started 2026-12-20 05:21 UTC, ended 2026-12-20 05:24 UTC, stopped with exit status 1.
-
-Run ff_hot_code_63.0, CPU 179 s: stopped before its end, no figure kept.
-
-Note: Stopped on a NaN 11 us after enable with the gate-current-only list.
-
-Failure: retn_short ff_hot code=63.0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.001021, timestep = 2.5e-15: cause unrecorded., tran simulation(s) aborted and 1 more; see build/long/return_short/sim/spec/retn_short/ff_hot_code_63.0/run.log
-
-Failure: ff_hot_code_63.0: the transient stopped before its end, figures not kept
-
 pump_gate: pump with gate current on, 1 ns steps
 ------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
 
 Bench ``pump_gate`` at tt, ff_hot with code = [63], commit 3a9b056, started 2026-12-20 07:07 UTC, ended 2026-12-20 07:23 UTC, stopped with exit status 1.
 
@@ -74,42 +106,20 @@ Failure: ff_hot_code_63.0: the transient stopped before its end, figures not kep
 pump_fine: pump with gate current off, 1 ns steps
 -------------------------------------------------
 
+Kept from the previous record: this checkout has no run folder for the case.
+
+
 Bench ``pump_fine`` at tt, ff_hot with code = [63], commit 3a9b056, started 2026-12-20 07:23 UTC, ended 2026-12-20 07:36 UTC, finished.
 
 Run ff_hot_code_63.0, CPU 730 s: alpha 0.0196871, cin_pf 1.68876, gate_off_cards 152, idd_phase_ua 3.34666, iin_ua 2.40401, rin_kohm 308.532, rin_match_pct 4.47912, vpump_drift_pct 0.0141206, vpump_v 10.1979.
 
 Run tt_code_63.0, CPU 704 s: alpha 0.0152614, cin_pf 1.63547, gate_off_cards 152, idd_phase_ua 2.56986, iin_ua 2.25639, rin_kohm 328.718, rin_match_pct 3.88353, vpump_drift_pct 0.0209979, vpump_v 10.2391.
 
-stress: cold start with the bypass on
--------------------------------------
-
-Bench ``stress`` at ss_cold, ff_hot with code = [0, 63], commit 12ce005, started 2026-12-20 06:36 UTC, ended 2026-12-20 07:49 UTC, stopped with exit status 1.
-
-==============================  ==================  ============  ======
-row                             where               value         unit
-==============================  ==================  ============  ======
-stress_devices                  ss_cold code=0.0    11.1109       V
-stress_devices                  ss_cold code=63.0   11.1109       V
-stress_devices                  ff_hot code=0.0     16.3574       V
-stress_devices                  ff_hot code=63.0    16.3574       V
-stress_gap                      ss_cold code=0.0    0.11856       V
-stress_gap                      ss_cold code=63.0   0.11856       V
-stress_gap                      ff_hot code=0.0     0.19512       V
-stress_gap                      ff_hot code=63.0    0.261281      V
-==============================  ==================  ============  ======
-
-Run ff_hot_code_0.0, CPU 4225 s: gap_max_v 0.19512, gate_off_cards 346, lv_max_v 16.3574, vbias_end_v 5.4366.
-
-Run ff_hot_code_63.0, CPU 4258 s: gap_max_v 0.261281, gate_off_cards 372, lv_max_v 16.3574, vbias_end_v 8.93596.
-
-Run ss_cold_code_0.0, CPU 4300 s: gap_max_v 0.11856, gate_off_cards 346, lv_max_v 11.1109, vbias_end_v 5.30214.
-
-Run ss_cold_code_63.0, CPU 4335 s: gap_max_v 0.11856, gate_off_cards 346, lv_max_v 11.1109, vbias_end_v 7.64056.
-
-Note: Every run finished. The largest sg13_lv pair is the drain-source of xbias.xs2, whose drain is the node between the two 50 um start-up pull-ups of the bias; with EN high both are off and the node has no DC path, and it reads 11.1 V to 16.4 V, which its junctions to the n-well at VDD would not allow in silicon. The figure is not explained yet and stands as the row's figure. The ff_hot code 63 run shares its folder with a run of the superseded case that was started by mistake before it was stopped, so its log may hold both runs' lines.
-
 agreement: settle from pre-charges 3% high and 3% low
 -----------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
 
 Bench ``agreement`` at tt, commit 82c75a9, started 2026-12-20 07:58 UTC, ended 2026-12-20 08:27 UTC, stopped with exit status 1.
 
@@ -125,6 +135,9 @@ Note: 130 periods from pre-charges 3% above and below the staircase leave 0.45% 
 
 return_tt: 100 ms power-down after code 63, then enable
 -------------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
 
 Bench ``retn`` at tt with code = [0, 63], commit c087855, started 2026-12-20 06:35 UTC, ended 2026-12-20 06:37 UTC, stopped with exit status 1.
 
@@ -147,15 +160,18 @@ Failure: tt_code_63.0: the run did not finish
 agreement_swigate_only: settle from pre-charges 3% high and 3% low, gate-current-only list
 ------------------------------------------------------------------------------------------
 
+Kept from the previous record: this checkout has no run folder for the case.
+
+
 Bench ``agreement`` at tt, commit c087855, started 2026-12-20 05:52 UTC, ended 2026-12-20 06:35 UTC, stopped with exit status 1.
 
 Run tt, CPU not printed: stopped before its end, no figure kept.
 
 Note: Run with the gate-current-only list; the code 63 runs stopped on a NaN, as the settle runs of that commit did. Not rerun in this session. The deck also defined start once more after the caller, so both starts ran at 1.0; fixed in 82c75a9.
 
-Failure: agreement tt: the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see /work/longrun2/build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
+Failure: agreement tt: the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
 
-Failure: row settle_agreement, not measured: 1 of 1 runs gave no value: at tt, the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see /work/longrun2/build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
+Failure: row settle_agreement, not measured: 1 of 1 runs gave no value: at tt, the command of bench agreement exited with 1: settle: code63_start0.97: ngspice exited with status 1 (see build/long/agreement/sim/spec/agreement/tt/code63_start0.97/run.log); see build/long/agreement/sim/spec/agreement/tt/command.log
 
 Failure: tt: the transient stopped before its end, figures not kept
 
@@ -170,6 +186,9 @@ Failure: tt: the run did not finish
 pump_fine_old_start: pump with gate current off, 1 ns steps
 -----------------------------------------------------------
 
+Kept from the previous record: this checkout has no run folder for the case.
+
+
 Bench ``pump_fine`` at tt, ff_hot with code = [63], commit c087855, started 2026-12-20 05:38 UTC, ended 2026-12-20 05:52 UTC, finished.
 
 Run ff_hot_code_63.0, CPU 844 s: alpha -0.0235047, cin_pf 0.111411, gate_off_cards 180, idd_phase_ua 3.31721, iin_ua -1.83318, rin_kohm -405.719, rin_match_pct 181.634, vpump_drift_pct 0.798659, vpump_v 10.6454.
@@ -180,6 +199,9 @@ Note: Commit with the pre-charge one stage high and the first switch cell, so th
 
 pump_gate_old_start: pump with gate current on, 1 ns steps
 ----------------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
 
 Bench ``pump_gate`` at tt, ff_hot with code = [63], commit 457d42c, started 2026-12-20 05:27 UTC, ended 2026-12-20 05:40 UTC, stopped with exit status 1.
 
@@ -195,6 +217,9 @@ Failure: ff_hot_code_63.0: the transient stopped before its end, figures not kep
 
 return_ff_hot_first_cut: 100 ms power-down after code 63, then enable, first-cut circuits
 -----------------------------------------------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
 
 Bench ``retn`` at ff_hot with code = [0, 63], commit 3362eb7, started 2026-12-20 04:27 UTC, ended 2026-12-20 05:45 UTC, stopped with exit status 1.
 
@@ -219,6 +244,9 @@ Failure: ff_hot_code_63.0: the transient stopped before its end, figures not kep
 return_short_first_cut: 1 ms power-down with the pump still charged, first-cut circuits
 ---------------------------------------------------------------------------------------
 
+Kept from the previous record: this checkout has no run folder for the case.
+
+
 Bench ``retn_short`` at ff_hot with code = [63], commit 3362eb7, started 2026-12-20 04:27 UTC, ended 2026-12-20 04:39 UTC, stopped with exit status 1.
 
 Run ff_hot_code_63.0, CPU 753 s: stopped before its end, no figure kept.
@@ -231,6 +259,9 @@ Failure: ff_hot_code_63.0: the transient stopped before its end, figures not kep
 
 stress_swigate_only: cold start with the bypass on, gate-current-only list
 --------------------------------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
 
 Bench ``stress`` at ss_cold, ff_hot with code = [0, 63], commit c087855, started 2026-12-20 05:38 UTC, ended 2026-12-20 06:38 UTC, stopped with exit status 1.
 
