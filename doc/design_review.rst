@@ -36,22 +36,22 @@ of the plan, and rows R15 to R23 from a review of the first cut's netlists and w
      - 2 pC a pumping edge on 50 pF drops VREG by 40 mV, a 2 to 3% error in pump drive.
      - serious
      - About 0.4 nF of MOS decoupling on VREG, alpha taken from the pump fed by the regulator.
-     - ``settle`` logs VREG minimum, mean and maximum; ``pump`` (stiff source) against
-       ``settle`` (regulator-fed) alpha. Both written, neither completes yet (pending).
+     - ``settle`` logs VREG minimum, mean and maximum (2.8 mV from minimum to maximum over the last 20 periods at code 63, tt);
+       ``pump`` (stiff source) against ``settle`` (regulator-fed) alpha. Both run at every corner
+       in CI.
    * - R4
      - 8 pF of coupling capacitance puts 0.3 pF on each node, alpha near 0.13, supply current
        near 15 uA.
      - serious
      - One branch of 13 stages, 50 fF coupling capacitors, node capacitance under 0.3 pF.
-     - ``pump`` extracts alpha (thesis equation 2.18); ``settle`` gives the supply current.
-       The one completed pump run (tt, 150 periods, still drifting 0.12% over the last 20) gave
-       an alpha of -0.025; neither bench is in CI yet.
+     - ``pump`` extracts alpha (thesis equation 2.18), 0.015 to 0.025 at every corner in CI;
+       ``settle`` gives the supply current at tt.
    * - R5
      - With the gate clamped to the stage output, a cold start puts 2.7 V on switch gates.
      - serious
      - The n-well and the gate clamp follow the higher of the two switch terminals.
-     - ``stress``: cold starts at codes 0 and 63, largest voltage across any sg13_lv device.
-       Written, does not complete yet (pending).
+     - ``stress`` (long run, ss_cold and ff_hot): cold starts at codes 0 and 63, largest voltage
+       across any sg13_lv device, 1.54 V at ff_hot (doc/long_runs.rst).
    * - R6
      - A return from power-down with the bypass open puts 5.6 V across the filter.
      - serious
@@ -63,7 +63,8 @@ of the plan, and rows R15 to R23 from a review of the first cut's netlists and w
      - A VREG-level bypass phase leaves 0.4 V of drive at code 0 on ss_cold.
      - serious
      - VDD-level bypass phases.
-     - ``stress`` logs the largest abs(VPUMP - VBIAS) during start-up (pending).
+     - ``stress`` (long run) logs the largest abs(VPUMP - VBIAS) during start-up, 0.26 V at
+       ff_hot (doc/long_runs.rst).
    * - R8
      - Settle runs of 100 cycles read back the pre-charge.
      - serious
