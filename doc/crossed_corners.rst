@@ -11,7 +11,28 @@ script, not the file.
 pump: pump and phase generator from a stiff input
 -------------------------------------------------
 
-Bench ``pump`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 5b9ec73, started 2026-12-20 11:37 UTC, not finished.
+Bench ``pump`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 5b9ec73, started 2026-12-20 11:37 UTC, ended 2026-12-20 12:05 UTC, finished.
+
+==============================  =====================  ============  ======
+row                             where                  value         unit
+==============================  =====================  ============  ======
+pump_input_match                ss_cold_hv code=0.0    8.01362       %
+pump_input_match                ss_cold_hv code=63.0   7.16748       %
+pump_input_match                ss_hot code=0.0        1.02282       %
+pump_input_match                ss_hot code=63.0       7.28714       %
+pump_input_match                ff_hot_lv code=0.0     3.54682       %
+pump_input_match                ff_hot_lv code=63.0    6.16207       %
+pump_input_match                ff_cold code=0.0       0.182201      %
+pump_input_match                ff_cold code=63.0      0.767895      %
+pump_input_match                ss_cold_bcs code=0.0   16.7649       %
+pump_input_match                ss_cold_bcs code=63.0  10.6978       %
+pump_input_match                ff_hot_wcs code=0.0    19.0328       %
+pump_input_match                ff_hot_wcs code=63.0   15.6242       %
+pump_input_match                sf_cold code=0.0       6.41805       %
+pump_input_match                sf_cold code=63.0      2.46632       %
+pump_input_match                fs_hot code=0.0        8.51859       %
+pump_input_match                fs_hot code=63.0       5.95813       %
+==============================  =====================  ============  ======
 
 Run ff_cold_code_0.0, CPU 159 s: alpha 0.0224989, cin_pf 1.7607, gate_off_cards 154, idd_phase_ua 2.65133, iin_ua 1.49513, rin_kohm 301.548, rin_match_pct 0.182201, vpump_drift_pct 0.0126476, vpump_v 6.183.
 
@@ -21,13 +42,21 @@ Run ff_hot_lv_code_0.0, CPU 200 s: alpha 0.0207221, cin_pf 1.71039, gate_off_car
 
 Run ff_hot_lv_code_63.0, CPU 196 s: alpha 0.0187029, cin_pf 1.59166, gate_off_cards 154, idd_phase_ua 2.58385, iin_ua 2.36653, rin_kohm 313.419, rin_match_pct 6.16207, vpump_drift_pct 0.0160674, vpump_v 10.207.
 
-Run ff_hot_wcs_code_0.0, CPU not printed: gate_off_cards 154.
+Run ff_hot_wcs_code_0.0, CPU 270 s: alpha 0.0241332, cin_pf 2.1331, gate_off_cards 154, idd_phase_ua 3.51742, iin_ua 1.84994, rin_kohm 243.711, rin_match_pct 19.0328, vpump_drift_pct 0.0227736, vpump_v 6.17381.
 
-Run ff_hot_wcs_code_63.0, CPU not printed: gate_off_cards 154.
+Run ff_hot_wcs_code_63.0, CPU 274 s: alpha 0.0191855, cin_pf 1.90351, gate_off_cards 154, idd_phase_ua 3.7034, iin_ua 2.72154, rin_kohm 272.534, rin_match_pct 15.6242, vpump_drift_pct 0.00196031, vpump_v 10.2025.
+
+Run fs_hot_code_0.0, CPU 464 s: alpha 0.022764, cin_pf 1.89579, gate_off_cards 154, idd_phase_ua 2.8964, iin_ua 1.63733, rin_kohm 275.359, rin_match_pct 8.51859, vpump_drift_pct 0.0110815, vpump_v 6.1815.
+
+Run fs_hot_code_63.0, CPU 387 s: alpha 0.018364, cin_pf 1.71025, gate_off_cards 154, idd_phase_ua 3.07452, iin_ua 2.44182, rin_kohm 303.755, rin_match_pct 5.95813, vpump_drift_pct 0.00489709, vpump_v 10.2101.
+
+Run sf_cold_code_0.0, CPU 490 s: alpha 0.0181761, cin_pf 1.67579, gate_off_cards 154, idd_phase_ua 1.96, iin_ua 1.44104, rin_kohm 312.869, rin_match_pct 6.41805, vpump_drift_pct 0.0116797, vpump_v 6.20735.
+
+Run sf_cold_code_63.0, CPU 475 s: alpha 0.0202003, cin_pf 1.58901, gate_off_cards 154, idd_phase_ua 2.13684, iin_ua 2.27686, rin_kohm 325.762, rin_match_pct 2.46632, vpump_drift_pct 0.0444417, vpump_v 10.1931.
 
 Run ss_cold_bcs_code_0.0, CPU 158 s: alpha 0.0172382, cin_pf 1.51381, gate_off_cards 154, idd_phase_ua 1.75472, iin_ua 1.31335, rin_kohm 343.289, rin_match_pct 16.7649, vpump_drift_pct 0.00436205, vpump_v 6.21267.
 
-Run ss_cold_bcs_code_63.0, CPU not printed: gate_off_cards 154.
+Run ss_cold_bcs_code_63.0, CPU 244 s: alpha 0.0184737, cin_pf 1.413, gate_off_cards 154, idd_phase_ua 1.86749, iin_ua 2.00611, rin_kohm 369.731, rin_match_pct 10.6978, vpump_drift_pct 9.79511e-05, vpump_v 10.2092.
 
 Run ss_cold_hv_code_0.0, CPU 257 s: alpha 0.0206059, cin_pf 1.88528, gate_off_cards 154, idd_phase_ua 2.45127, iin_ua 1.62834, rin_kohm 276.879, rin_match_pct 8.01362, vpump_drift_pct 0.0152092, vpump_v 6.19362.
 
@@ -36,16 +65,6 @@ Run ss_cold_hv_code_63.0, CPU 243 s: alpha 0.0171604, cin_pf 1.70167, gate_off_c
 Run ss_hot_code_0.0, CPU 215 s: alpha 0.0183632, cin_pf 1.7592, gate_off_cards 154, idd_phase_ua 2.07346, iin_ua 1.54937, rin_kohm 290.993, rin_match_pct 1.02282, vpump_drift_pct 0.0097482, vpump_v 6.20627.
 
 Run ss_hot_code_63.0, CPU 222 s: alpha 0.0187724, cin_pf 1.64986, gate_off_cards 154, idd_phase_ua 2.26632, iin_ua 2.39525, rin_kohm 309.661, rin_match_pct 7.28714, vpump_drift_pct 0.00685848, vpump_v 10.2064.
-
-Failure: still running or stopped before it finished
-
-Failure: ff_hot_wcs_code_0.0: the run did not finish
-
-Failure: ff_hot_wcs_code_63.0: the run did not finish
-
-Failure: ss_cold_bcs_code_63.0: the run did not finish
-
-Failure: build/crossed/pump/sim/spec/values.csv is missing
 
 regdc: bias, regulator and divider operating points
 ---------------------------------------------------
