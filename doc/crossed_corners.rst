@@ -66,6 +66,8 @@ Run ss_hot_code_0.0, CPU 215 s: alpha 0.0183632, cin_pf 1.7592, gate_off_cards 1
 
 Run ss_hot_code_63.0, CPU 222 s: alpha 0.0187724, cin_pf 1.64986, gate_off_cards 154, idd_phase_ua 2.26632, iin_ua 2.39525, rin_kohm 309.661, rin_match_pct 7.28714, vpump_drift_pct 0.00685848, vpump_v 10.2064.
 
+Note: Run with the delay cell of commit 9875bb9, whose thin-oxide fixed-gate pull-down the next commit made thick-oxide; the phase generator bench gave the same dead times with both within 0.04 ns.
+
 regdc: bias, regulator and divider operating points
 ---------------------------------------------------
 
@@ -245,27 +247,27 @@ Run ss_hot_code_63.0, CPU 23 s: bias_supply_off_na 0.0206717, bias_supply_on_na 
 phasegen: phase generator dead times
 ------------------------------------
 
-Bench ``phasegen`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 9875bb9, started 2026-12-20 10:59 UTC, ended 2026-12-20 11:00 UTC, finished.
+Bench ``phasegen`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit aef6d5c, started 2026-12-20 12:20 UTC, ended 2026-12-20 12:21 UTC, finished.
 
 ==============================  ==================  ============  ======
 row                             where               value         unit
 ==============================  ==================  ============  ======
-phase_clamp_to_switch           ss_cold_hv          8.989         ns
-phase_clamp_to_switch           ss_hot              18.804        ns
-phase_clamp_to_switch           ff_hot_lv           9.751         ns
-phase_clamp_to_switch           ff_cold             5.583         ns
-phase_clamp_to_switch           ss_cold_bcs         14.336        ns
+phase_clamp_to_switch           ss_cold_hv          8.991         ns
+phase_clamp_to_switch           ss_hot              18.808        ns
+phase_clamp_to_switch           ff_hot_lv           9.759         ns
+phase_clamp_to_switch           ff_cold             5.587         ns
+phase_clamp_to_switch           ss_cold_bcs         14.331        ns
 phase_clamp_to_switch           ff_hot_wcs          7.104         ns
-phase_clamp_to_switch           sf_cold             10.962        ns
-phase_clamp_to_switch           fs_hot              8.636         ns
-phase_switch_to_clamp           ss_cold_hv          13.717        ns
-phase_switch_to_clamp           ss_hot              27.369        ns
-phase_switch_to_clamp           ff_hot_lv           15.917        ns
-phase_switch_to_clamp           ff_cold             9.173         ns
-phase_switch_to_clamp           ss_cold_bcs         18.608        ns
-phase_switch_to_clamp           ff_hot_wcs          13.982        ns
-phase_switch_to_clamp           sf_cold             15.382        ns
-phase_switch_to_clamp           fs_hot              15.189        ns
+phase_clamp_to_switch           sf_cold             10.965        ns
+phase_clamp_to_switch           fs_hot              8.639         ns
+phase_switch_to_clamp           ss_cold_hv          13.729        ns
+phase_switch_to_clamp           ss_hot              27.385        ns
+phase_switch_to_clamp           ff_hot_lv           15.95         ns
+phase_switch_to_clamp           ff_cold             9.194         ns
+phase_switch_to_clamp           ss_cold_bcs         18.623        ns
+phase_switch_to_clamp           ff_hot_wcs          14.015        ns
+phase_switch_to_clamp           sf_cold             15.393        ns
+phase_switch_to_clamp           fs_hot              15.218        ns
 phase_line_to_clamp             ss_cold_hv          1.901         ns
 phase_line_to_clamp             ss_hot              3.15          ns
 phase_line_to_clamp             ff_hot_lv           2.5           ns
@@ -273,34 +275,34 @@ phase_line_to_clamp             ff_cold             1.644         ns
 phase_line_to_clamp             ss_cold_bcs         2.501         ns
 phase_line_to_clamp             ff_hot_wcs          2.001         ns
 phase_line_to_clamp             sf_cold             2.013         ns
-phase_line_to_clamp             fs_hot              2.355         ns
+phase_line_to_clamp             fs_hot              2.354         ns
 phase_line_to_line              ss_cold_hv          0.514         ns
-phase_line_to_line              ss_hot              0.929         ns
-phase_line_to_line              ff_hot_lv           0.548         ns
+phase_line_to_line              ss_hot              0.93          ns
+phase_line_to_line              ff_hot_lv           0.547         ns
 phase_line_to_line              ff_cold             0.345         ns
-phase_line_to_line              ss_cold_bcs         0.973         ns
-phase_line_to_line              ff_hot_wcs          0.355         ns
-phase_line_to_line              sf_cold             0.77          ns
+phase_line_to_line              ss_cold_bcs         0.972         ns
+phase_line_to_line              ff_hot_wcs          0.354         ns
+phase_line_to_line              sf_cold             0.768         ns
 phase_line_to_line              fs_hot              0.445         ns
 ==============================  ==================  ============  ======
 
-Run ff_cold, CPU 30 s: dead_a_b_ns 5.583, dead_a_line_ns 0.384, dead_b_a_ns 9.173, dead_line_a_ns 1.644, dead_lines_ns 0.345, gate_off_cards 98, idd_off_na 2.19121, idd_phase_ua 3.86109, ireg_ua 3.72718, lift_swing_byp_v 0.00473762, lift_swing_v 1.32371, nv_rise_ns 0.98887, pv_rise_ns 1.14677, safe_err_v 1.45658e-07, transfer_ns 482.583.
+Run ff_cold, CPU 32 s: dead_a_b_ns 5.587, dead_a_line_ns 0.383, dead_b_a_ns 9.194, dead_line_a_ns 1.644, dead_lines_ns 0.345, gate_off_cards 98, idd_off_na 2.21617, idd_phase_ua 4.15214, ireg_ua 3.73201, lift_swing_byp_v 0.00473771, lift_swing_v 1.32371, nv_rise_ns 0.988865, pv_rise_ns 1.14678, safe_err_v 1.45658e-07, transfer_ns 482.559.
 
-Run ff_hot_lv, CPU 37 s: dead_a_b_ns 9.751, dead_a_line_ns 0.613, dead_b_a_ns 15.917, dead_line_a_ns 2.5, dead_lines_ns 0.548, gate_off_cards 98, idd_off_na 97.8782, idd_phase_ua 3.33121, ireg_ua 3.74846, lift_swing_byp_v 0.00429481, lift_swing_v 1.08309, nv_rise_ns 1.95493, pv_rise_ns 2.26647, safe_err_v 1.19626e-05, transfer_ns 470.294.
+Run ff_hot_lv, CPU 29 s: dead_a_b_ns 9.759, dead_a_line_ns 0.613, dead_b_a_ns 15.95, dead_line_a_ns 2.5, dead_lines_ns 0.547, gate_off_cards 98, idd_off_na 97.9702, idd_phase_ua 3.62095, ireg_ua 3.74574, lift_swing_byp_v 0.00429752, lift_swing_v 1.08312, nv_rise_ns 1.9547, pv_rise_ns 2.26649, safe_err_v 1.19626e-05, transfer_ns 470.254.
 
-Run ff_hot_wcs, CPU 29 s: dead_a_b_ns 7.104, dead_a_line_ns 0.435, dead_b_a_ns 13.982, dead_line_a_ns 2.001, dead_lines_ns 0.355, gate_off_cards 98, idd_off_na 114.797, idd_phase_ua 4.4186, ireg_ua 3.75439, lift_swing_byp_v 0.00496038, lift_swing_v 1.32289, nv_rise_ns 1.08727, pv_rise_ns 1.26031, safe_err_v 1.11126e-05, transfer_ns 475.808.
+Run ff_hot_wcs, CPU 29 s: dead_a_b_ns 7.104, dead_a_line_ns 0.434, dead_b_a_ns 14.015, dead_line_a_ns 2.001, dead_lines_ns 0.354, gate_off_cards 98, idd_off_na 114.781, idd_phase_ua 4.81214, ireg_ua 3.75541, lift_swing_byp_v 0.0049606, lift_swing_v 1.32276, nv_rise_ns 1.08745, pv_rise_ns 1.26028, safe_err_v 1.11126e-05, transfer_ns 475.775.
 
-Run fs_hot, CPU 30 s: dead_a_b_ns 8.636, dead_a_line_ns 0.497, dead_b_a_ns 15.189, dead_line_a_ns 2.355, dead_lines_ns 0.445, gate_off_cards 98, idd_off_na 31.1213, idd_phase_ua 3.99237, ireg_ua 3.74195, lift_swing_byp_v 0.00475693, lift_swing_v 1.3233, nv_rise_ns 1.16491, pv_rise_ns 1.35075, safe_err_v 1.82542e-06, transfer_ns 472.493.
+Run fs_hot, CPU 23 s: dead_a_b_ns 8.639, dead_a_line_ns 0.496, dead_b_a_ns 15.218, dead_line_a_ns 2.354, dead_lines_ns 0.445, gate_off_cards 98, idd_off_na 31.1085, idd_phase_ua 4.23694, ireg_ua 3.73986, lift_swing_byp_v 0.00475824, lift_swing_v 1.32324, nv_rise_ns 1.16518, pv_rise_ns 1.35078, safe_err_v 1.82542e-06, transfer_ns 472.462.
 
-Run sf_cold, CPU 31 s: dead_a_b_ns 10.962, dead_a_line_ns 0.707, dead_b_a_ns 15.382, dead_line_a_ns 2.013, dead_lines_ns 0.77, gate_off_cards 98, idd_off_na 0.865395, idd_phase_ua 2.93565, ireg_ua 3.72358, lift_swing_byp_v 0.00434609, lift_swing_v 1.08612, nv_rise_ns 3.34871, pv_rise_ns 3.87707, safe_err_v 1.37188e-07, transfer_ns 469.767.
+Run sf_cold, CPU 25 s: dead_a_b_ns 10.965, dead_a_line_ns 0.708, dead_b_a_ns 15.393, dead_line_a_ns 2.013, dead_lines_ns 0.768, gate_off_cards 98, idd_off_na 0.790765, idd_phase_ua 3.06937, ireg_ua 3.72403, lift_swing_byp_v 0.00434509, lift_swing_v 1.08608, nv_rise_ns 3.34717, pv_rise_ns 3.8768, safe_err_v 1.37189e-07, transfer_ns 469.753.
 
-Run ss_cold_bcs, CPU 40 s: dead_a_b_ns 14.336, dead_a_line_ns 0.854, dead_b_a_ns 18.608, dead_line_a_ns 2.501, dead_lines_ns 0.973, gate_off_cards 98, idd_off_na 0.531574, idd_phase_ua 2.87344, ireg_ua 3.72124, lift_swing_byp_v 0.00434995, lift_swing_v 1.08715, nv_rise_ns 4.07668, pv_rise_ns 4.71277, safe_err_v 1.1961e-07, transfer_ns 462.212.
+Run ss_cold_bcs, CPU 31 s: dead_a_b_ns 14.331, dead_a_line_ns 0.855, dead_b_a_ns 18.623, dead_line_a_ns 2.501, dead_lines_ns 0.972, gate_off_cards 98, idd_off_na 0.507217, idd_phase_ua 2.92163, ireg_ua 3.72691, lift_swing_byp_v 0.00434743, lift_swing_v 1.08707, nv_rise_ns 4.07615, pv_rise_ns 4.71213, safe_err_v 1.19602e-07, transfer_ns 462.202.
 
-Run ss_cold_hv, CPU 34 s: dead_a_b_ns 8.989, dead_a_line_ns 0.515, dead_b_a_ns 13.717, dead_line_a_ns 1.901, dead_lines_ns 0.514, gate_off_cards 98, idd_off_na 0.654084, idd_phase_ua 3.61282, ireg_ua 3.72296, lift_swing_byp_v 0.00458847, lift_swing_v 1.32576, nv_rise_ns 1.29853, pv_rise_ns 1.50506, safe_err_v 7.67625e-08, transfer_ns 473.998.
+Run ss_cold_hv, CPU 30 s: dead_a_b_ns 8.991, dead_a_line_ns 0.515, dead_b_a_ns 13.729, dead_line_a_ns 1.901, dead_lines_ns 0.514, gate_off_cards 98, idd_off_na 0.637951, idd_phase_ua 3.75136, ireg_ua 3.72438, lift_swing_byp_v 0.00458639, lift_swing_v 1.32574, nv_rise_ns 1.29852, pv_rise_ns 1.50524, safe_err_v 7.67615e-08, transfer_ns 473.985.
 
-Run ss_hot, CPU 39 s: dead_a_b_ns 18.804, dead_a_line_ns 0.9, dead_b_a_ns 27.369, dead_line_a_ns 3.15, dead_lines_ns 0.929, gate_off_cards 98, idd_off_na 2.57016, idd_phase_ua 2.96187, ireg_ua 3.72936, lift_swing_byp_v 0.00429426, lift_swing_v 1.08563, nv_rise_ns 3.44498, pv_rise_ns 3.9893, safe_err_v 3.18183e-07, transfer_ns 448.32.
+Run ss_hot, CPU 31 s: dead_a_b_ns 18.808, dead_a_line_ns 0.9, dead_b_a_ns 27.385, dead_line_a_ns 3.15, dead_lines_ns 0.93, gate_off_cards 98, idd_off_na 2.53079, idd_phase_ua 3.07424, ireg_ua 3.72364, lift_swing_byp_v 0.00430509, lift_swing_v 1.08555, nv_rise_ns 3.44523, pv_rise_ns 3.98894, safe_err_v 3.18183e-07, transfer_ns 448.3.
 
-Note: Rerun after the delay-cell repair (commit 9875bb9). An earlier run, before the bench took the transient gate-current list, stopped on a NaN at ss_cold_bcs.
+Note: Rerun after the delay-cell repairs (commit aef6d5c). An earlier run, before the bench took the transient gate-current list, stopped on a NaN at ss_cold_bcs.
 
 filter: filter corner and hold-off lift
 ---------------------------------------
@@ -373,36 +375,36 @@ Failure: row output_noise, not measured: 3 of 8 runs gave no value: at ff_cold, 
 powerdown: power-down supply current
 ------------------------------------
 
-Bench ``powerdown`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 71a3e54, started 2026-12-20 10:44 UTC, ended 2026-12-20 10:51 UTC, finished.
+Bench ``powerdown`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit aef6d5c, started 2026-12-20 12:21 UTC, ended 2026-12-20 12:24 UTC, finished.
 
 ==============================  ==================  ============  ======
 row                             where               value         unit
 ==============================  ==================  ============  ======
-powerdown_current               ss_cold_hv          1.69027       nA
-powerdown_current               ss_hot              4.41021       nA
-powerdown_current               ff_hot_lv           155.062       nA
-powerdown_current               ff_cold             17.4387       nA
-powerdown_current               ss_cold_bcs         0.75648       nA
-powerdown_current               ff_hot_wcs          197.158       nA
-powerdown_current               sf_cold             2.59943       nA
-powerdown_current               fs_hot              49.5025       nA
+powerdown_current               ss_cold_hv          1.71337       nA
+powerdown_current               ss_hot              4.37504       nA
+powerdown_current               ff_hot_lv           153.894       nA
+powerdown_current               ff_cold             17.5074       nA
+powerdown_current               ss_cold_bcs         0.766683      nA
+powerdown_current               ff_hot_wcs          196.155       nA
+powerdown_current               sf_cold             2.63659       nA
+powerdown_current               fs_hot              48.987        nA
 ==============================  ==================  ============  ======
 
-Run ff_cold, CPU 105 s: idd_off_na 17.4387, vreg_off_v 1.24099e-07.
+Run ff_cold, CPU 80 s: idd_off_na 17.5074, vreg_off_v 1.24106e-07.
 
-Run ff_hot_lv, CPU 124 s: idd_off_na 155.062, vreg_off_v 6.69154e-06.
+Run ff_hot_lv, CPU 89 s: idd_off_na 153.894, vreg_off_v 6.69138e-06.
 
-Run ff_hot_wcs, CPU 134 s: idd_off_na 197.158, vreg_off_v 5.03364e-06.
+Run ff_hot_wcs, CPU 94 s: idd_off_na 196.155, vreg_off_v 5.03347e-06.
 
-Run fs_hot, CPU 121 s: idd_off_na 49.5025, vreg_off_v 9.77441e-07.
+Run fs_hot, CPU 79 s: idd_off_na 48.987, vreg_off_v 9.77564e-07.
 
-Run sf_cold, CPU 121 s: idd_off_na 2.59943, vreg_off_v 7.81988e-08.
+Run sf_cold, CPU 87 s: idd_off_na 2.63659, vreg_off_v 7.8199e-08.
 
-Run ss_cold_bcs, CPU 126 s: idd_off_na 0.75648, vreg_off_v 1.25455e-08.
+Run ss_cold_bcs, CPU 92 s: idd_off_na 0.766683, vreg_off_v 1.25461e-08.
 
-Run ss_cold_hv, CPU 130 s: idd_off_na 1.69027, vreg_off_v 1.70743e-08.
+Run ss_cold_hv, CPU 92 s: idd_off_na 1.71337, vreg_off_v 1.70744e-08.
 
-Run ss_hot, CPU 99 s: idd_off_na 4.41021, vreg_off_v 1.0149e-06.
+Run ss_hot, CPU 78 s: idd_off_na 4.37504, vreg_off_v 1.01494e-06.
 
 Note: The stretch row misses at the two fast and hot corners as at ff_hot; the phase generator's VDD drivers hold most of the off-state leakage (the B drivers about 18 nA each at ff_hot).
 
