@@ -21,15 +21,13 @@ Failure: build/long/wake/sim/spec/values.csv is missing
 return_short: 1 ms power-down with the pump still charged
 ---------------------------------------------------------
 
-Bench ``retn_short`` at ff_hot with code = [63], commit 9415b85, started 2026-12-20 09:42 UTC, not finished.
+Bench ``retn_short`` at ff_hot with code = [63], commit 9415b85, started 2026-12-20 09:42 UTC, ended 2026-12-20 12:18 UTC, stopped with exit status 1.
 
 Run ff_hot_code_63.0, CPU not printed: gate_off_cards 386.
 
-Failure: still running or stopped before it finished
+Note: Stopped by hand after 2 h 35 min (about 8,000 s of CPU), before its end, to give the machine to the final CI run; it ran the delay cell from before its repair, so its stress figure would not have stood for the present circuit.
 
 Failure: ff_hot_code_63.0: the run did not finish
-
-Failure: build/long/return_short/sim/spec/values.csv is missing
 
 stress: cold start with the bypass on
 -------------------------------------
@@ -65,6 +63,8 @@ return_ff_hot: 100 ms power-down after code 63, then enable
 Kept from the previous record: this checkout has no run folder for the case.
 
 
+
+
 Bench ``retn`` at ff_hot with code = [0, 63], commit 457d42c, started 2026-12-20 05:21 UTC, ended 2026-12-20 05:27 UTC, stopped with exit status 1.
 
 Run ff_hot_code_0.0, CPU 392 s: stopped before its end, no figure kept.
@@ -93,6 +93,8 @@ pump_gate: pump with gate current on, 1 ns steps
 Kept from the previous record: this checkout has no run folder for the case.
 
 
+
+
 Bench ``pump_gate`` at tt, ff_hot with code = [63], commit 3a9b056, started 2026-12-20 07:07 UTC, ended 2026-12-20 07:23 UTC, stopped with exit status 1.
 
 Run ff_hot_code_63.0, CPU 256 s: stopped before its end, no figure kept.
@@ -109,6 +111,8 @@ pump_fine: pump with gate current off, 1 ns steps
 Kept from the previous record: this checkout has no run folder for the case.
 
 
+
+
 Bench ``pump_fine`` at tt, ff_hot with code = [63], commit 3a9b056, started 2026-12-20 07:23 UTC, ended 2026-12-20 07:36 UTC, finished.
 
 Run ff_hot_code_63.0, CPU 730 s: alpha 0.0196871, cin_pf 1.68876, gate_off_cards 152, idd_phase_ua 3.34666, iin_ua 2.40401, rin_kohm 308.532, rin_match_pct 4.47912, vpump_drift_pct 0.0141206, vpump_v 10.1979.
@@ -119,6 +123,8 @@ agreement: settle from pre-charges 3% high and 3% low
 -----------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
+
+
 
 
 Bench ``agreement`` at tt, commit 82c75a9, started 2026-12-20 07:58 UTC, ended 2026-12-20 08:27 UTC, stopped with exit status 1.
@@ -137,6 +143,8 @@ return_tt: 100 ms power-down after code 63, then enable
 -------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
+
+
 
 
 Bench ``retn`` at tt with code = [0, 63], commit c087855, started 2026-12-20 06:35 UTC, ended 2026-12-20 06:37 UTC, stopped with exit status 1.
@@ -161,6 +169,8 @@ agreement_swigate_only: settle from pre-charges 3% high and 3% low, gate-current
 ------------------------------------------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
+
+
 
 
 Bench ``agreement`` at tt, commit c087855, started 2026-12-20 05:52 UTC, ended 2026-12-20 06:35 UTC, stopped with exit status 1.
@@ -189,6 +199,8 @@ pump_fine_old_start: pump with gate current off, 1 ns steps
 Kept from the previous record: this checkout has no run folder for the case.
 
 
+
+
 Bench ``pump_fine`` at tt, ff_hot with code = [63], commit c087855, started 2026-12-20 05:38 UTC, ended 2026-12-20 05:52 UTC, finished.
 
 Run ff_hot_code_63.0, CPU 844 s: alpha -0.0235047, cin_pf 0.111411, gate_off_cards 180, idd_phase_ua 3.31721, iin_ua -1.83318, rin_kohm -405.719, rin_match_pct 181.634, vpump_drift_pct 0.798659, vpump_v 10.6454.
@@ -201,6 +213,8 @@ pump_gate_old_start: pump with gate current on, 1 ns steps
 ----------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
+
+
 
 
 Bench ``pump_gate`` at tt, ff_hot with code = [63], commit 457d42c, started 2026-12-20 05:27 UTC, ended 2026-12-20 05:40 UTC, stopped with exit status 1.
@@ -219,6 +233,8 @@ return_ff_hot_first_cut: 100 ms power-down after code 63, then enable, first-cut
 -----------------------------------------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
+
+
 
 
 Bench ``retn`` at ff_hot with code = [0, 63], commit 3362eb7, started 2026-12-20 04:27 UTC, ended 2026-12-20 05:45 UTC, stopped with exit status 1.
@@ -247,6 +263,8 @@ return_short_first_cut: 1 ms power-down with the pump still charged, first-cut c
 Kept from the previous record: this checkout has no run folder for the case.
 
 
+
+
 Bench ``retn_short`` at ff_hot with code = [63], commit 3362eb7, started 2026-12-20 04:27 UTC, ended 2026-12-20 04:39 UTC, stopped with exit status 1.
 
 Run ff_hot_code_63.0, CPU 753 s: stopped before its end, no figure kept.
@@ -261,6 +279,8 @@ stress_swigate_only: cold start with the bypass on, gate-current-only list
 --------------------------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
+
+
 
 
 Bench ``stress`` at ss_cold, ff_hot with code = [0, 63], commit c087855, started 2026-12-20 05:38 UTC, ended 2026-12-20 06:38 UTC, stopped with exit status 1.
