@@ -199,7 +199,9 @@ Delay-cell node kicked outside the supply
    node, which went 0.59 V below VSS (held there by the drain junction) and 0.52 V above VDD.
    The long device now has its gate on VDD and sits below a minimum switch, so its channel never
    forms or empties at an edge. It is a thick-oxide device, because a thin-oxide gate held at VDD
-   raised the power-down current at ff_hot from 197 nA to 233 nA; it is 196 nA now. The kick had lengthened the B-rising to A-falling dead time, which
+   raised the power-down current at ff_hot from 197 nA to 233 nA (196 nA now), and it is 2 um
+   long, because at 16 um the slow fall of the delay node added 0.2 uA of crossover current in
+   the restoring stage at tt; the dead times moved by less than 0.15 ns with its length. The kick had lengthened the B-rising to A-falling dead time, which
    fell from 12.4 ns to 6.1 ns at ff_hot, so the pull-up is now 5 um long instead of 2.5 um. On
    the phase generator bench the delay node stays within 0.1 V of the supply rails at tt,
    ss_cold and ff_hot, and that dead time is 12.3 ns at ff_hot, 15.0 ns at tt and 21.2 ns at
