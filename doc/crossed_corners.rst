@@ -66,7 +66,7 @@ Run ss_hot_code_0.0, CPU 215 s: alpha 0.0183632, cin_pf 1.7592, gate_off_cards 1
 
 Run ss_hot_code_63.0, CPU 222 s: alpha 0.0187724, cin_pf 1.64986, gate_off_cards 154, idd_phase_ua 2.26632, iin_ua 2.39525, rin_kohm 309.661, rin_match_pct 7.28714, vpump_drift_pct 0.00685848, vpump_v 10.2064.
 
-Note: Run with the delay cell of commit 9875bb9, whose thin-oxide fixed-gate pull-down the next commit made thick-oxide; the phase generator bench gave the same dead times with both within 0.04 ns.
+Note: Run with the delay cell of commit 9875bb9, whose fixed-gate pull-down was then made a short thick-oxide device; the phase generator bench gives the same dead times with both within 0.15 ns.
 
 regdc: bias, regulator and divider operating points
 ---------------------------------------------------
@@ -247,62 +247,62 @@ Run ss_hot_code_63.0, CPU 23 s: bias_supply_off_na 0.0206717, bias_supply_on_na 
 phasegen: phase generator dead times
 ------------------------------------
 
-Bench ``phasegen`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit aef6d5c, started 2026-12-20 12:20 UTC, ended 2026-12-20 12:21 UTC, finished.
+Bench ``phasegen`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 9c34c86, started 2026-12-20 12:57 UTC, ended 2026-12-20 12:58 UTC, finished.
 
 ==============================  ==================  ============  ======
 row                             where               value         unit
 ==============================  ==================  ============  ======
-phase_clamp_to_switch           ss_cold_hv          8.991         ns
-phase_clamp_to_switch           ss_hot              18.808        ns
-phase_clamp_to_switch           ff_hot_lv           9.759         ns
-phase_clamp_to_switch           ff_cold             5.587         ns
-phase_clamp_to_switch           ss_cold_bcs         14.331        ns
-phase_clamp_to_switch           ff_hot_wcs          7.104         ns
-phase_clamp_to_switch           sf_cold             10.965        ns
-phase_clamp_to_switch           fs_hot              8.639         ns
-phase_switch_to_clamp           ss_cold_hv          13.729        ns
-phase_switch_to_clamp           ss_hot              27.385        ns
-phase_switch_to_clamp           ff_hot_lv           15.95         ns
-phase_switch_to_clamp           ff_cold             9.194         ns
-phase_switch_to_clamp           ss_cold_bcs         18.623        ns
-phase_switch_to_clamp           ff_hot_wcs          14.015        ns
-phase_switch_to_clamp           sf_cold             15.393        ns
-phase_switch_to_clamp           fs_hot              15.218        ns
+phase_clamp_to_switch           ss_cold_hv          8.994         ns
+phase_clamp_to_switch           ss_hot              18.809        ns
+phase_clamp_to_switch           ff_hot_lv           9.762         ns
+phase_clamp_to_switch           ff_cold             5.588         ns
+phase_clamp_to_switch           ss_cold_bcs         14.332        ns
+phase_clamp_to_switch           ff_hot_wcs          7.107         ns
+phase_clamp_to_switch           sf_cold             10.97         ns
+phase_clamp_to_switch           fs_hot              8.64          ns
+phase_switch_to_clamp           ss_cold_hv          13.752        ns
+phase_switch_to_clamp           ss_hot              27.432        ns
+phase_switch_to_clamp           ff_hot_lv           16.03         ns
+phase_switch_to_clamp           ff_cold             9.244         ns
+phase_switch_to_clamp           ss_cold_bcs         18.652        ns
+phase_switch_to_clamp           ff_hot_wcs          14.093        ns
+phase_switch_to_clamp           sf_cold             15.418        ns
+phase_switch_to_clamp           fs_hot              15.288        ns
 phase_line_to_clamp             ss_cold_hv          1.901         ns
-phase_line_to_clamp             ss_hot              3.15          ns
+phase_line_to_clamp             ss_hot              3.151         ns
 phase_line_to_clamp             ff_hot_lv           2.5           ns
 phase_line_to_clamp             ff_cold             1.644         ns
 phase_line_to_clamp             ss_cold_bcs         2.501         ns
-phase_line_to_clamp             ff_hot_wcs          2.001         ns
+phase_line_to_clamp             ff_hot_wcs          2.002         ns
 phase_line_to_clamp             sf_cold             2.013         ns
 phase_line_to_clamp             fs_hot              2.354         ns
-phase_line_to_line              ss_cold_hv          0.514         ns
-phase_line_to_line              ss_hot              0.93          ns
+phase_line_to_line              ss_cold_hv          0.513         ns
+phase_line_to_line              ss_hot              0.929         ns
 phase_line_to_line              ff_hot_lv           0.547         ns
-phase_line_to_line              ff_cold             0.345         ns
+phase_line_to_line              ff_cold             0.344         ns
 phase_line_to_line              ss_cold_bcs         0.972         ns
-phase_line_to_line              ff_hot_wcs          0.354         ns
-phase_line_to_line              sf_cold             0.768         ns
+phase_line_to_line              ff_hot_wcs          0.353         ns
+phase_line_to_line              sf_cold             0.769         ns
 phase_line_to_line              fs_hot              0.445         ns
 ==============================  ==================  ============  ======
 
-Run ff_cold, CPU 32 s: dead_a_b_ns 5.587, dead_a_line_ns 0.383, dead_b_a_ns 9.194, dead_line_a_ns 1.644, dead_lines_ns 0.345, gate_off_cards 98, idd_off_na 2.21617, idd_phase_ua 4.15214, ireg_ua 3.73201, lift_swing_byp_v 0.00473771, lift_swing_v 1.32371, nv_rise_ns 0.988865, pv_rise_ns 1.14678, safe_err_v 1.45658e-07, transfer_ns 482.559.
+Run ff_cold, CPU 29 s: dead_a_b_ns 5.588, dead_a_line_ns 0.383, dead_b_a_ns 9.244, dead_line_a_ns 1.644, dead_lines_ns 0.344, gate_off_cards 98, idd_off_na 2.23042, idd_phase_ua 3.76601, ireg_ua 3.72888, lift_swing_byp_v 0.00473702, lift_swing_v 1.32364, nv_rise_ns 0.988977, pv_rise_ns 1.14676, safe_err_v 1.45658e-07, transfer_ns 482.508.
 
-Run ff_hot_lv, CPU 29 s: dead_a_b_ns 9.759, dead_a_line_ns 0.613, dead_b_a_ns 15.95, dead_line_a_ns 2.5, dead_lines_ns 0.547, gate_off_cards 98, idd_off_na 97.9702, idd_phase_ua 3.62095, ireg_ua 3.74574, lift_swing_byp_v 0.00429752, lift_swing_v 1.08312, nv_rise_ns 1.9547, pv_rise_ns 2.26649, safe_err_v 1.19626e-05, transfer_ns 470.254.
+Run ff_hot_lv, CPU 22 s: dead_a_b_ns 9.762, dead_a_line_ns 0.613, dead_b_a_ns 16.03, dead_line_a_ns 2.5, dead_lines_ns 0.547, gate_off_cards 98, idd_off_na 97.9617, idd_phase_ua 3.23441, ireg_ua 3.74808, lift_swing_byp_v 0.00429517, lift_swing_v 1.08298, nv_rise_ns 1.95512, pv_rise_ns 2.26649, safe_err_v 1.19626e-05, transfer_ns 470.171.
 
-Run ff_hot_wcs, CPU 29 s: dead_a_b_ns 7.104, dead_a_line_ns 0.434, dead_b_a_ns 14.015, dead_line_a_ns 2.001, dead_lines_ns 0.354, gate_off_cards 98, idd_off_na 114.781, idd_phase_ua 4.81214, ireg_ua 3.75541, lift_swing_byp_v 0.0049606, lift_swing_v 1.32276, nv_rise_ns 1.08745, pv_rise_ns 1.26028, safe_err_v 1.11126e-05, transfer_ns 475.775.
+Run ff_hot_wcs, CPU 27 s: dead_a_b_ns 7.107, dead_a_line_ns 0.434, dead_b_a_ns 14.093, dead_line_a_ns 2.002, dead_lines_ns 0.353, gate_off_cards 98, idd_off_na 114.769, idd_phase_ua 4.1652, ireg_ua 3.74875, lift_swing_byp_v 0.00496354, lift_swing_v 1.32286, nv_rise_ns 1.08753, pv_rise_ns 1.26056, safe_err_v 1.11126e-05, transfer_ns 475.694.
 
-Run fs_hot, CPU 23 s: dead_a_b_ns 8.639, dead_a_line_ns 0.496, dead_b_a_ns 15.218, dead_line_a_ns 2.354, dead_lines_ns 0.445, gate_off_cards 98, idd_off_na 31.1085, idd_phase_ua 4.23694, ireg_ua 3.73986, lift_swing_byp_v 0.00475824, lift_swing_v 1.32324, nv_rise_ns 1.16518, pv_rise_ns 1.35078, safe_err_v 1.82542e-06, transfer_ns 472.462.
+Run fs_hot, CPU 24 s: dead_a_b_ns 8.64, dead_a_line_ns 0.497, dead_b_a_ns 15.288, dead_line_a_ns 2.354, dead_lines_ns 0.445, gate_off_cards 98, idd_off_na 31.0913, idd_phase_ua 3.83484, ireg_ua 3.736, lift_swing_byp_v 0.00475728, lift_swing_v 1.32326, nv_rise_ns 1.16521, pv_rise_ns 1.35091, safe_err_v 1.82542e-06, transfer_ns 472.391.
 
-Run sf_cold, CPU 25 s: dead_a_b_ns 10.965, dead_a_line_ns 0.708, dead_b_a_ns 15.393, dead_line_a_ns 2.013, dead_lines_ns 0.768, gate_off_cards 98, idd_off_na 0.790765, idd_phase_ua 3.06937, ireg_ua 3.72403, lift_swing_byp_v 0.00434509, lift_swing_v 1.08608, nv_rise_ns 3.34717, pv_rise_ns 3.8768, safe_err_v 1.37189e-07, transfer_ns 469.753.
+Run sf_cold, CPU 25 s: dead_a_b_ns 10.97, dead_a_line_ns 0.708, dead_b_a_ns 15.418, dead_line_a_ns 2.013, dead_lines_ns 0.769, gate_off_cards 98, idd_off_na 0.868988, idd_phase_ua 2.9274, ireg_ua 3.72162, lift_swing_byp_v 0.00434586, lift_swing_v 1.08606, nv_rise_ns 3.34733, pv_rise_ns 3.87725, safe_err_v 1.37188e-07, transfer_ns 469.723.
 
-Run ss_cold_bcs, CPU 31 s: dead_a_b_ns 14.331, dead_a_line_ns 0.855, dead_b_a_ns 18.623, dead_line_a_ns 2.501, dead_lines_ns 0.972, gate_off_cards 98, idd_off_na 0.507217, idd_phase_ua 2.92163, ireg_ua 3.72691, lift_swing_byp_v 0.00434743, lift_swing_v 1.08707, nv_rise_ns 4.07615, pv_rise_ns 4.71213, safe_err_v 1.19602e-07, transfer_ns 462.202.
+Run ss_cold_bcs, CPU 25 s: dead_a_b_ns 14.332, dead_a_line_ns 0.855, dead_b_a_ns 18.652, dead_line_a_ns 2.501, dead_lines_ns 0.972, gate_off_cards 98, idd_off_na 0.527518, idd_phase_ua 2.87568, ireg_ua 3.72488, lift_swing_byp_v 0.00434083, lift_swing_v 1.08706, nv_rise_ns 4.07676, pv_rise_ns 4.71276, safe_err_v 1.1961e-07, transfer_ns 462.172.
 
-Run ss_cold_hv, CPU 30 s: dead_a_b_ns 8.991, dead_a_line_ns 0.515, dead_b_a_ns 13.729, dead_line_a_ns 1.901, dead_lines_ns 0.514, gate_off_cards 98, idd_off_na 0.637951, idd_phase_ua 3.75136, ireg_ua 3.72438, lift_swing_byp_v 0.00458639, lift_swing_v 1.32574, nv_rise_ns 1.29852, pv_rise_ns 1.50524, safe_err_v 7.67615e-08, transfer_ns 473.985.
+Run ss_cold_hv, CPU 28 s: dead_a_b_ns 8.994, dead_a_line_ns 0.515, dead_b_a_ns 13.752, dead_line_a_ns 1.901, dead_lines_ns 0.513, gate_off_cards 98, idd_off_na 0.641469, idd_phase_ua 3.58868, ireg_ua 3.72238, lift_swing_byp_v 0.00458886, lift_swing_v 1.32579, nv_rise_ns 1.29877, pv_rise_ns 1.5052, safe_err_v 7.67621e-08, transfer_ns 473.959.
 
-Run ss_hot, CPU 31 s: dead_a_b_ns 18.808, dead_a_line_ns 0.9, dead_b_a_ns 27.385, dead_line_a_ns 3.15, dead_lines_ns 0.93, gate_off_cards 98, idd_off_na 2.53079, idd_phase_ua 3.07424, ireg_ua 3.72364, lift_swing_byp_v 0.00430509, lift_swing_v 1.08555, nv_rise_ns 3.44523, pv_rise_ns 3.98894, safe_err_v 3.18183e-07, transfer_ns 448.3.
+Run ss_hot, CPU 25 s: dead_a_b_ns 18.809, dead_a_line_ns 0.9, dead_b_a_ns 27.432, dead_line_a_ns 3.151, dead_lines_ns 0.929, gate_off_cards 98, idd_off_na 2.57084, idd_phase_ua 2.93829, ireg_ua 3.72309, lift_swing_byp_v 0.0043108, lift_swing_v 1.08555, nv_rise_ns 3.44433, pv_rise_ns 3.98947, safe_err_v 3.18183e-07, transfer_ns 448.251.
 
-Note: Rerun after the delay-cell repairs (commit aef6d5c). An earlier run, before the bench took the transient gate-current list, stopped on a NaN at ss_cold_bcs.
+Note: Rerun after the delay-cell repairs (commit 9c34c86). An earlier run, before the bench took the transient gate-current list, stopped on a NaN at ss_cold_bcs.
 
 filter: filter corner and hold-off lift
 ---------------------------------------
@@ -375,36 +375,36 @@ Failure: row output_noise, not measured: 3 of 8 runs gave no value: at ff_cold, 
 powerdown: power-down supply current
 ------------------------------------
 
-Bench ``powerdown`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit aef6d5c, started 2026-12-20 12:21 UTC, ended 2026-12-20 12:24 UTC, finished.
+Bench ``powerdown`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 9c34c86, started 2026-12-20 12:58 UTC, ended 2026-12-20 13:01 UTC, finished.
 
 ==============================  ==================  ============  ======
 row                             where               value         unit
 ==============================  ==================  ============  ======
 powerdown_current               ss_cold_hv          1.71337       nA
-powerdown_current               ss_hot              4.37504       nA
-powerdown_current               ff_hot_lv           153.894       nA
+powerdown_current               ss_hot              4.37503       nA
+powerdown_current               ff_hot_lv           153.905       nA
 powerdown_current               ff_cold             17.5074       nA
 powerdown_current               ss_cold_bcs         0.766683      nA
-powerdown_current               ff_hot_wcs          196.155       nA
+powerdown_current               ff_hot_wcs          196.16        nA
 powerdown_current               sf_cold             2.63659       nA
-powerdown_current               fs_hot              48.987        nA
+powerdown_current               fs_hot              48.9876       nA
 ==============================  ==================  ============  ======
 
-Run ff_cold, CPU 80 s: idd_off_na 17.5074, vreg_off_v 1.24106e-07.
+Run ff_cold, CPU 95 s: idd_off_na 17.5074, vreg_off_v 1.24106e-07.
 
-Run ff_hot_lv, CPU 89 s: idd_off_na 153.894, vreg_off_v 6.69138e-06.
+Run ff_hot_lv, CPU 98 s: idd_off_na 153.905, vreg_off_v 6.69138e-06.
 
-Run ff_hot_wcs, CPU 94 s: idd_off_na 196.155, vreg_off_v 5.03347e-06.
+Run ff_hot_wcs, CPU 117 s: idd_off_na 196.16, vreg_off_v 5.03347e-06.
 
-Run fs_hot, CPU 79 s: idd_off_na 48.987, vreg_off_v 9.77564e-07.
+Run fs_hot, CPU 96 s: idd_off_na 48.9876, vreg_off_v 9.77566e-07.
 
-Run sf_cold, CPU 87 s: idd_off_na 2.63659, vreg_off_v 7.8199e-08.
+Run sf_cold, CPU 107 s: idd_off_na 2.63659, vreg_off_v 7.8199e-08.
 
-Run ss_cold_bcs, CPU 92 s: idd_off_na 0.766683, vreg_off_v 1.25461e-08.
+Run ss_cold_bcs, CPU 106 s: idd_off_na 0.766683, vreg_off_v 1.25462e-08.
 
-Run ss_cold_hv, CPU 92 s: idd_off_na 1.71337, vreg_off_v 1.70744e-08.
+Run ss_cold_hv, CPU 113 s: idd_off_na 1.71337, vreg_off_v 1.70744e-08.
 
-Run ss_hot, CPU 78 s: idd_off_na 4.37504, vreg_off_v 1.01494e-06.
+Run ss_hot, CPU 88 s: idd_off_na 4.37503, vreg_off_v 1.01494e-06.
 
 Note: The stretch row misses at the two fast and hot corners as at ff_hot; the phase generator's VDD drivers hold most of the off-state leakage (the B drivers about 18 nA each at ff_hot).
 
