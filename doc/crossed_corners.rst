@@ -309,21 +309,21 @@ filter: filter corner and hold-off lift
 
 Bench ``filter`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 71a3e54, started 2026-12-20 10:44 UTC, ended 2026-12-20 10:44 UTC, stopped with exit status 1.
 
-Run ff_cold, CPU 4 s: corner_hz 0.0766725, drop_mv 304.227, ifilter_pa 0.999402, lift_v 0.360968.
+Run ff_cold, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run ff_hot_lv, CPU 4 s: corner_hz 0.0798327, drop_mv 22.0047, ifilter_pa 0.619477, lift_v 0.355549.
 
 Run ff_hot_wcs, CPU 4 s: corner_hz 0.0689856, drop_mv 27.2233, ifilter_pa 0.776236, lift_v 0.444727.
 
-Run fs_hot, CPU 5 s: corner_hz 0.0301229, drop_mv 63.8695, ifilter_pa 0.547523, lift_v 0.371101.
+Run fs_hot, CPU 5 s: stopped before its end or failed its own check, no figure kept.
 
 Run sf_cold, CPU 4 s: corner_hz 0.0689728, drop_mv 329.269, ifilter_pa 0.991372, lift_v 0.323737.
 
-Run ss_cold_bcs, CPU 3 s: corner_hz 0.0771689, drop_mv 407.005, ifilter_pa 1.019, lift_v 0.305334.
+Run ss_cold_bcs, CPU 3 s: stopped before its end or failed its own check, no figure kept.
 
 Run ss_cold_hv, CPU 4 s: corner_hz 0.0642398, drop_mv 406.931, ifilter_pa 1.01684, lift_v 0.32612.
 
-Run ss_hot, CPU 3 s: corner_hz 0.0318078, drop_mv 102.177, ifilter_pa 0.740113, lift_v 0.325513.
+Run ss_hot, CPU 3 s: stopped before its end or failed its own check, no figure kept.
 
 Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet.
 
@@ -341,22 +341,30 @@ Failure: row filter_lift_low, not measured: 4 of 8 runs gave no value: at ss_hot
 
 Failure: row filter_lift_high, not measured: 4 of 8 runs gave no value: at ss_hot, ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/ss_hot/run.log
 
+Failure: ff_cold: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: fs_hot: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_cold_bcs: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_hot: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
 noise: output noise estimate
 ----------------------------
 
 Bench ``noise`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 71a3e54, started 2026-12-20 10:44 UTC, ended 2026-12-20 10:44 UTC, stopped with exit status 1.
 
-Run ff_cold, CPU 4 s: drop_mv 304.643, ifilter_pa 1.0116, lift_v 0.359258, vout_noise_uvrms 0.350078.
+Run ff_cold, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run ff_hot_lv, CPU 4 s: drop_mv 20.2752, ifilter_pa 0.568702, lift_v 0.349854, vout_noise_uvrms 0.487806.
 
 Run ff_hot_wcs, CPU 3 s: drop_mv 20.43, ifilter_pa 0.572895, lift_v 0.438192, vout_noise_uvrms 0.412835.
 
-Run fs_hot, CPU 4 s: drop_mv 66.6102, ifilter_pa 0.58068, lift_v 0.368668, vout_noise_uvrms 0.319956.
+Run fs_hot, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run sf_cold, CPU 4 s: drop_mv 329.701, ifilter_pa 1.00392, lift_v 0.323642, vout_noise_uvrms 0.317356.
 
-Run ss_cold_bcs, CPU 4 s: drop_mv 407.444, ifilter_pa 1.03195, lift_v 0.305288, vout_noise_uvrms 0.354072.
+Run ss_cold_bcs, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run ss_cold_hv, CPU 4 s: drop_mv 407.395, ifilter_pa 1.0305, lift_v 0.326025, vout_noise_uvrms 0.295188.
 
@@ -371,6 +379,12 @@ Failure: noise ss_cold_bcs: ngspice: error: the held state did not settle to the
 Failure: noise fs_hot: ngspice: error: the held state did not settle to the operating point; see build/crossed/noise/sim/spec/noise/fs_hot/run.log
 
 Failure: row output_noise, not measured: 3 of 8 runs gave no value: at ff_cold, ngspice: error: the held state did not settle to the operating point; see build/crossed/noise/sim/spec/noise/ff_cold/run.log
+
+Failure: ff_cold: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: fs_hot: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_cold_bcs: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
 
 powerdown: power-down supply current
 ------------------------------------
@@ -413,9 +427,9 @@ release: output 1 s after the bypass release
 
 Bench ``release`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 71a3e54, started 2026-12-20 10:51 UTC, ended 2026-12-20 10:51 UTC, stopped with exit status 1.
 
-Run ff_cold_code_0.0, CPU 4 s: drop_mv 280.121, ifilter_pa 0.495682, lift_v 0.359256, release_error_pct 4.5106, vbias_dc_v 5.91988.
+Run ff_cold_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
-Run ff_cold_code_63.0, CPU 4 s: drop_mv 304.506, ifilter_pa 1.00756, lift_v 0.359258, release_error_pct 2.85794, vbias_dc_v 9.89549.
+Run ff_cold_code_63.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run ff_hot_lv_code_0.0, CPU 3 s: drop_mv 10.3556, ifilter_pa 0.285957, lift_v 0.349855, release_error_pct 0.0981697, vbias_dc_v 6.18964.
 
@@ -425,25 +439,25 @@ Run ff_hot_wcs_code_0.0, CPU 3 s: drop_mv 9.49034, ifilter_pa 0.261649, lift_v 0
 
 Run ff_hot_wcs_code_63.0, CPU 4 s: drop_mv 20.7947, ifilter_pa 0.583574, lift_v 0.438193, release_error_pct 0.138479, vbias_dc_v 10.1792.
 
-Run fs_hot_code_0.0, CPU 4 s: drop_mv 29.5313, ifilter_pa 0.216756, lift_v 0.368665, release_error_pct 0.374235, vbias_dc_v 6.17047.
+Run fs_hot_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run fs_hot_code_63.0, CPU 4 s: drop_mv 77.1512, ifilter_pa 0.721305, lift_v 0.368668, release_error_pct 0.623864, vbias_dc_v 10.1228.
 
-Run sf_cold_code_0.0, CPU 4 s: drop_mv 305.348, ifilter_pa 0.495269, lift_v 0.323641, release_error_pct 5.01588, vbias_dc_v 5.89465.
+Run sf_cold_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run sf_cold_code_63.0, CPU 4 s: drop_mv 329.557, ifilter_pa 0.999708, lift_v 0.323642, release_error_pct 3.17674, vbias_dc_v 9.87044.
 
-Run ss_cold_bcs_code_0.0, CPU 3 s: drop_mv 382.107, ifilter_pa 0.498411, lift_v 0.305288, release_error_pct 6.33197, vbias_dc_v 5.81789.
+Run ss_cold_bcs_code_0.0, CPU 3 s: stopped before its end or failed its own check, no figure kept.
 
-Run ss_cold_bcs_code_63.0, CPU 4 s: drop_mv 407.299, ifilter_pa 1.02767, lift_v 0.305288, release_error_pct 3.92844, vbias_dc_v 9.7927.
+Run ss_cold_bcs_code_63.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
 Run ss_cold_hv_code_0.0, CPU 4 s: drop_mv 381.693, ifilter_pa 0.492548, lift_v 0.326027, release_error_pct 6.41895, vbias_dc_v 5.81831.
 
 Run ss_cold_hv_code_63.0, CPU 4 s: drop_mv 407.241, ifilter_pa 1.02594, lift_v 0.326025, release_error_pct 4.02075, vbias_dc_v 9.79276.
 
-Run ss_hot_code_0.0, CPU 4 s: drop_mv 67.8505, ifilter_pa 0.37986, lift_v 0.325347, release_error_pct 1.04158, vbias_dc_v 6.13215.
+Run ss_hot_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
 
-Run ss_hot_code_63.0, CPU 3 s: drop_mv 95.7916, ifilter_pa 0.657395, lift_v 0.325346, release_error_pct 0.864916, vbias_dc_v 10.1042.
+Run ss_hot_code_63.0, CPU 3 s: stopped before its end or failed its own check, no figure kept.
 
 Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet. Where the runs finished, the release error is 3.2% to 6.4% where the pseudo-resistor drop is 0.33 V to 0.41 V (cold) and 0.10% to 0.62% hot, as at the locked corners (signoff/pending, release_error).
 
@@ -481,12 +495,28 @@ Failure: release fs_hot code=63.0: lift=0.36867, gate=0.36867, x_level=-0.34782,
 
 Failure: row release_error, not measured: 8 of 16 runs gave no value: at ss_hot code=0.0, ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ss_hot_code_0.0/run.log
 
+Failure: ff_cold_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ff_cold_code_63.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: fs_hot_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: sf_cold_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_cold_bcs_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_cold_bcs_code_63.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_hot_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_hot_code_63.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
 reenable: code 0 enable after code 63
 -------------------------------------
 
 Bench ``reenable`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 71a3e54, started 2026-12-20 10:51 UTC, ended 2026-12-20 11:00 UTC, stopped with exit status 1.
 
-Run ff_cold, CPU 179 s: drop_mv 304.505, ifilter_pa 1.00755, lift_v 0.359234, lv_max_v 1.59811, vbias_ready_error_pct 3.25813.
+Run ff_cold, CPU 179 s: stopped before its end or failed its own check, no figure kept.
 
 Run ff_hot_lv, CPU 159 s: drop_mv 22.8536, ifilter_pa 0.644701, lift_v 0.349809, lv_max_v 1.25112, vbias_ready_error_pct 3.2715.
 
@@ -496,7 +526,7 @@ Run fs_hot, CPU 169 s: drop_mv 76.3544, ifilter_pa 0.709883, lift_v 0.368636, lv
 
 Run sf_cold, CPU 160 s: drop_mv 329.558, ifilter_pa 0.99975, lift_v 0.32363, lv_max_v 1.35732, vbias_ready_error_pct 3.27807.
 
-Run ss_cold_bcs, CPU 173 s: drop_mv 407.299, ifilter_pa 1.02766, lift_v 0.305273, lv_max_v 1.39932, vbias_ready_error_pct 3.27828.
+Run ss_cold_bcs, CPU 173 s: stopped before its end or failed its own check, no figure kept.
 
 Run ss_cold_hv, CPU 165 s: drop_mv 407.242, ifilter_pa 1.02597, lift_v 0.326003, lv_max_v 1.63732, vbias_ready_error_pct 3.27223.
 
@@ -523,6 +553,10 @@ Failure: reenable fs_hot: lift=0.36864, gate=0.36864, x_level=-0.34782, fly=0.13
 Failure: row reenable_ready, not measured: 2 of 8 runs gave no value: at ff_cold, ngspice: error: the held state did not settle to the operating point; see build/crossed/reenable/sim/spec/reenable/ff_cold/run.log
 
 Failure: row reenable_devices, not measured: 2 of 8 runs gave no value: at ff_cold, ngspice: error: the held state did not settle to the operating point; see build/crossed/reenable/sim/spec/reenable/ff_cold/run.log
+
+Failure: ff_cold: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+
+Failure: ss_cold_bcs: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
 
 settle: whole macro settled at codes 0 and 63
 ---------------------------------------------

@@ -62,9 +62,6 @@ return_ff_hot: 100 ms power-down after code 63, then enable
 
 Kept from the previous record: this checkout has no run folder for the case.
 
-
-
-
 Bench ``retn`` at ff_hot with code = [0, 63], commit 457d42c, started 2026-12-20 05:21 UTC, ended 2026-12-20 05:27 UTC, stopped with exit status 1.
 
 Run ff_hot_code_0.0, CPU 392 s: stopped before its end, no figure kept.
@@ -92,9 +89,6 @@ pump_gate: pump with gate current on, 1 ns steps
 
 Kept from the previous record: this checkout has no run folder for the case.
 
-
-
-
 Bench ``pump_gate`` at tt, ff_hot with code = [63], commit 3a9b056, started 2026-12-20 07:07 UTC, ended 2026-12-20 07:23 UTC, stopped with exit status 1.
 
 Run ff_hot_code_63.0, CPU 256 s: stopped before its end, no figure kept.
@@ -110,9 +104,6 @@ pump_fine: pump with gate current off, 1 ns steps
 
 Kept from the previous record: this checkout has no run folder for the case.
 
-
-
-
 Bench ``pump_fine`` at tt, ff_hot with code = [63], commit 3a9b056, started 2026-12-20 07:23 UTC, ended 2026-12-20 07:36 UTC, finished.
 
 Run ff_hot_code_63.0, CPU 730 s: alpha 0.0196871, cin_pf 1.68876, gate_off_cards 152, idd_phase_ua 3.34666, iin_ua 2.40401, rin_kohm 308.532, rin_match_pct 4.47912, vpump_drift_pct 0.0141206, vpump_v 10.1979.
@@ -123,9 +114,6 @@ agreement: settle from pre-charges 3% high and 3% low
 -----------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
-
-
-
 
 Bench ``agreement`` at tt, commit 82c75a9, started 2026-12-20 07:58 UTC, ended 2026-12-20 08:27 UTC, stopped with exit status 1.
 
@@ -143,9 +131,6 @@ return_tt: 100 ms power-down after code 63, then enable
 -------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
-
-
-
 
 Bench ``retn`` at tt with code = [0, 63], commit c087855, started 2026-12-20 06:35 UTC, ended 2026-12-20 06:37 UTC, stopped with exit status 1.
 
@@ -169,9 +154,6 @@ agreement_swigate_only: settle from pre-charges 3% high and 3% low, gate-current
 ------------------------------------------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
-
-
-
 
 Bench ``agreement`` at tt, commit c087855, started 2026-12-20 05:52 UTC, ended 2026-12-20 06:35 UTC, stopped with exit status 1.
 
@@ -198,9 +180,6 @@ pump_fine_old_start: pump with gate current off, 1 ns steps
 
 Kept from the previous record: this checkout has no run folder for the case.
 
-
-
-
 Bench ``pump_fine`` at tt, ff_hot with code = [63], commit c087855, started 2026-12-20 05:38 UTC, ended 2026-12-20 05:52 UTC, finished.
 
 Run ff_hot_code_63.0, CPU 844 s: alpha -0.0235047, cin_pf 0.111411, gate_off_cards 180, idd_phase_ua 3.31721, iin_ua -1.83318, rin_kohm -405.719, rin_match_pct 181.634, vpump_drift_pct 0.798659, vpump_v 10.6454.
@@ -213,9 +192,6 @@ pump_gate_old_start: pump with gate current on, 1 ns steps
 ----------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
-
-
-
 
 Bench ``pump_gate`` at tt, ff_hot with code = [63], commit 457d42c, started 2026-12-20 05:27 UTC, ended 2026-12-20 05:40 UTC, stopped with exit status 1.
 
@@ -233,9 +209,6 @@ return_ff_hot_first_cut: 100 ms power-down after code 63, then enable, first-cut
 -----------------------------------------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
-
-
-
 
 Bench ``retn`` at ff_hot with code = [0, 63], commit 3362eb7, started 2026-12-20 04:27 UTC, ended 2026-12-20 05:45 UTC, stopped with exit status 1.
 
@@ -262,9 +235,6 @@ return_short_first_cut: 1 ms power-down with the pump still charged, first-cut c
 
 Kept from the previous record: this checkout has no run folder for the case.
 
-
-
-
 Bench ``retn_short`` at ff_hot with code = [63], commit 3362eb7, started 2026-12-20 04:27 UTC, ended 2026-12-20 04:39 UTC, stopped with exit status 1.
 
 Run ff_hot_code_63.0, CPU 753 s: stopped before its end, no figure kept.
@@ -279,9 +249,6 @@ stress_swigate_only: cold start with the bypass on, gate-current-only list
 --------------------------------------------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
-
-
-
 
 Bench ``stress`` at ss_cold, ff_hot with code = [0, 63], commit c087855, started 2026-12-20 05:38 UTC, ended 2026-12-20 06:38 UTC, stopped with exit status 1.
 

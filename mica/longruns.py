@@ -221,6 +221,12 @@ def case_record(folder):
                 record["failures"].append(f"{run.name}: the transient stopped before its end, figures not kept")
                 figures["stopped"] = True
                 continue
+            checks = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+            if checks:
+                # signoff voids a run that printed an error line, so its figures are not results
+                record["failures"].append(f"{run.name}: the run's own check failed ({checks[0]}), figures not kept")
+                figures["stopped"] = True
+                continue
             if seconds is None:
                 cause = [line.strip() for line in text.splitlines() if "too small" in line.lower() or "error" in line.lower()]
                 record["failures"].append(f"{run.name}: the run did not finish" + (f" ({cause[0]})" if cause else ""))
@@ -277,7 +283,7 @@ def record_lines(record):
         cpu = "not printed" if run["cpu"] is None else f"{run['cpu']:.0f} s"
         shown = ", ".join(f"{name} {format_value(value)}" for name, value in sorted(run["figures"].items()))
         if run.get("stopped"):
-            shown = "stopped before its end, no figure kept"
+            shown = "stopped before its end or failed its own check, no figure kept"
         lines += [f"Run {run['where']}, CPU {cpu}: {shown or 'no figure printed'}.", ""]
     if not record["runs"]:
         lines += ["No run folder was written.", ""]
@@ -301,7 +307,11 @@ def write_record(records, path, suite):
             continue
         section = before.get(name)
         if section and not section[0].endswith(": not run"):
-            kept = [ROOTED.sub("build/", line) for line in section if line != KEPT]
+            kept = []
+            for line in section:
+                # a section kept twice must read as it did once
+                if line != KEPT and (line or (kept and kept[-1])):
+                    kept.append(ROOTED.sub("build/", line))
             lines += kept[:3] + [KEPT, ""] + kept[3:] + [""]
         elif name in {case.name for case in suite.cases}:
             lines += [f"{name}: not run", "-" * (len(name) + 9), "", "This case has no run folder in this record.", ""]

@@ -34,7 +34,7 @@ def test_record_says_what_ran_what_failed_and_what_did_not(tmp_path):
     text = path.read_text()
     assert "commit abc1234" in text and "stopped with exit status 1" in text
     assert "Run ss_cold_code_0.0, CPU 2900 s:" in text and "lv_max_v 1.31" in text
-    assert "Run ff_hot_code_0.0, CPU 50 s: stopped before its end, no figure kept." in text
+    assert "Run ff_hot_code_0.0, CPU 50 s: stopped before its end or failed its own check, no figure kept." in text
     assert "Failure:" in text
     assert "wake: not run" in text and "agreement: not run" in text
 
@@ -84,8 +84,10 @@ def test_record_keeps_sections_of_cases_without_a_folder(tmp_path):
     assert "stress_old: cold start, older list" in text
     assert "agreement: not run" in text and "stress_old: not run" not in text
     # written twice, the kept sentence stays single
+    once = path.read_text()
     longruns.write_record([longruns.case_record(CASES / "stress")], path, suite)
     assert path.read_text().count(longruns.KEPT) == 2
+    assert path.read_text() == once
 
 
 def test_failure_lines_name_paths_from_the_checkout():
@@ -110,3 +112,14 @@ def test_row_table_widens_for_long_places(tmp_path):
     row = next(line for line in lines if line.startswith("stress_devices"))
     # every cell starts inside its column, so the table parses
     assert row.index("1.31") == rule.index("=", rule.index("  ", 32) + 2)
+
+
+def test_run_that_failed_its_own_check_keeps_no_figure(tmp_path):
+    copy = tmp_path / "stress"
+    shutil.copytree(CASES / "stress", copy)
+    log = copy / "sim/spec/stress/ss_cold_code_0.0/run.log"
+    log.write_text("error: the held state did not settle to the operating point\n" + log.read_text())
+    record = longruns.case_record(copy)
+    finished = [run for run in record["runs"] if run["where"] == "ss_cold_code_0.0"][0]
+    assert finished["figures"] == {} and finished["stopped"]
+    assert any("own check failed (error: the held state" in line for line in record["failures"])
