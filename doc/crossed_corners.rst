@@ -532,7 +532,7 @@ Run ss_cold_hv, CPU 165 s: drop_mv 407.242, ifilter_pa 1.02597, lift_v 0.326003,
 
 Run ss_hot, CPU 157 s: drop_mv 88.4757, ifilter_pa 0.572643, lift_v 0.325331, lv_max_v 1.35177, vbias_ready_error_pct 3.28437.
 
-Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet. Where the runs finished, the largest sg13_lv voltage is 1.637 V at ss_cold_hv against 1.65 V (1.42 V at the locked ss_cold), the least margin of any row at these corners, because the bypass phases swing the full supply.
+Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet. Where the runs finished, the largest sg13_lv voltage is 1.637 V at ss_cold_hv against 1.65 V (1.42 V at the locked ss_cold), the least margin of any row at these corners, at a corner that joins the cold slow devices with the high supply on the bypass cell's VDD-level phases.
 
 Failure: reenable ss_cold_hv: lift=0.326, gate=0.326, x_level=-0.39927, fly=0.21116, lift_v=0.326, vbias_release=10.186, vbias_late=9.7936, ifilter_pa=1.026, drop_mv=407.24, vbias_ready=6.1963, vpump_ready=6.2032, rail_ready=0.020094, rail_max=0.66656, lift_end=0.1192, gap_ready=0.0068702, vbias_ready_error_pct=3.2722, lv_max_v=1.6373
 
