@@ -36,7 +36,7 @@ of the plan, and rows R15 to R23 from a review of the first cut's netlists and w
      - 2 pC a pumping edge on 50 pF drops VREG by 40 mV, a 2 to 3% error in pump drive.
      - serious
      - About 0.4 nF of MOS decoupling on VREG, alpha taken from the pump fed by the regulator.
-     - ``settle`` logs VREG minimum, mean and maximum (2.8 mV apart over the last 20 periods at
+     - ``settle`` logs VREG minimum, mean and maximum (2.9 mV apart over the last 20 periods at
        code 63, tt); ``pump`` (stiff source) against ``settle`` (regulator-fed) alpha. Both run
        at every corner in CI.
    * - R4

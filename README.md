@@ -40,22 +40,23 @@ yet, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V
 with one value names the worst corner. The whole-circuit figures come from transients with the PSP gate-current,
 gate-induced drain leakage and impact-ionisation branches off (see Verification).
 
-The figures are from the CI runs of commits 5d39b59 and 463064c on a fresh clone (`signoff run`,
-schematic, blocks as transistors, settle at 130 periods), which gave the same figures.
+The figures are from the CI run of commit d25df3c on a fresh clone (`signoff run`, schematic,
+blocks as transistors, settle at 100 periods). Later commits change the record script, records and
+documents only.
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
-| output at code 0, settled | 5.70 V to 6.30 V | 6.001 V, 5.835 V, 6.153 V | tt, ss_cold, ff_hot | settle |
-| output at code 63, settled | 9.50 V to 10.50 V | 10.001 V, 9.798 V, 10.188 V | tt, ss_cold, ff_hot | settle |
-| supply current, code 63 | at most 12 uA | 5.82 uA (transient 5.82 uA, gate current 0.3 nA) | tt | settle |
-| supply current, code 63, other corners | none | 4.93 uA, 7.53 uA | ss_cold, ff_hot | settle |
-| VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7404 V, 0.7418 V, 0.7432 V | tt | settle |
-| VPUMP drift in the last 20 of 130 periods (own row) | at most 0.02% | 0.031%, missed (0.026% at ss_cold with 100 periods) | tt | settle |
+| output at code 0, settled | 5.70 V to 6.30 V | 5.997 V, 5.834 V, 6.151 V | tt, ss_cold, ff_hot | settle |
+| output at code 63, settled | 9.50 V to 10.50 V | 10.003 V, 9.795 V, 10.188 V | tt, ss_cold, ff_hot | settle |
+| supply current, code 63 | at most 12 uA | 5.72 uA (gate current below 0.1 nA) | tt | settle |
+| supply current, code 63, other corners | none | 4.85 uA, 7.40 uA | ss_cold, ff_hot | settle |
+| VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7400 V, 0.7414 V, 0.7430 V | tt | settle |
+| VPUMP drift in the last 20 of 100 periods (own row) | at most 0.02% | 0.025%, missed (0.015% tt, 0.005% ff_hot) | ss_cold | settle |
 | pump parasitic ratio alpha, codes 0 and 63 | none | 0.019 and 0.015, 0.017 and 0.018, 0.024 and 0.020 | tt, ss_cold, ff_hot | pump |
-| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 306 and 328 kohm, 303 and 333 kohm, 279 and 310 kohm | tt, ss_cold, ff_hot | pump |
-| phase generator supply with the pump, code 63 | none | 2.56 uA, 2.09 uA, 3.34 uA | tt, ss_cold, ff_hot | pump |
+| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 306 and 328 kohm, 304 and 335 kohm, 278 and 310 kohm | tt, ss_cold, ff_hot | pump |
+| phase generator supply with the pump, code 63 | none | 2.47 uA, 2.02 uA, 3.16 uA | tt, ss_cold, ff_hot | pump |
 | regulator phase margin | at least 55 deg | 75.7 deg | ff_hot, code 0 | loop |
-| regulator start-up | at most 100 us | 87.6 us | ss_cold | regstart |
+| regulator start-up | at most 100 us | 87.5 us | ss_cold | regstart |
 | VREG peak at enable and bleed fall (own row) | at most 2% | 0.73% | ss_cold, code 0 | regstart |
 | VREG shift with gate current off (own row) | at most 0.1% | 0.008% | ff_hot | regdc |
 | VREG against target (own row) | at most 0.5% | 0.18% | ff_hot | regdc |
@@ -65,14 +66,16 @@ schematic, blocks as transistors, settle at 130 periods), which gave the same fi
 | VBIAS at READY, code 0 after code 63 (own row) | at most 5% | 3.29% | ss_cold | reenable |
 | largest sg13_lv voltage in the filter block (own row) | at most 1.65 V | 1.46 V | ff_hot | reenable |
 | output 1 s after READY against its DC value (own row) | at most 0.81% | 6.42%, missed | ss_cold, code 0 | release |
-| phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 1.99, 0.43, 6.52, 12.4 ns | ff_hot | phasegen |
+| phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 2.00, 0.35, 6.59, 12.4 ns | ff_hot | phasegen |
 | enable to bypass release (own row) | 1024 us to 1030 us | 1026.2 us | tt | seqio |
-| power-down current (stretch) | at most 100 nA | 197 nA, missed | ff_hot | powerdown |
+| power-down current (stretch) | at most 100 nA | 196 nA, missed | ff_hot | powerdown |
 | step law, start-up, model agreement, logic and flow rows | see the specification | not measured | | pending, parts not built |
 
-The wake, the returns from power-down and the settle agreement have no figure yet, and the
-cold-start stress run holds an unexplained figure on one node; doc/long_runs.rst records each
-run with its commit, failures included, and signoff/pending lists every open row.
+The cold-start stress long run (commit 9875bb9) meets both of its rows at ss_cold and ff_hot
+(1.54 V largest sg13_lv voltage, 0.26 V largest VPUMP to VBIAS gap). The wake, the returns from
+power-down and the settle agreement have no figure yet. doc/long_runs.rst records each long run
+with its commit, failures included, doc/crossed_corners.rst the crossed-corner runs, and
+signoff/pending lists every open row.
 
 ## Verification
 
@@ -113,15 +116,12 @@ make test    # unit tests and the sequencer's Icarus bench
 make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a clock period
 ```
 
-`make run` takes about 20 minutes: two ngspice processes run side by side, each about 1,100 s of
-CPU for 100 clock periods on an idle machine, after a regulator operating point of a few seconds. The CI run of commit
-463064c took 32 minutes on 8 cores with four other simulations running beside it, and 15,306 s of
-CPU, of which the settle bench took 11,236 s at 130 periods; the settle runs were cut to 100
-periods so that a 2-core machine stays within CI's 120 minutes. At 100 periods the CI run of
-commit c5f5a79 took 19 minutes on an idle 8-core machine and 10,098 s of CPU (10.7 s to 11.1 s a
-clock period), with the settled outputs within 0.05 V of the 130-period figures (6.00 V, 5.83 V,
-6.16 V at code 0 and 10.00 V, 9.80 V, 10.18 V at code 63, supply 5.79 uA at tt) and the drift row
-missed at ss_cold (0.026%). `.ci/run` installs what it needs, runs `make all` and `make test`,
+`make run` takes about 25 minutes: two ngspice processes run side by side, each about 1,300 s of
+CPU for 100 clock periods, after a regulator operating point of a few seconds. The CI
+run of commit d25df3c took 23 minutes for `signoff run` on 8 cores with one long run beside it,
+and 11,948 s of CPU in 47 runs, of which the settle bench took 7,868 s (12.7 s to 13.5 s of CPU a
+clock period); the settle runs stop at 100 periods so that a 2-core machine stays within CI's
+120 minutes. `.ci/run` installs what it needs, runs `make all` and `make test`,
 then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
 run, their total and the pending list.
 
