@@ -3,7 +3,7 @@
 * rc stage
 xp1 del in vdd vdd sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long, sets the falling delay
 xn1 del in sink vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum switch next to del
-xn2 sink vdd vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ fixed gate, so no channel charge reaches del, where a switched 16 um gate kicked it 0.6 v outside the supply; thick oxide, so its gate on vdd leaks nothing; short, since a slow fall of del costs crossover current in the restoring stage
+xn2 sink vdd vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ fixed gate, since a switched 16 um gate kicked del 0.6 v outside the supply; thick oxide against gate leakage; short, as a slow del edge costs crossover current
 xc del vss cap_cmim w=3.5u l=3.5u $ 18 ff mim, linear and leak-free, where a mos capacitor stalled transient runs at its threshold
 
 * restoring stage
