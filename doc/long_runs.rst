@@ -8,15 +8,15 @@ PSP branches of the transient list off (README, Verification) and recorded here 
 wake: enable to release at code 63 with the sequencer in d_cosim
 ----------------------------------------------------------------
 
-Bench ``wake`` at tt, commit 9415b85, started 2026-12-20 09:42 UTC, not finished.
+Bench ``wake`` at tt, commit 9415b85, started 2026-12-20 09:42 UTC, ended 2026-12-20 13:43 UTC, stopped with exit status 1.
 
 Run tt, CPU not printed: gate_off_cards 386.
 
-Failure: still running or stopped before it finished
+Note: Stopped by hand after 4 h of run time (about 12,400 s of CPU), before its end, because it could not finish within the session: at the cost of this commit's whole-macro periods it needs about 16,000 s to 18,000 s. It ran the delay cell from before its repair.
+
+Failure: row wake_typical, not measured: 1 of 1 runs gave no value: at tt, ngspice: exit code -15; see build/long/wake/sim/spec/wake/tt/run.log
 
 Failure: tt: the run did not finish
-
-Failure: build/long/wake/sim/spec/values.csv is missing
 
 return_short: 1 ms power-down with the pump still charged
 ---------------------------------------------------------
