@@ -79,7 +79,7 @@ build/probes/retn_probes.inc: benches/retn.inc $(CIRCUITS) mica/stress.py
 
 build/probes/reenable_probes.inc: benches/reenable.sp $(CIRCUITS) mica/stress.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m mica.stress --top mica_filter --instance xdut --circuits circuits --bench $< --ground vss --out $@ --save-out build/probes/reenable_saves.inc
+	$(PYTHON) -m mica.stress --top mica_filter --instance xdut --circuits circuits --bench $< --out $@ --save-out build/probes/reenable_saves.inc
 
 # whole-circuit transients too long for CI, written to doc/long_runs.rst
 long: rtl generated

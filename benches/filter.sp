@@ -7,8 +7,8 @@ MICA-LIFT output filter, released bypass, corner frequency
 .include filter_state.inc
 ac dec 40 1m 100
 let gain = abs(v(vbias)/v(vpump))
-meas ac corner_hz when gain=0.70711 fall=1
-echo "corner_hz = $&corner_hz"
+meas ac corner when gain=0.70711 fall=1
+echo "corner_hz = $&corner"
 rusage totalcputime
 .endc
 .end

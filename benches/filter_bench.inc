@@ -2,9 +2,11 @@
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 
 * pump side and control phases
+* the datum is the pump side, with vss at -vpump_dc: at 10 v the picoampere currents through the
+* 55 mohm series resistors of the kit capacitors are below double precision and the held state drifts
 vpump pin vss dc {vpump_dc} ac 1
 rpump pin vpump {rpump}
-vss vss 0 0
+vss vss 0 {-vpump_dc}
 vabyp abyp_in vss 0
 rabyp abyp_in abyp 1k
 vbbyp bbyp_in vss {vdd}
@@ -35,7 +37,7 @@ rfly fly_set xdut.xbyp.fly 1e18
 * start at the release, vbias at vpump
 * filter_op.inc moves the bypass cell to its lifted levels and vbias to the settled drop
 .param drop_guess=0 hold_start=0.3 gate_start=0.3 x_start=-0.4 fly_start=0
-.nodeset v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess}
-.ic v(pin)={vpump_dc} v(vpump)={vpump_dc} v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess}
-+ v(xdut.xbyp.hold)={vpump_dc+hold_start} v(xdut.xbyp.fly)={vpump_dc+fly_start}
-+ v(xdut.xbyp.g)={vpump_dc+gate_start} v(xdut.xbyp.x)={vpump_dc+x_start}
+.nodeset v(vbias)={-drop_guess} v(pad)={-drop_guess}
+.ic v(pin)=0 v(vpump)=0 v(vbias)={-drop_guess} v(pad)={-drop_guess}
++ v(xdut.xbyp.hold)={hold_start} v(xdut.xbyp.fly)={fly_start}
++ v(xdut.xbyp.g)={gate_start} v(xdut.xbyp.x)={x_start}

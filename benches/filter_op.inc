@@ -18,13 +18,14 @@ alter @vlift[pulse] = [ 0 0 0 2n 2n 1 1000 ]
 * release and settle
 * vbias starts at vpump, as the bypass leaves it, and the load pulls the drop up over tens of
 * seconds; nothing switches, so large steps are accurate
-save v(vpump) v(vbias)
+save v(vpump) v(vbias) v(vss)
 tran 10m 300 0 100m
-let settle_end = length(v(vbias)) - 1
-meas tran vbias_release find v(vbias) at=1
+let vbias_wave = v(vbias) - v(vss)
+let settle_end = length(vbias_wave) - 1
+meas tran vbias_release find vbias_wave at=1
 let drop_settled = v(vpump)[settle_end] - v(vbias)[settle_end]
-meas tran vbias_late find v(vbias) at=250
-let creep_late = abs(v(vbias)[settle_end] - vbias_late)
+meas tran vbias_late find vbias_wave at=250
+let creep_late = abs(vbias_wave[settle_end] - vbias_late)
 set drop_settled = $&drop_settled
 set creep_late = $&creep_late
 set vbias_release = $&vbias_release
@@ -41,10 +42,12 @@ alter vx dc = $x_lift
 alter rx = 1
 alter vfly dc = $fly_lift
 alter rfly = 1
-save v(vpump) v(vbias) v(pad)
+save v(vpump) v(vbias) v(pad) v(vss)
 op
 let drop = v(vpump) - v(vbias)
-let iload = v(pad) / 10e12
+let vbias_dc = v(vbias) - v(vss)
+let vout = v(pad) - v(vss)
+let iload = vout / 10e12
 * channel currents only; the junctions carry the rest, most of it at ff_hot and a small drop
 let ifilter = @n.xdut.xmf.nsg13_hv_pmos[ids] + @n.xdut.xmr.nsg13_hv_pmos[ids] + @n.xdut.xbyp.xmb.nsg13_hv_pmos[ids]
 if ifilter gt 1.05 * iload + 0.1e-12

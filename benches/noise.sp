@@ -9,7 +9,7 @@ MICA-LIFT output noise at code 63, estimate from .noise
 .include filter_state.inc
 
 delete all
-noise v(vbias) vpump dec 40 20 20k
+noise v(vbias, vss) vpump dec 40 20 20k
 let vout_noise_uvrms = onoise_total * 1e6
 echo "vout_noise_uvrms = $&vout_noise_uvrms"
 rusage totalcputime

@@ -7,9 +7,10 @@ MICA-LIFT output filter, enable at code 0 after settling at code 63
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 
 * pump as its thevenin equivalent, code 63 level, then code 0 from the enable
+* the datum is the pump side, as in filter_bench.inc, so vss carries the negated level
 vpump pin vss pwl(0 {vpump_high} {enable_at} {vpump_high} {enable_at + 1u} {vpump_low})
 rpump pin vpump {rpump}
-vss vss 0 0
+vss vss 0 pwl(0 {-vpump_high} {enable_at} {-vpump_high} {enable_at + 1u} {-vpump_low})
 
 * phases as the phase generator drives them, 1 mhz from clock edges at whole microseconds
 * bypass phases for the 1024 clocks from the enable, lift before the enable and after the release
@@ -40,10 +41,10 @@ vfly fly_set vpump 0
 rfly fly_set xdut.xbyp.fly 1e18
 
 .param drop_guess=0 hold_start=0.3 gate_start=0.3 x_start=-0.4 fly_start=0
-.nodeset v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess}
-.ic v(pin)={vpump_dc} v(vpump)={vpump_dc} v(vbias)={vpump_dc-drop_guess} v(pad)={vpump_dc-drop_guess}
-+ v(xdut.xbyp.hold)={vpump_dc+hold_start} v(xdut.xbyp.fly)={vpump_dc+fly_start}
-+ v(xdut.xbyp.g)={vpump_dc+gate_start} v(xdut.xbyp.x)={vpump_dc+x_start}
+.nodeset v(vbias)={-drop_guess} v(pad)={-drop_guess}
+.ic v(pin)=0 v(vpump)=0 v(vbias)={-drop_guess} v(pad)={-drop_guess}
++ v(xdut.xbyp.hold)={hold_start} v(xdut.xbyp.fly)={fly_start}
++ v(xdut.xbyp.g)={gate_start} v(xdut.xbyp.x)={x_start}
 
 .include ../build/probes/reenable_saves.inc
 .control
@@ -55,10 +56,12 @@ reset
 * enable at code 0 from the settled state
 alterparam enable_at = 20u
 reset
-save v(vpump) v(vbias) v(abyp) v(bbyp) v(lift) v(xdut.xbyp.hold) v(xdut.xbyp.g) v(xdut.xbyp.x) v(xdut.xbyp.fly)
+save v(vss) v(vpump) v(vbias) v(abyp) v(bbyp) v(lift) v(xdut.xbyp.hold) v(xdut.xbyp.g) v(xdut.xbyp.x) v(xdut.xbyp.fly)
 tran 2n $&stop_at
-meas tran vbias_ready find v(vbias) at=$&ready_at
-meas tran vpump_ready find v(vpump) at=$&ready_at
+let vbias_wave = v(vbias) - v(vss)
+let vpump_wave = v(vpump) - v(vss)
+meas tran vbias_ready find vbias_wave at=$&ready_at
+meas tran vpump_ready find vpump_wave at=$&ready_at
 let rail_wave = v(xdut.xbyp.hold) - v(vpump)
 meas tran rail_ready find rail_wave at=$&ready_at
 meas tran rail_max max rail_wave from=1u to=$&stop_at

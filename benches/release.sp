@@ -8,7 +8,6 @@ MICA-LIFT output filter, output error 1 s after the bypass release
 .include filter_bench.inc
 .control
 .include filter_state.inc
-let vbias_dc = v(vbias)
 let release_error_pct = 100 * abs($vbias_release / vbias_dc - 1)
 let vbias_dc_v = vbias_dc
 echo "vbias_dc_v = $&vbias_dc_v"

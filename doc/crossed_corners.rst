@@ -307,84 +307,90 @@ Note: Rerun after the delay-cell repairs (commit 9c34c86). An earlier run, befor
 filter: filter corner and hold-off lift
 ---------------------------------------
 
-Bench ``filter`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 71a3e54, started 2026-12-20 10:44 UTC, ended 2026-12-20 10:44 UTC, stopped with exit status 1.
+Bench ``filter`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit d6b3e40+, started 2026-12-20 15:11 UTC, ended 2026-12-20 15:11 UTC, finished.
 
-Run ff_cold, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+==============================  ==================  ============  ======
+row                             where               value         unit
+==============================  ==================  ============  ======
+filter_corner                   ss_cold_hv          0.0609591     Hz
+filter_corner                   ss_hot              0.029271      Hz
+filter_corner                   ff_hot_lv           0.0807823     Hz
+filter_corner                   ff_cold             0.0749921     Hz
+filter_corner                   ss_cold_bcs         0.0730729     Hz
+filter_corner                   ff_hot_wcs          0.0664277     Hz
+filter_corner                   sf_cold             0.0678126     Hz
+filter_corner                   fs_hot              0.033903      Hz
+filter_lift_low                 ss_cold_hv          0.326124      V
+filter_lift_low                 ss_hot              0.325515      V
+filter_lift_low                 ff_hot_lv           0.355553      V
+filter_lift_low                 ff_cold             0.360965      V
+filter_lift_low                 ss_cold_bcs         0.305334      V
+filter_lift_low                 ff_hot_wcs          0.444729      V
+filter_lift_low                 sf_cold             0.323735      V
+filter_lift_low                 fs_hot              0.371095      V
+filter_lift_high                ss_cold_hv          0.326124      V
+filter_lift_high                ss_hot              0.325515      V
+filter_lift_high                ff_hot_lv           0.355553      V
+filter_lift_high                ff_cold             0.360965      V
+filter_lift_high                ss_cold_bcs         0.305334      V
+filter_lift_high                ff_hot_wcs          0.444729      V
+filter_lift_high                sf_cold             0.323735      V
+filter_lift_high                fs_hot              0.371095      V
+==============================  ==================  ============  ======
 
-Run ff_hot_lv, CPU 4 s: corner_hz 0.0798327, drop_mv 22.0047, ifilter_pa 0.619477, lift_v 0.355549.
+Run ff_cold, CPU 4 s: corner_hz 0.0749921, drop_mv 303.486, ifilter_pa 0.977994, lift_v 0.360965.
 
-Run ff_hot_wcs, CPU 4 s: corner_hz 0.0689856, drop_mv 27.2233, ifilter_pa 0.776236, lift_v 0.444727.
+Run ff_hot_lv, CPU 4 s: corner_hz 0.0807823, drop_mv 23.7748, ifilter_pa 0.672104, lift_v 0.355553.
 
-Run fs_hot, CPU 5 s: stopped before its end or failed its own check, no figure kept.
+Run ff_hot_wcs, CPU 4 s: corner_hz 0.0664277, drop_mv 21.7684, ifilter_pa 0.612208, lift_v 0.444729.
 
-Run sf_cold, CPU 4 s: corner_hz 0.0689728, drop_mv 329.269, ifilter_pa 0.991372, lift_v 0.323737.
+Run fs_hot, CPU 3 s: corner_hz 0.033903, drop_mv 72.398, ifilter_pa 0.655158, lift_v 0.371095.
 
-Run ss_cold_bcs, CPU 3 s: stopped before its end or failed its own check, no figure kept.
+Run sf_cold, CPU 4 s: corner_hz 0.0678126, drop_mv 328.696, ifilter_pa 0.974959, lift_v 0.323735.
 
-Run ss_cold_hv, CPU 4 s: corner_hz 0.0642398, drop_mv 406.931, ifilter_pa 1.01684, lift_v 0.32612.
+Run ss_cold_bcs, CPU 4 s: corner_hz 0.0730729, drop_mv 405.135, ifilter_pa 0.96556, lift_v 0.305334.
 
-Run ss_hot, CPU 3 s: stopped before its end or failed its own check, no figure kept.
+Run ss_cold_hv, CPU 4 s: corner_hz 0.0609591, drop_mv 405.133, ifilter_pa 0.965503, lift_v 0.326124.
 
-Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet.
+Run ss_hot, CPU 4 s: corner_hz 0.029271, drop_mv 96.9063, ifilter_pa 0.671214, lift_v 0.325515.
 
-Failure: filter ss_hot: ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/ss_hot/run.log
-
-Failure: filter ff_cold: ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/ff_cold/run.log
-
-Failure: filter ss_cold_bcs: ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/ss_cold_bcs/run.log
-
-Failure: filter fs_hot: ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/fs_hot/run.log
-
-Failure: row filter_corner, not measured: 4 of 8 runs gave no value: at ss_hot, ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/ss_hot/run.log
-
-Failure: row filter_lift_low, not measured: 4 of 8 runs gave no value: at ss_hot, ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/ss_hot/run.log
-
-Failure: row filter_lift_high, not measured: 4 of 8 runs gave no value: at ss_hot, ngspice: error: the held state did not settle to the operating point; see build/crossed/filter/sim/spec/filter/ss_hot/run.log
-
-Failure: ff_cold: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: fs_hot: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_cold_bcs: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_hot: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+Note: Rerun after the filter benches moved their datum to the pump side (doc/design_notes.rst, held state off its operating point). The four corners that stopped on the held-state check before now run and meet both rows.
 
 noise: output noise estimate
 ----------------------------
 
-Bench ``noise`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 71a3e54, started 2026-12-20 10:44 UTC, ended 2026-12-20 10:44 UTC, stopped with exit status 1.
+Bench ``noise`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit d6b3e40+, started 2026-12-20 15:05 UTC, ended 2026-12-20 15:05 UTC, finished.
 
-Run ff_cold, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+==============================  ==================  ============  ======
+row                             where               value         unit
+==============================  ==================  ============  ======
+output_noise                    ss_cold_hv          0.287982      uVrms
+output_noise                    ss_hot              0.294988      uVrms
+output_noise                    ff_hot_lv           0.493375      uVrms
+output_noise                    ff_cold             0.346873      uVrms
+output_noise                    ss_cold_bcs         0.345197      uVrms
+output_noise                    ff_hot_wcs          0.414956      uVrms
+output_noise                    sf_cold             0.315164      uVrms
+output_noise                    fs_hot              0.331644      uVrms
+==============================  ==================  ============  ======
 
-Run ff_hot_lv, CPU 4 s: drop_mv 20.2752, ifilter_pa 0.568702, lift_v 0.349854, vout_noise_uvrms 0.487806.
+Run ff_cold, CPU 5 s: drop_mv 304.008, ifilter_pa 0.993017, lift_v 0.359254, vout_noise_uvrms 0.346873.
 
-Run ff_hot_wcs, CPU 3 s: drop_mv 20.43, ifilter_pa 0.572895, lift_v 0.438192, vout_noise_uvrms 0.412835.
+Run ff_hot_lv, CPU 5 s: drop_mv 24.3831, ifilter_pa 0.690405, lift_v 0.349856, vout_noise_uvrms 0.493375.
 
-Run fs_hot, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+Run ff_hot_wcs, CPU 6 s: drop_mv 22.4093, ifilter_pa 0.631156, lift_v 0.438198, vout_noise_uvrms 0.414956.
 
-Run sf_cold, CPU 4 s: drop_mv 329.701, ifilter_pa 1.00392, lift_v 0.323642, vout_noise_uvrms 0.317356.
+Run fs_hot, CPU 5 s: drop_mv 73.5875, ifilter_pa 0.671273, lift_v 0.368662, vout_noise_uvrms 0.331644.
 
-Run ss_cold_bcs, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+Run sf_cold, CPU 5 s: drop_mv 329.221, ifilter_pa 0.989989, lift_v 0.32364, vout_noise_uvrms 0.315164.
 
-Run ss_cold_hv, CPU 4 s: drop_mv 407.395, ifilter_pa 1.0305, lift_v 0.326025, vout_noise_uvrms 0.295188.
+Run ss_cold_bcs, CPU 5 s: drop_mv 405.671, ifilter_pa 0.980587, lift_v 0.305288, vout_noise_uvrms 0.345197.
 
-Run ss_hot, CPU 4 s: drop_mv 87.0143, ifilter_pa 0.556873, lift_v 0.325346, vout_noise_uvrms 0.277044.
+Run ss_cold_hv, CPU 5 s: drop_mv 405.669, ifilter_pa 0.980528, lift_v 0.326029, vout_noise_uvrms 0.287982.
 
-Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet.
+Run ss_hot, CPU 5 s: drop_mv 98.061, ifilter_pa 0.6858, lift_v 0.325348, vout_noise_uvrms 0.294988.
 
-Failure: noise ff_cold: ngspice: error: the held state did not settle to the operating point; see build/crossed/noise/sim/spec/noise/ff_cold/run.log
-
-Failure: noise ss_cold_bcs: ngspice: error: the held state did not settle to the operating point; see build/crossed/noise/sim/spec/noise/ss_cold_bcs/run.log
-
-Failure: noise fs_hot: ngspice: error: the held state did not settle to the operating point; see build/crossed/noise/sim/spec/noise/fs_hot/run.log
-
-Failure: row output_noise, not measured: 3 of 8 runs gave no value: at ff_cold, ngspice: error: the held state did not settle to the operating point; see build/crossed/noise/sim/spec/noise/ff_cold/run.log
-
-Failure: ff_cold: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: fs_hot: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_cold_bcs: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+Note: Rerun after the filter benches moved their datum to the pump side; every corner now runs.
 
 powerdown: power-down supply current
 ------------------------------------
@@ -422,141 +428,113 @@ Run ss_hot, CPU 88 s: idd_off_na 4.37503, vreg_off_v 1.01494e-06.
 
 Note: The stretch row misses at the two fast and hot corners as at ff_hot; the phase generator's VDD drivers hold most of the off-state leakage (the B drivers about 18 nA each at ff_hot).
 
+Failure: row powerdown_current, missed on the schematic: 196.16 nA (at most 100) at ff_hot_wcs; 8 values from 0.76668 to 196.16, 2 outside
+
 release: output 1 s after the bypass release
 --------------------------------------------
 
-Bench ``release`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 71a3e54, started 2026-12-20 10:51 UTC, ended 2026-12-20 10:51 UTC, stopped with exit status 1.
+Bench ``release`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit d6b3e40+, started 2026-12-20 15:05 UTC, ended 2026-12-20 15:05 UTC, stopped with exit status 1.
 
-Run ff_cold_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+==============================  =====================  ============  ======
+row                             where                  value         unit
+==============================  =====================  ============  ======
+release_error                   ss_cold_hv code=0.0    6.52443       %
+release_error                   ss_cold_hv code=63.0   3.99604       %
+release_error                   ss_hot code=0.0        0.885603      %
+release_error                   ss_hot code=63.0       0.866556      %
+release_error                   ff_hot_lv code=0.0     0.10854       %
+release_error                   ff_hot_lv code=63.0    0.145968      %
+release_error                   ff_cold code=0.0       4.67113       %
+release_error                   ff_cold code=63.0      2.89947       %
+release_error                   ss_cold_bcs code=0.0   6.49537       %
+release_error                   ss_cold_bcs code=63.0  3.96748       %
+release_error                   ff_hot_wcs code=0.0    0.0943984     %
+release_error                   ff_hot_wcs code=63.0   0.145837      %
+release_error                   sf_cold code=0.0       5.13343       %
+release_error                   sf_cold code=63.0      3.17749       %
+release_error                   fs_hot code=0.0        0.556886      %
+release_error                   fs_hot code=63.0       0.61884       %
+==============================  =====================  ============  ======
 
-Run ff_cold_code_63.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+Run ff_cold_code_0.0, CPU 4 s: drop_mv 286.487, ifilter_pa 0.596203, lift_v 0.359254, release_error_pct 4.67113, vbias_dc_v 5.91351.
 
-Run ff_hot_lv_code_0.0, CPU 3 s: drop_mv 10.3556, ifilter_pa 0.285957, lift_v 0.349855, release_error_pct 0.0981697, vbias_dc_v 6.18964.
+Run ff_cold_code_63.0, CPU 4 s: drop_mv 303.835, ifilter_pa 0.988009, lift_v 0.359255, release_error_pct 2.89947, vbias_dc_v 9.89616.
 
-Run ff_hot_lv_code_63.0, CPU 3 s: drop_mv 24.1816, ifilter_pa 0.684354, lift_v 0.349854, release_error_pct 0.139379, vbias_dc_v 10.1758.
+Run ff_hot_lv_code_0.0, CPU 4 s: drop_mv 10.7969, ifilter_pa 0.298288, lift_v 0.349857, release_error_pct 0.10854, vbias_dc_v 6.1892.
 
-Run ff_hot_wcs_code_0.0, CPU 3 s: drop_mv 9.49034, ifilter_pa 0.261649, lift_v 0.438195, release_error_pct 0.110027, vbias_dc_v 6.19051.
+Run ff_hot_lv_code_63.0, CPU 4 s: drop_mv 24.252, ifilter_pa 0.686467, lift_v 0.349857, release_error_pct 0.145968, vbias_dc_v 10.1757.
 
-Run ff_hot_wcs_code_63.0, CPU 4 s: drop_mv 20.7947, ifilter_pa 0.583574, lift_v 0.438193, release_error_pct 0.138479, vbias_dc_v 10.1792.
+Run ff_hot_wcs_code_0.0, CPU 4 s: drop_mv 8.65372, ifilter_pa 0.238395, lift_v 0.438198, release_error_pct 0.0943984, vbias_dc_v 6.19135.
 
-Run fs_hot_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+Run ff_hot_wcs_code_63.0, CPU 4 s: drop_mv 22.2416, ifilter_pa 0.626191, lift_v 0.438198, release_error_pct 0.145837, vbias_dc_v 10.1778.
 
-Run fs_hot_code_63.0, CPU 4 s: drop_mv 77.1512, ifilter_pa 0.721305, lift_v 0.368668, release_error_pct 0.623864, vbias_dc_v 10.1228.
+Run fs_hot_code_0.0, CPU 4 s: drop_mv 38.979, ifilter_pa 0.295416, lift_v 0.368662, release_error_pct 0.556886, vbias_dc_v 6.16102.
 
-Run sf_cold_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+Run fs_hot_code_63.0, CPU 4 s: drop_mv 73.0682, ifilter_pa 0.664204, lift_v 0.368662, release_error_pct 0.61884, vbias_dc_v 10.1269.
 
-Run sf_cold_code_63.0, CPU 4 s: drop_mv 329.557, ifilter_pa 0.999708, lift_v 0.323642, release_error_pct 3.17674, vbias_dc_v 9.87044.
+Run sf_cold_code_0.0, CPU 4 s: drop_mv 311.606, ifilter_pa 0.593577, lift_v 0.323639, release_error_pct 5.13343, vbias_dc_v 5.88839.
 
-Run ss_cold_bcs_code_0.0, CPU 3 s: stopped before its end or failed its own check, no figure kept.
+Run sf_cold_code_63.0, CPU 3 s: drop_mv 329.047, ifilter_pa 0.984979, lift_v 0.323639, release_error_pct 3.17749, vbias_dc_v 9.87095.
 
-Run ss_cold_bcs_code_63.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+Run ss_cold_bcs_code_0.0, CPU 4 s: drop_mv 387.784, ifilter_pa 0.586467, lift_v 0.305288, release_error_pct 6.49537, vbias_dc_v 5.81222.
 
-Run ss_cold_hv_code_0.0, CPU 4 s: drop_mv 381.693, ifilter_pa 0.492548, lift_v 0.326027, release_error_pct 6.41895, vbias_dc_v 5.81831.
+Run ss_cold_bcs_code_63.0, CPU 4 s: drop_mv 405.493, ifilter_pa 0.975578, lift_v 0.305289, release_error_pct 3.96748, vbias_dc_v 9.79451.
 
-Run ss_cold_hv_code_63.0, CPU 4 s: drop_mv 407.241, ifilter_pa 1.02594, lift_v 0.326025, release_error_pct 4.02075, vbias_dc_v 9.79276.
+Run ss_cold_hv_code_0.0, CPU 4 s: drop_mv 387.774, ifilter_pa 0.586299, lift_v 0.326029, release_error_pct 6.52443, vbias_dc_v 5.81223.
 
-Run ss_hot_code_0.0, CPU 4 s: stopped before its end or failed its own check, no figure kept.
+Run ss_cold_hv_code_63.0, CPU 4 s: drop_mv 405.491, ifilter_pa 0.975519, lift_v 0.326029, release_error_pct 3.99604, vbias_dc_v 9.79451.
 
-Run ss_hot_code_63.0, CPU 3 s: stopped before its end or failed its own check, no figure kept.
+Run ss_hot_code_0.0, CPU 4 s: drop_mv 59.2518, ifilter_pa 0.31524, lift_v 0.325348, release_error_pct 0.885603, vbias_dc_v 6.14075.
 
-Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet. Where the runs finished, the release error is 3.2% to 6.4% where the pseudo-resistor drop is 0.33 V to 0.41 V (cold) and 0.10% to 0.62% hot, as at the locked corners (signoff/pending, release_error).
+Run ss_hot_code_63.0, CPU 4 s: drop_mv 97.7404, ifilter_pa 0.681722, lift_v 0.325348, release_error_pct 0.866556, vbias_dc_v 10.1023.
 
-Failure: release ss_cold_hv code=0.0: lift=0.32603, gate=0.32603, x_level=-0.39924, fly=0.21111, lift_v=0.32603, vbias_release=6.1918, vbias_late=5.8194, ifilter_pa=0.49255, drop_mv=381.69, vbias_dc_v=5.8183, release_error_pct=6.4189
+Note: Rerun after the filter benches moved their datum to the pump side; every corner now runs. The error is 2.9% to 6.5% at the cold corners, where the pseudo-resistor drop is 0.29 V to 0.41 V, and 0.09% to 0.89% at the hot ones (ss_hot misses by a little at both codes), as at the locked corners (signoff/pending, release_error).
 
-Failure: release ss_cold_hv code=63.0: lift=0.32603, gate=0.32603, x_level=-0.39925, fly=0.21111, lift_v=0.32603, vbias_release=10.186, vbias_late=9.7936, ifilter_pa=1.0259, drop_mv=407.24, vbias_dc_v=9.7928, release_error_pct=4.0207
-
-Failure: release ss_hot code=0.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ss_hot_code_0.0/run.log
-
-Failure: release ss_hot code=63.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ss_hot_code_63.0/run.log
-
-Failure: release ff_hot_lv code=0.0: lift=0.34985, gate=0.34384, x_level=0.34821, fly=0.14073, lift_v=0.34986, vbias_release=6.1957, vbias_late=6.1888, ifilter_pa=0.28596, drop_mv=10.356, vbias_dc_v=6.1896, release_error_pct=0.09817
-
-Failure: release ff_hot_lv code=63.0: lift=0.34985, gate=0.34384, x_level=0.34821, fly=0.14073, lift_v=0.34985, vbias_release=10.19, vbias_late=10.184, ifilter_pa=0.68435, drop_mv=24.182, vbias_dc_v=10.176, release_error_pct=0.13938
-
-Failure: release ff_cold code=0.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ff_cold_code_0.0/run.log
-
-Failure: release ff_cold code=63.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ff_cold_code_63.0/run.log
-
-Failure: release ss_cold_bcs code=0.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ss_cold_bcs_code_0.0/run.log
-
-Failure: release ss_cold_bcs code=63.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ss_cold_bcs_code_63.0/run.log
-
-Failure: release ff_hot_wcs code=0.0: lift=0.4382, gate=0.4353, x_level=0.41289, fly=0.17585, lift_v=0.4382, vbias_release=6.1973, vbias_late=6.1925, ifilter_pa=0.26165, drop_mv=9.4903, vbias_dc_v=6.1905, release_error_pct=0.11003
-
-Failure: release ff_hot_wcs code=63.0: lift=0.43819, gate=0.4353, x_level=0.41288, fly=0.17585, lift_v=0.43819, vbias_release=10.193, vbias_late=10.177, ifilter_pa=0.58357, drop_mv=20.795, vbias_dc_v=10.179, release_error_pct=0.13848
-
-Failure: release sf_cold code=0.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/sf_cold_code_0.0/run.log
-
-Failure: release sf_cold code=63.0: lift=0.32364, gate=0.32364, x_level=-0.39272, fly=0.15476, lift_v=0.32364, vbias_release=10.184, vbias_late=9.864, ifilter_pa=0.99971, drop_mv=329.56, vbias_dc_v=9.8704, release_error_pct=3.1767
-
-Failure: release fs_hot code=0.0: ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/fs_hot_code_0.0/run.log
-
-Failure: release fs_hot code=63.0: lift=0.36867, gate=0.36867, x_level=-0.34782, fly=0.13943, lift_v=0.36867, vbias_release=10.186, vbias_late=10.121, ifilter_pa=0.7213, drop_mv=77.151, vbias_dc_v=10.123, release_error_pct=0.62386
-
-Failure: row release_error, not measured: 8 of 16 runs gave no value: at ss_hot code=0.0, ngspice: error: the held state did not settle to the operating point; see build/crossed/release/sim/spec/release/ss_hot_code_0.0/run.log
-
-Failure: ff_cold_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ff_cold_code_63.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: fs_hot_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: sf_cold_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_cold_bcs_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_cold_bcs_code_63.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_hot_code_0.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_hot_code_63.0: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+Failure: row release_error, missed on the schematic: 6.52443 % (at most 0.81) at ss_cold_hv code=0.0; 16 values from 0.094398 to 6.5244, 10 outside
 
 reenable: code 0 enable after code 63
 -------------------------------------
 
-Bench ``reenable`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 71a3e54, started 2026-12-20 10:51 UTC, ended 2026-12-20 11:00 UTC, stopped with exit status 1.
+Bench ``reenable`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit d6b3e40+, started 2026-12-20 15:05 UTC, ended 2026-12-20 15:11 UTC, finished.
 
-Run ff_cold, CPU 179 s: stopped before its end or failed its own check, no figure kept.
+==============================  ==================  ============  ======
+row                             where               value         unit
+==============================  ==================  ============  ======
+reenable_ready                  ss_cold_hv          3.27223       %
+reenable_ready                  ss_hot              3.28435       %
+reenable_ready                  ff_hot_lv           3.2715        %
+reenable_ready                  ff_cold             3.25813       %
+reenable_ready                  ss_cold_bcs         3.27828       %
+reenable_ready                  ff_hot_wcs          3.26658       %
+reenable_ready                  sf_cold             3.27807       %
+reenable_ready                  fs_hot              3.2648        %
+reenable_devices                ss_cold_hv          1.63771       V
+reenable_devices                ss_hot              1.35248       V
+reenable_devices                ff_hot_lv           1.25125       V
+reenable_devices                ff_cold             1.57511       V
+reenable_devices                ss_cold_bcs         1.39965       V
+reenable_devices                ff_hot_wcs          1.48999       V
+reenable_devices                sf_cold             1.35762       V
+reenable_devices                fs_hot              1.53525       V
+==============================  ==================  ============  ======
 
-Run ff_hot_lv, CPU 159 s: drop_mv 22.8536, ifilter_pa 0.644701, lift_v 0.349809, lv_max_v 1.25112, vbias_ready_error_pct 3.2715.
+Run ff_cold, CPU 173 s: drop_mv 303.835, ifilter_pa 0.988008, lift_v 0.35923, lv_max_v 1.57511, vbias_ready_error_pct 3.25813.
 
-Run ff_hot_wcs, CPU 173 s: drop_mv 24.5532, ifilter_pa 0.695141, lift_v 0.438143, lv_max_v 1.48984, vbias_ready_error_pct 3.26658.
+Run ff_hot_lv, CPU 171 s: drop_mv 24.2528, ifilter_pa 0.686493, lift_v 0.349812, lv_max_v 1.25125, vbias_ready_error_pct 3.2715.
 
-Run fs_hot, CPU 169 s: drop_mv 76.3544, ifilter_pa 0.709883, lift_v 0.368636, lv_max_v 1.53476, vbias_ready_error_pct 3.2648.
+Run ff_hot_wcs, CPU 173 s: drop_mv 22.2425, ifilter_pa 0.62622, lift_v 0.438145, lv_max_v 1.48999, vbias_ready_error_pct 3.26658.
 
-Run sf_cold, CPU 160 s: drop_mv 329.558, ifilter_pa 0.99975, lift_v 0.32363, lv_max_v 1.35732, vbias_ready_error_pct 3.27807.
+Run fs_hot, CPU 165 s: drop_mv 73.0694, ifilter_pa 0.66422, lift_v 0.368629, lv_max_v 1.53525, vbias_ready_error_pct 3.2648.
 
-Run ss_cold_bcs, CPU 173 s: stopped before its end or failed its own check, no figure kept.
+Run sf_cold, CPU 166 s: drop_mv 329.047, ifilter_pa 0.984978, lift_v 0.323626, lv_max_v 1.35762, vbias_ready_error_pct 3.27807.
 
-Run ss_cold_hv, CPU 165 s: drop_mv 407.242, ifilter_pa 1.02597, lift_v 0.326003, lv_max_v 1.63732, vbias_ready_error_pct 3.27223.
+Run ss_cold_bcs, CPU 174 s: drop_mv 405.493, ifilter_pa 0.975577, lift_v 0.305274, lv_max_v 1.39965, vbias_ready_error_pct 3.27828.
 
-Run ss_hot, CPU 157 s: drop_mv 88.4757, ifilter_pa 0.572643, lift_v 0.325331, lv_max_v 1.35177, vbias_ready_error_pct 3.28437.
+Run ss_cold_hv, CPU 181 s: drop_mv 405.491, ifilter_pa 0.97552, lift_v 0.32601, lv_max_v 1.63771, vbias_ready_error_pct 3.27223.
 
-Note: The runs named in the failures stopped on the filter block's own held-state check: the 300 s released transient ended more than 10 mV from the operating point. The offset comes with the capacitor branches of the filter (signoff/pending, crossed_filter_state), so these corners have no filter figure yet. Where the runs finished, the largest sg13_lv voltage is 1.637 V at ss_cold_hv against 1.65 V (1.42 V at the locked ss_cold), the least margin of any row at these corners, at a corner that joins the cold slow devices with the high supply on the bypass cell's VDD-level phases.
+Run ss_hot, CPU 172 s: drop_mv 97.7411, ifilter_pa 0.681732, lift_v 0.32533, lv_max_v 1.35248, vbias_ready_error_pct 3.28435.
 
-Failure: reenable ss_cold_hv: lift=0.326, gate=0.326, x_level=-0.39927, fly=0.21116, lift_v=0.326, vbias_release=10.186, vbias_late=9.7936, ifilter_pa=1.026, drop_mv=407.24, vbias_ready=6.1963, vpump_ready=6.2032, rail_ready=0.020094, rail_max=0.66656, lift_end=0.1192, gap_ready=0.0068702, vbias_ready_error_pct=3.2722, lv_max_v=1.6373
-
-Failure: reenable ss_hot: lift=0.32533, gate=0.32533, x_level=-0.38584, fly=0.14058, lift_v=0.32533, vbias_release=10.192, vbias_late=10.12, ifilter_pa=0.57264, drop_mv=88.476, vbias_ready=6.1971, vpump_ready=6.2026, rail_ready=0.017898, rail_max=0.5764, lift_end=0.12814, gap_ready=0.0055838, vbias_ready_error_pct=3.2844, lv_max_v=1.3518
-
-Failure: reenable ff_hot_lv: lift=0.34981, gate=0.3438, x_level=0.34816, fly=0.14072, lift_v=0.34981, vbias_release=10.191, vbias_late=10.183, ifilter_pa=0.6447, drop_mv=22.854, vbias_ready=6.1963, vpump_ready=6.2028, rail_ready=0.016918, rail_max=0.59011, lift_end=0.28003, gap_ready=0.0065401, vbias_ready_error_pct=3.2715, lv_max_v=1.2511
-
-Failure: reenable ff_cold: ngspice: error: the held state did not settle to the operating point; see build/crossed/reenable/sim/spec/reenable/ff_cold/run.log
-
-Failure: reenable ss_cold_bcs: ngspice: error: the held state did not settle to the operating point; see build/crossed/reenable/sim/spec/reenable/ss_cold_bcs/run.log
-
-Failure: reenable ff_hot_wcs: lift=0.43814, gate=0.43525, x_level=0.41284, fly=0.17583, lift_v=0.43814, vbias_release=10.193, vbias_late=10.178, ifilter_pa=0.69514, drop_mv=24.553, vbias_ready=6.196, vpump_ready=6.2034, rail_ready=0.015995, rail_max=0.65272, lift_end=0.36832, gap_ready=0.007398, vbias_ready_error_pct=3.2666, lv_max_v=1.4898
-
-Failure: reenable sf_cold: lift=0.32363, gate=0.32363, x_level=-0.39273, fly=0.15481, lift_v=0.32363, vbias_release=10.184, vbias_late=9.864, ifilter_pa=0.99975, drop_mv=329.56, vbias_ready=6.1967, vpump_ready=6.2027, rail_ready=0.018744, rail_max=0.66204, lift_end=0.12138, gap_ready=0.0060515, vbias_ready_error_pct=3.2781, lv_max_v=1.3573
-
-Failure: reenable fs_hot: lift=0.36864, gate=0.36864, x_level=-0.34782, fly=0.13943, lift_v=0.36864, vbias_release=10.186, vbias_late=10.121, ifilter_pa=0.70988, drop_mv=76.354, vbias_ready=6.1959, vpump_ready=6.2034, rail_ready=0.019856, rail_max=0.61303, lift_end=0.24973, gap_ready=0.0074848, vbias_ready_error_pct=3.2648, lv_max_v=1.5348
-
-Failure: row reenable_ready, not measured: 2 of 8 runs gave no value: at ff_cold, ngspice: error: the held state did not settle to the operating point; see build/crossed/reenable/sim/spec/reenable/ff_cold/run.log
-
-Failure: row reenable_devices, not measured: 2 of 8 runs gave no value: at ff_cold, ngspice: error: the held state did not settle to the operating point; see build/crossed/reenable/sim/spec/reenable/ff_cold/run.log
-
-Failure: ff_cold: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
-
-Failure: ss_cold_bcs: the run's own check failed (error: the held state did not settle to the operating point), figures not kept
+Note: Rerun after the filter benches moved their datum to the pump side; every corner now runs. The largest sg13_lv voltage is 1.638 V at ss_cold_hv against 1.65 V, the least margin of any row at these corners, at a corner that joins the cold slow devices with the high supply on the bypass cell's VDD-level phases.
 
 settle: whole macro settled at codes 0 and 63
 ---------------------------------------------
@@ -585,3 +563,5 @@ Note: Both corners settle inside the output rows (5.70 V to 6.30 V and 9.50 V to
 Failure: row model_code0, not measured: 2 of 2 runs gave no value: at ss_cold_hv, no line 'model_error_code0_pct = number' was printed (only: vout_code0_v, vpump_code0_v, vreg_code0_min_v, vreg_code0_mean_v, vreg_code0_max_v, alpha_code0, idd_tran_code0_ua, idd_gate_code0_ua and 12 more); see build/crossed/settle/sim/spec/settle/ss_cold_hv/command.log
 
 Failure: row model_code63, not measured: 2 of 2 runs gave no value: at ss_cold_hv, no line 'model_error_code63_pct = number' was printed (only: vout_code0_v, vpump_code0_v, vreg_code0_min_v, vreg_code0_mean_v, vreg_code0_max_v, alpha_code0, idd_tran_code0_ua, idd_gate_code0_ua and 12 more); see build/crossed/settle/sim/spec/settle/ss_cold_hv/command.log
+
+Failure: row settle_drift, missed on the schematic: 0.0589951 % (at most 0.02) at ss_cold_hv; 2 values from 0.03985 to 0.058995, 2 outside

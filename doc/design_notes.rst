@@ -34,6 +34,19 @@ Flat pseudo-resistor curve at ff_hot
    agreement check. At ff_hot and a small drop the junctions, not the channels, carry most of
    the load current, so the channel-current check only bounds it from above.
 
+Held state off its operating point at crossed corners
+   At ss_hot, ff_cold, fs_hot and a slow corner with best-case passives the 300 s released
+   transient ended 11 mV to 22 mV from the operating point, and the end moved with the time step
+   and the integration method. Each kit cap_cmim has a 55 mohm series resistor. A picoampere
+   through it is a difference of about 5e-14 V between two nodes near 10 V, only a few rounding
+   steps of a double at 10 V (about 2e-15 V), and the solver's rounding alone moves each branch
+   current by a fraction of a picoampere. A forced DC sweep of VBIAS at ss_hot gave a load
+   current that jumped by 0.5 pA between 2 mV steps. The filter benches now place the datum on
+   the pump side (VSS at minus the pump level), so the filter nodes sit within a few hundred
+   millivolts of node 0. The same sweep is then smooth, the transient at ss_hot ends at a drop
+   of 96.7 mV against 96.9 mV from the operating point, and all eleven corners of
+   ``make crossed`` pass the check.
+
 Output creep after the release
    Held at its released state, the filter leaves VBIAS 2.2% (tt), 4.0% (ss_cold) and 0.1%
    (ff_hot) above its settled value 1 s after READY at code 63, and 3.1%, 6.4% and 0.04% at

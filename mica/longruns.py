@@ -102,6 +102,9 @@ CPU = re.compile(r"^Total (?:elapsed|cpu) time \(seconds\) = ([0-9.eE+-]+)\s*$",
 
 # a run folder named from the root of whichever checkout ran it
 ROOTED = re.compile(r"/\S*?/build/")
+# whole words, so that a figure such as release_error_pct is not taken for a failure
+FAILURE = re.compile(r"\b(exited with|not measured|gave no value|error|failed|timed out|time-out|stopped|"
+                     r"timestep too small|missed)\b", re.IGNORECASE)
 
 
 class RecordError(ValueError):
@@ -188,10 +191,8 @@ def row_limits(folder):
 
 
 def failures(text):
-    """Lines of signoff's output that say a run failed or gave no value."""
-    marks = ("exited with", "not measured", "gave no value", "error", "failed", "timed out", "time-out",
-             "stopped", "timestep too small")
-    lines = [line.strip() for line in text.splitlines() if any(mark in line.lower() for mark in marks)]
+    """Lines of signoff's output that say a run failed, gave no value or missed a row."""
+    lines = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
     return [ROOTED.sub("build/", line) for line in lines]
 
 

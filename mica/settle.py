@@ -59,7 +59,7 @@ def filter_deck(vpump, header, netlist):
         f".include {FILTER_BENCH}",
         ".control",
         f".include {FILTER_STATE}",
-        'echo "vout_v = $&v(pad)"',
+        'echo "vout_v = $&vout"',
         "rusage totalcputime",
         ".endc",
         ".end",

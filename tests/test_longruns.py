@@ -95,6 +95,13 @@ def test_failure_lines_name_paths_from_the_checkout():
     assert lines == ["settle: ngspice exited with status 1 (see build/long/a/run.log)"]
 
 
+def test_figure_names_are_not_failures_but_missed_rows_are():
+    text = ("release ss_cold code=0.0: drop_mv=405.1, release_error_pct=6.52\n"
+            "row release_error, missed on the schematic: 6.52 % (at most 0.81) at ss_cold code=0.0\n"
+            "filter ss_hot: ngspice: Error: the held state did not settle\n")
+    assert longruns.failures(text) == text.splitlines()[1:]
+
+
 def test_suites_name_their_own_config_record_and_folder():
     long, crossed = longruns.SUITES["long"], longruns.SUITES["crossed"]
     assert (long.config, long.record, str(long.out)) == ("benches/long.toml", "doc/long_runs.rst", "build/long")

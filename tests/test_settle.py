@@ -110,4 +110,4 @@ def test_filter_deck_sets_the_settled_pump_output():
     text = settle.filter_deck(10.3851234, "h.spice", "n.spice")
     assert ".param vpump_dc=10.3851 rpump=10k" in text
     assert text.index(f".include {settle.FILTER_BENCH}") < text.index(".control") < text.index(f".include {settle.FILTER_STATE}")
-    assert 'echo "vout_v = $&v(pad)"' in text
+    assert 'echo "vout_v = $&vout"' in text
