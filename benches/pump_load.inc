@@ -9,9 +9,10 @@
 .param pump_rin63={vdd < 1.14 ? pump_rin63_ss : (vdd > 1.26 ? pump_rin63_ff : pump_rin63_tt)}
 .param pump_cin0={vdd < 1.14 ? pump_cin0_ss : (vdd > 1.26 ? pump_cin0_ff : pump_cin0_tt)}
 .param pump_cin63={vdd < 1.14 ? pump_cin63_ss : (vdd > 1.26 ? pump_cin63_ff : pump_cin63_tt)}
-* effective parasitic ratio of the no-load staircase, 13 vreg/(vpump - vreg) - 1, by code
-.param pump_alpha0_ss=0.0177 pump_alpha63_ss=0.0192
-.param pump_alpha0_tt=0.0171 pump_alpha63_tt=0.0137
-.param pump_alpha0_ff=0.0221 pump_alpha63_ff=0.0185
+* parasitic ratio of the settled whole macro, 13 vreg/(vpump - vreg) - 1, by code, for the pre-charge
+* staircase (settle bench from its operating point, 200 periods)
+.param pump_alpha0_ss=0.0162 pump_alpha63_ss=0.0191
+.param pump_alpha0_tt=0.0186 pump_alpha63_tt=0.0169
+.param pump_alpha0_ff=0.0248 pump_alpha63_ff=0.0200
 .param pump_alpha0={vdd < 1.14 ? pump_alpha0_ss : (vdd > 1.26 ? pump_alpha0_ff : pump_alpha0_tt)}
 .param pump_alpha63={vdd < 1.14 ? pump_alpha63_ss : (vdd > 1.26 ? pump_alpha63_ff : pump_alpha63_tt)}

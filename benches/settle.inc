@@ -35,7 +35,10 @@ xdut vdd vss clk vref en run byp bleed c0 c1 c2 c3 c4 c5 vbias mica_core
 .control
 .include ../build/gate/settle_tran.inc
 save v(xdut.vpump) v(xdut.vreg) vsupply#branch
-tran 100n $&stop_time uic
+* the operating point holds the pre-charged nodes, so every device starts with its charge; under
+* uic the kit's osdi models start from zero charge whatever the .ic, which emptied the vreg
+* decoupling and restarted the regulator
+tran 100n $&stop_time
 
 * settled: the last 20 periods against the 20 before
 let late_from = stop_time - 20u

@@ -277,6 +277,24 @@ Settle runs that read back the regulator's start
    phase generator starting from zero with RUN low. The phase generator's own held state is not
    used, because that operating point does not converge at ss_cold.
 
+Pre-charge emptied at the first step under uic
+   The settle runs at ss_cold drifted by 0.025% in their last 20 periods, and a 160-period
+   trace showed VREG still rising 0.1 mV every 10 periods. A 20-period trace showed why: VREG
+   was 0.005 V at the first accepted point and the regulator restarted, overshot to 0.83 V and
+   came down at the load's rate. Under ``uic`` the kit's OSDI models (PSP and the rhigh model)
+   start from zero charge whatever the .ic, so a node held mostly by device capacitance loses
+   its pre-charge at the first step; a 0.7 V .ic on a MOS capacitor alone read 2.6 mV at the
+   first point, while a plain capacitor kept it. Holding VREG for 20 ns did not help, because
+   the pass-device gate and the divider nodes lost theirs too. The settle bench now starts from
+   an operating point that holds the pre-charged nodes (no ``uic``), which converges at every
+   corner with the transient gate-current list, and VREG stays within 0.5% of its settled value
+   from the first period. The cold-start long runs keep ``uic``, because they start from a zero
+   supply where zero charge is the true state. The drift row still misses at 100 periods (0.03%
+   to 0.05%), now for a reason in the circuit: after the first periods VREG undershoots its
+   final value by about 0.1% and returns over more than 100 periods, a slow tail of the
+   regulator that the loop bench's phase margin does not show. The pre-charge staircase takes
+   the parasitic ratios of 200-period settle runs (benches/pump_load.inc).
+
 Taps from the settled transfer
    The first taps followed a placeholder law. ``make taps`` now runs the settle bench at the
    three corners and places the 64 taps so that each code's VREG lies midway between the VREG

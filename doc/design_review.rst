@@ -159,8 +159,9 @@ of the plan, and rows R15 to R23 from a review of the first cut's netlists and w
      - serious
      - Gate current, gate-induced drain leakage and impact ionisation off by a generated
        ``altermod`` list in whole-circuit and pump transients, trtol=1 and a 1 fF wire-load floor
-       on every node, ``uic`` with a generated pre-charge; every branch on in every DC, AC, noise
-       and leakage figure, and the gate current added to the supply current.
+       on every node, a generated pre-charge (held by the settle bench's operating point, under
+       ``uic`` elsewhere); every branch on in every DC, AC, noise and leakage figure, and the gate
+       current added to the supply current.
      - ``pump`` and ``settle`` at every corner; ``regdc`` (vreg_gate_shift_pct); ``pump_gate``
        against ``pump_fine`` in the long runs (same VPUMP within 0.1 mV at tt).
    * - R20

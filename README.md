@@ -96,9 +96,11 @@ into `build/gate/` from the netlist and the run reads every card back. Every DC,
 leakage figure keeps the three branches on; `regdc` holds the shift of VREG with gate current off
 under 0.1% at every corner. Every simulation runs with gear integration, trtol=1 and 1 fF from
 every node to ground (cshunt), which is the schematics' wire-load floor
-(`signoff/parts/mica_cells.toml`). Transients start under `uic` from the pre-charge that
-`mica/precharge.py` writes for every pump node, switch-cell gate and clamp node, filter node and
-cap_cmim internal node.
+(`signoff/parts/mica_cells.toml`). `mica/precharge.py` writes the pre-charge of every pump
+node, switch-cell gate and clamp node, filter node and cap_cmim internal node. The settle bench
+starts from an operating point that holds those nodes, because under `uic` the kit's OSDI models
+start from zero charge whatever the .ic and VREG was emptied at the first step. The pump bench
+and the long runs start under `uic`, the long runs from a zero supply.
 
 The wake, the cold-start stress, the returns from power-down, the 3% high and low settle
 agreement and the pump with every PSP branch on are too long for CI. `make long` runs them and
