@@ -539,29 +539,29 @@ Note: Rerun after the filter benches moved their datum to the pump side; every c
 settle: whole macro settled at codes 0 and 63
 ---------------------------------------------
 
-Bench ``settle`` at ss_cold_hv, ff_hot_lv, commit 560780f, started 2026-12-20 11:10 UTC, ended 2026-12-20 11:43 UTC, stopped with exit status 1.
+Bench ``settle`` at ss_cold_hv, ff_hot_lv, commit 9d2fe92, started 2026-12-20 17:20 UTC, ended 2026-12-20 17:38 UTC, stopped with exit status 1.
 
 ==============================  ==================  ============  ======
 row                             where               value         unit
 ==============================  ==================  ============  ======
-output_code0                    ss_cold_hv          5.81207       V
-output_code0                    ff_hot_lv           6.16882       V
-output_code63                   ss_cold_hv          9.79724       V
-output_code63                   ff_hot_lv           10.1943       V
-supply_current                  ss_cold_hv          5.72267       uA
-supply_current                  ff_hot_lv           6.55003       uA
-settle_drift                    ss_cold_hv          0.0589951     %
-settle_drift                    ff_hot_lv           0.0398499     %
+output_code0                    ss_cold_hv          5.81169       V
+output_code0                    ff_hot_lv           6.16896       V
+output_code63                   ss_cold_hv          9.7963        V
+output_code63                   ff_hot_lv           10.1783       V
+supply_current                  ss_cold_hv          5.87426       uA
+supply_current                  ff_hot_lv           6.52232       uA
+settle_drift                    ss_cold_hv          0.125656      %
+settle_drift                    ff_hot_lv           0.0288167     %
 ==============================  ==================  ============  ======
 
-Run ff_hot_lv, CPU 1687 s: alpha_code0 0.0201259, alpha_code63 0.0187436, cpu_period_code0_s 8.2459, cpu_period_code63_s 8.50589, idd_code63_ua 6.55003, idd_gate_code0_ua 0.000228504, idd_gate_code63_ua -0.000168206, idd_tran_code0_ua 5.30992, idd_tran_code63_ua 6.5502, vout_code0_v 6.16882, vout_code63_v 10.1943, vpump_code0_v 6.18069, vpump_code63_v 10.2131, vpump_drift_pct 0.0398499, vreg_code0_max_v 0.450989, vreg_code0_mean_v 0.449717, vreg_code0_min_v 0.448474, vreg_code63_max_v 0.743483, vreg_code63_mean_v 0.742191, vreg_code63_min_v 0.741063.
+Run ff_hot_lv, CPU 1919 s: alpha_code0 0.0205419, alpha_code63 0.0199165, cpu_period_code0_s 9.44425, cpu_period_code63_s 9.58763, idd_code63_ua 6.52232, idd_gate_code0_ua 0.000228504, idd_gate_code63_ua -0.000168206, idd_tran_code0_ua 5.24004, idd_tran_code63_ua 6.52249, vout_code0_v 6.16896, vout_code63_v 10.1783, vpump_code0_v 6.17954, vpump_code63_v 10.2024, vpump_drift_pct 0.0288167, vreg_code0_max_v 0.451066, vreg_code0_mean_v 0.449803, vreg_code0_min_v 0.448603, vreg_code63_max_v 0.743486, vreg_code63_mean_v 0.742202, vreg_code63_min_v 0.741081.
 
-Run ss_cold_hv, CPU 2171 s: alpha_code0 0.0183516, alpha_code63 0.0155088, cpu_period_code0_s 11.1609, cpu_period_code63_s 10.3674, idd_code63_ua 5.72267, idd_gate_code0_ua 5.08989e-05, idd_gate_code63_ua -1.84045e-05, idd_tran_code0_ua 4.77078, idd_tran_code63_ua 5.72269, vout_code0_v 5.81207, vout_code63_v 9.79724, vpump_code0_v 6.19373, vpump_code63_v 10.2045, vpump_drift_pct 0.0589951, vreg_code0_max_v 0.452936, vreg_code0_mean_v 0.449939, vreg_code0_min_v 0.446799, vreg_code63_max_v 0.741233, vreg_code63_mean_v 0.739374, vreg_code63_min_v 0.737601.
+Run ss_cold_hv, CPU 2188 s: alpha_code0 0.0203383, alpha_code63 0.0183505, cpu_period_code0_s 10.9675, cpu_period_code63_s 10.745, idd_code63_ua 5.87426, idd_gate_code0_ua 5.08989e-05, idd_gate_code63_ua -1.84045e-05, idd_tran_code0_ua 4.8978, idd_tran_code63_ua 5.87428, vout_code0_v 5.81169, vout_code63_v 9.7963, vpump_code0_v 6.19946, vpump_code63_v 10.2018, vpump_drift_pct 0.125656, vreg_code0_max_v 0.454164, vreg_code0_mean_v 0.451169, vreg_code0_min_v 0.448389, vreg_code63_max_v 0.74273, vreg_code63_mean_v 0.741098, vreg_code63_min_v 0.739634.
 
-Note: Both corners settle inside the output rows (5.70 V to 6.30 V and 9.50 V to 10.50 V). The drift row is missed at both, as at the locked corners with 100 periods (signoff/pending, settle_drift).
+Note: Rerun after the settle bench moved to an operating-point start. Both corners settle inside the output rows (5.70 V to 6.30 V and 9.50 V to 10.50 V). The drift row misses at both, as at the locked corners; at ss_cold_hv the pre-charge staircase takes the parasitic ratios of the locked corner that the supply names (ff_hot at 1.32 V, 0.0248 at code 0 against 0.0203 settled there), so it starts further from the settled state (signoff/pending, settle_drift).
 
 Failure: row model_code0, not measured: 2 of 2 runs gave no value: at ss_cold_hv, no line 'model_error_code0_pct = number' was printed (only: vout_code0_v, vpump_code0_v, vreg_code0_min_v, vreg_code0_mean_v, vreg_code0_max_v, alpha_code0, idd_tran_code0_ua, idd_gate_code0_ua and 12 more); see build/crossed/settle/sim/spec/settle/ss_cold_hv/command.log
 
 Failure: row model_code63, not measured: 2 of 2 runs gave no value: at ss_cold_hv, no line 'model_error_code63_pct = number' was printed (only: vout_code0_v, vpump_code0_v, vreg_code0_min_v, vreg_code0_mean_v, vreg_code0_max_v, alpha_code0, idd_tran_code0_ua, idd_gate_code0_ua and 12 more); see build/crossed/settle/sim/spec/settle/ss_cold_hv/command.log
 
-Failure: row settle_drift, missed on the schematic: 0.0589951 % (at most 0.02) at ss_cold_hv; 2 values from 0.03985 to 0.058995, 2 outside
+Failure: row settle_drift, missed on the schematic: 0.125656 % (at most 0.02) at ss_cold_hv; 2 values from 0.028817 to 0.12566, 2 outside
