@@ -40,32 +40,31 @@ yet, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V
 with one value names the worst corner. The whole-circuit figures come from transients with the PSP gate-current,
 gate-induced drain leakage and impact-ionisation branches off (see Verification).
 
-The figures are from the CI run of commit d25df3c on a fresh clone (`signoff run`, schematic,
-blocks as transistors, settle at 100 periods). Later commits change the record script, records and
-documents only.
+The figures are from the CI run of commit e84a6e7 on a fresh clone (`signoff run`, schematic,
+blocks as transistors, settle at 100 periods from its operating point).
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
-| output at code 0, settled | 5.70 V to 6.30 V | 5.997 V, 5.834 V, 6.151 V | tt, ss_cold, ff_hot | settle |
-| output at code 63, settled | 9.50 V to 10.50 V | 10.003 V, 9.795 V, 10.188 V | tt, ss_cold, ff_hot | settle |
-| supply current, code 63 | at most 12 uA | 5.72 uA (gate current below 0.1 nA) | tt | settle |
-| supply current, code 63, other corners | none | 4.85 uA, 7.40 uA | ss_cold, ff_hot | settle |
-| VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7400 V, 0.7414 V, 0.7430 V | tt | settle |
-| VPUMP drift in the last 20 of 100 periods (own row) | at most 0.02% | 0.025%, missed (0.015% tt, 0.005% ff_hot) | ss_cold | settle |
-| pump parasitic ratio alpha, codes 0 and 63 | none | 0.019 and 0.015, 0.017 and 0.018, 0.024 and 0.020 | tt, ss_cold, ff_hot | pump |
-| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 306 and 328 kohm, 304 and 335 kohm, 278 and 310 kohm | tt, ss_cold, ff_hot | pump |
+| output at code 0, settled | 5.70 V to 6.30 V | 5.989 V, 5.830 V, 6.147 V | tt, ss_cold, ff_hot | settle |
+| output at code 63, settled | 9.50 V to 10.50 V | 9.985 V, 9.792 V, 10.173 V | tt, ss_cold, ff_hot | settle |
+| supply current, code 63 | at most 12 uA | 5.86 uA (gate current below 0.1 nA) | tt | settle |
+| supply current, code 63, other corners | none | 4.83 uA, 7.51 uA | ss_cold, ff_hot | settle |
+| VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7407 V, 0.7420 V, 0.7434 V | tt | settle |
+| VPUMP drift in the last 20 of 100 periods (own row) | at most 0.02% | 0.051%, missed (0.030% ss_cold, 0.039% ff_hot) | tt | settle |
+| pump parasitic ratio alpha, codes 0 and 63 | none | 0.020 and 0.017, 0.016 and 0.018, 0.025 and 0.020 | tt, ss_cold, ff_hot | pump |
+| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 300 and 316 kohm, 311 and 335 kohm, 271 and 304 kohm | tt, ss_cold, ff_hot | pump |
 | phase generator supply with the pump, code 63 | none | 2.47 uA, 2.02 uA, 3.16 uA | tt, ss_cold, ff_hot | pump |
 | regulator phase margin | at least 55 deg | 75.7 deg | ff_hot, code 0 | loop |
 | regulator start-up | at most 100 us | 87.5 us | ss_cold | regstart |
 | VREG peak at enable and bleed fall (own row) | at most 2% | 0.73% | ss_cold, code 0 | regstart |
 | VREG shift with gate current off (own row) | at most 0.1% | 0.008% | ff_hot | regdc |
 | VREG against target (own row) | at most 0.5% | 0.18% | ff_hot | regdc |
-| filter corner | at most 0.1 Hz | 0.078 Hz | ff_hot | filter |
+| filter corner | at most 0.1 Hz | 0.080 Hz | ff_hot | filter |
 | hold-off lift above VPUMP (own rows) | 0.3 V to 0.5 V | 0.306 V to 0.440 V | ss_cold, ff_hot | filter |
 | output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms | ff_hot | noise |
 | VBIAS at READY, code 0 after code 63 (own row) | at most 5% | 3.29% | ss_cold | reenable |
 | largest sg13_lv voltage in the filter block (own row) | at most 1.65 V | 1.46 V | ff_hot | reenable |
-| output 1 s after READY against its DC value (own row) | at most 0.81% | 6.42%, missed | ss_cold, code 0 | release |
+| output 1 s after READY against its DC value (own row) | at most 0.81% | 6.52%, missed | ss_cold, code 0 | release |
 | phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 2.00, 0.35, 6.59, 12.4 ns | ff_hot | phasegen |
 | enable to bypass release (own row) | 1024 us to 1030 us | 1026.2 us | tt | seqio |
 | power-down current (stretch) | at most 100 nA | 196 nA, missed | ff_hot | powerdown |
@@ -85,7 +84,7 @@ the parasitic ratio, the input resistance and capacitance (kept in `benches/pump
 the loop, regulator and settle benches) and the phase generator's supply current. The settle
 bench runs the whole macro at codes 0 and 63 as two ngspice processes: the pump starts on the
 no-load staircase of its corner, the regulator, bias and divider in their loaded operating
-point, and the macro runs 100 clock periods with the bypass released (130 in the CI run below). VBIAS is then the
+point, and the macro runs 100 clock periods with the bypass released. VBIAS is then the
 operating point of the filter block at the settled VPUMP with the load, and the supply current
 adds the gate current of the regulator, bias and divider measured at the same code.
 
@@ -118,10 +117,10 @@ make test    # unit tests and the sequencer's Icarus bench
 make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a clock period
 ```
 
-`make run` takes about 25 minutes: two ngspice processes run side by side, each about 1,300 s of
-CPU for 100 clock periods, after a regulator operating point of a few seconds. The CI
-run of commit d25df3c took 23 minutes for `signoff run` on 8 cores with one long run beside it,
-and 11,948 s of CPU in 47 runs, of which the settle bench took 7,868 s (12.7 s to 13.5 s of CPU a
+`make run` takes about 20 to 25 minutes: two ngspice processes run side by side, each 1,000 s to
+1,300 s of CPU for 100 clock periods, after a regulator operating point of a few seconds. The CI
+run of commit e84a6e7 took 22 minutes for `signoff run` on an otherwise idle 8-core machine,
+and 11,781 s of CPU in 47 runs, of which the settle bench took 7,681 s (12.1 s to 13.1 s of CPU a
 clock period); the settle runs stop at 100 periods so that a 2-core machine stays within CI's
 120 minutes. `.ci/run` installs what it needs, runs `make all` and `make test`,
 then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
