@@ -2,8 +2,8 @@
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 
 * pump side and control phases
-* the datum is the pump side, with vss at -vpump_dc: at 10 v the picoampere currents through the
-* 55 mohm series resistors of the kit capacitors are below double precision and the held state drifts
+* the datum is the pump side, with vss at -vpump_dc: at 10 v a picoampere through the 55 mohm series
+* resistor of a kit capacitor is a few rounding steps of the node voltage, and the held state drifts
 vpump pin vss dc {vpump_dc} ac 1
 rpump pin vpump {rpump}
 vss vss 0 {-vpump_dc}
