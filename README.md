@@ -119,10 +119,12 @@ make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a 
 
 `make run` takes about 20 to 25 minutes: two ngspice processes run side by side, each 1,000 s to
 1,300 s of CPU for 100 clock periods, after a regulator operating point of a few seconds. The CI
-run of commit e84a6e7 took 22 minutes for `signoff run` on an otherwise idle 8-core machine,
-and 11,781 s of CPU in 47 runs, of which the settle bench took 7,681 s (12.1 s to 13.1 s of CPU a
-clock period); the settle runs stop at 100 periods so that a 2-core machine stays within CI's
-120 minutes. `.ci/run` installs what it needs, runs `make all` and `make test`,
+runs of commits e84a6e7 and 9fa8ceb, with the same benches and figures, took 22 and 24 minutes for
+`signoff run` on an otherwise idle 8-core machine, and 11,781 s and 12,749 s of CPU in 47 runs, of
+which the settle bench took 7,681 s and 8,303 s (12.1 s to 14.0 s of CPU a clock period). The
+second total is above the project's 12,000 s goal for a 2-core machine; the settle bench alone on
+the same machine took 9.8 s to 11.7 s a period, so most of the spread is contention between the
+runs. The settle runs stop at 100 periods so that a 2-core machine stays within CI's 120 minutes. `.ci/run` installs what it needs, runs `make all` and `make test`,
 then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
 run, their total and the pending list.
 
