@@ -4,8 +4,7 @@ CONFIG := signoff/mica_lift.toml
 .PHONY: all run test signoff generated taps long long-record crossed crossed-record clean
 all: rtl generated
 
--include mk/gmid.mk
--include mk/logic.mk
+-include $(sort $(wildcard mk/*.mk))
 
 # settled output at codes 0 and 63 at tt, printing vbias and the cpu time a clock period
 run: rtl generated
