@@ -187,8 +187,22 @@ Schmitt-type delay cells in transient runs
    behaved the same. The first cut now uses plain current-starved RC delay cells and keeps the
    Schmitt input on the clock, whose 2 ns edges pass the fold quickly. A is synchronised with its
    pumping line, as in the thesis (section 2.5.4), so each half period needs one delay cell
-   instead of three. The departure from the specification's Schmitt-type delay cells is listed
-   in signoff/pending.
+   instead of three. The delay cells were later made Schmitt-type again (next entry).
+
+Schmitt restoring stage in the delay cell
+   With the present transient options (gear, trtol=1, a 1 fF shunt on every node, the
+   transient gate-current list) the delay cell's restoring inverter was replaced by a
+   six-transistor Schmitt trigger fed from the RC node. Three attempts were recorded on the
+   phasegen bench (10 us, whole-macro options for the cost). With thin-oxide feedback devices
+   (0.15/0.5 um) the hysteresis was 0.16 V at tt and the phase generator took 1.2% more time
+   points and 5% more Newton iterations than the plain cell, with no stop at any corner, but
+   the power-down current at ff_hot rose from 114.8 nA to 124.1 nA, because each feedback
+   device holds the full supply when off. Longer stack devices (0.5 um) left it at 123.3 nA.
+   Thick-oxide feedback devices bring it back to 114.7 nA. At 0.3 um they gave only 23 mV to
+   58 mV of hysteresis, so they are 1 um wide, which gives 94 mV to 119 mV over the three
+   corners, 0.7% to 2.1% more time points and 4% to 6% more iterations than the plain cell.
+   The four phase rows are met at every corner, and B to A grows from 12.4 ns to 15.9 ns at
+   ff_hot.
 
 MOS capacitor in the delay cell
    The delay cell's capacitor was a pMOS with source, drain and bulk on VDD. Its capacitance
