@@ -12,13 +12,4 @@ xlim x x out out sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $
 xca x a cap_cmim w=5.77u l=5.77u $ 50 ff against about 4 ff on x gives 0.9 vdd of swing
 xcb g b cap_cmim w=5.77u l=5.77u $ 50 ff against about 5 ff on g gives 0.9 vdd of overdrive
 
-* estimated parasitics
-cwell out vss 12f $ estimate, n-well of the cell to substrate
-cbota a vss 0.3f $ estimate, bottom plate of ca
-cbotb b vss 0.3f $ estimate, bottom plate of cb
-cwirex x vss 0.5f $ estimate, wire load of x
-cwireg g vss 0.5f $ estimate, wire load of g
-cwirein in vss 1f $ estimate, wire load inside the cell
-cwireout out vss 1f $ estimate, wire load inside the cell
-
 .ends mica_bootsw

@@ -44,33 +44,4 @@ xc12b n12 nv cap_cmim w=57.74u l=57.74u $ 5 pf, half of the stage
 xc13a n13 pv cap_cmim w=57.74u l=57.74u $ 5 pf, half of the stage
 xc13b n13 pv cap_cmim w=57.74u l=57.74u $ 5 pf, half of the stage
 
-* estimated parasitics
-cbot1 pv vss 50f $ estimate, bottom plates of stage 1, metal5 at 7 af/um2
-cbot2 nv vss 50f $ estimate, bottom plates of stage 2, metal5 at 7 af/um2
-cbot3 pv vss 50f $ estimate, bottom plates of stage 3, metal5 at 7 af/um2
-cbot4 nv vss 50f $ estimate, bottom plates of stage 4, metal5 at 7 af/um2
-cbot5 pv vss 50f $ estimate, bottom plates of stage 5, metal5 at 7 af/um2
-cbot6 nv vss 50f $ estimate, bottom plates of stage 6, metal5 at 7 af/um2
-cbot7 pv vss 50f $ estimate, bottom plates of stage 7, metal5 at 7 af/um2
-cbot8 nv vss 50f $ estimate, bottom plates of stage 8, metal5 at 7 af/um2
-cbot9 pv vss 50f $ estimate, bottom plates of stage 9, metal5 at 7 af/um2
-cbot10 nv vss 50f $ estimate, bottom plates of stage 10, metal5 at 7 af/um2
-cbot11 pv vss 50f $ estimate, bottom plates of stage 11, metal5 at 7 af/um2
-cbot12 nv vss 50f $ estimate, bottom plates of stage 12, metal5 at 7 af/um2
-cbot13 pv vss 50f $ estimate, bottom plates of stage 13, metal5 at 7 af/um2
-cwire1 n1 vss 30f $ estimate, wire load of node 1
-cwire2 n2 vss 30f $ estimate, wire load of node 2
-cwire3 n3 vss 30f $ estimate, wire load of node 3
-cwire4 n4 vss 30f $ estimate, wire load of node 4
-cwire5 n5 vss 30f $ estimate, wire load of node 5
-cwire6 n6 vss 30f $ estimate, wire load of node 6
-cwire7 n7 vss 30f $ estimate, wire load of node 7
-cwire8 n8 vss 30f $ estimate, wire load of node 8
-cwire9 n9 vss 30f $ estimate, wire load of node 9
-cwire10 n10 vss 30f $ estimate, wire load of node 10
-cwire11 n11 vss 30f $ estimate, wire load of node 11
-cwire12 n12 vss 30f $ estimate, wire load of node 12
-cwire13 n13 vss 30f $ estimate, wire load of node 13
-cwireout vpump vss 30f $ estimate, wire load of the output
-
 .ends mica_pump
