@@ -1,5 +1,6 @@
-mica-lift regulator loop gain by voltage injection at fb
+mica-lift regulator loop gain by voltage injection at the divider input, bleed low and high, settled and cold pump
 .param code=0
+.include ../build/taps/vreg.inc
 .include pump_load.inc
 .param rpump={pump_rin0 + (pump_rin63 - pump_rin0)*code/63}
 .param cpump={pump_cin0 + (pump_cin63 - pump_cin0)*code/63}
@@ -9,6 +10,11 @@ mica-lift regulator loop gain by voltage injection at fb
 .param bit3={floor(code/8) - 2*floor(code/16)}
 .param bit4={floor(code/16) - 2*floor(code/32)}
 .param bit5={floor(code/32) - 2*floor(code/64)}
+
+* cold pump as in regstart: the 90 uA start-up draw at code 63 as a resistor, whose series
+* capacitor there is a short at loop frequencies
+.param pump_start_draw=90u
+.param rcold={vreg_code63/pump_start_draw}
 
 * supply, enable and code
 vdd vdd 0 {vdd}
@@ -27,57 +33,100 @@ rref vrefs vref 10k
 
 * blocks
 xbias vdd 0 en ibias mica_bias
-xreg vdd 0 en bleed vref fbo ibias vreg mica_regulator
-xdiv vdd 0 vreg c0 c1 c2 c3 c4 c5 fbd mica_divider
+xreg vdd 0 en bleed vref fb ibias vreg mica_regulator
+xdiv vdd 0 vregd c0 c1 c2 c3 c4 c5 fb mica_divider
 
 * loop break
-* the fb input is a gate behind the switch tree, so it is far above the tap impedance at crossover and a voltage injection alone reads the loop gain
-vinj fbo fbd dc 0 ac 1
+* vreg is held by the decoupling and the string top is 2 mohm, so a voltage injection alone reads
+* the loop gain; at fb the gate capacitance of the enlarged pair is comparable to the tap
+* resistance above 1 mhz and read back a false second crossing
+vinj vregd vreg dc 0 ac 1
 
 * pump input measured by the pump bench, and the routing estimates of mica_core
 rpump vreg 0 {rpump}
 cpump vreg 0 {cpump}
+rcold vreg 0 1e15
 cvreg vreg 0 0.3p
-cfb fbd 0 20f
-.csparam vddc={vdd}
+cfb fb 0 20f
+.csparam vddc={vdd} rcold={rcold}
 
 .options method=gear reltol=1e-4
 .control
-op
-let vreg_op=v(vreg)
 let rpump_kohm=@rpump[resistance]/1e3
-echo "vreg_v = $&vreg_op"
+let rcold_kohm=rcold/1e3
 echo "pump_rin_kohm = $&rpump_kohm"
-ac dec 40 1 100meg
-let tloop=-v(fbd)/v(fbo)
-let tdb=db(tloop)
-let tph=180/pi*cph(tloop)
-meas ac a0 find tdb at=1
-meas ac ugf when tdb=0 fall=1
-meas ac phase_ugf find tph when tdb=0 fall=1
-meas ac gm_at find tdb when tph=-180 fall=1
-let ugf_khz=ugf/1e3
-let pm=phase_ugf+180
-let gmdb=-gm_at
-echo "dc_loop_gain_db = $&a0"
-echo "ugf_khz = $&ugf_khz"
-echo "phase_margin_deg = $&pm"
-echo "gain_margin_db = $&gmdb"
+echo "pump_cold_kohm = $&rcold_kohm"
+set pm_least=1e3
+set gm_least=1e3
 
-* bleed high, as during start-up
-alter vbleed dc=$&vddc
-op
-ac dec 40 1 100meg
-let tloop=-v(fbd)/v(fbo)
-let tdb=db(tloop)
-let tph=180/pi*cph(tloop)
-meas ac ugf_bleed when tdb=0 fall=1
-meas ac phase_ugf_bleed find tph when tdb=0 fall=1
-meas ac gm_at_bleed find tdb when tph=-180 fall=1
-let pm_bleed=phase_ugf_bleed+180
-let gmdb_bleed=-gm_at_bleed
-echo "phase_margin_bleed_deg = $&pm_bleed"
-echo "gain_margin_bleed_db = $&gmdb_bleed"
+* bleed low and high, each with the settled and the cold pump
+foreach index 1 2 3 4
+  if $index eq 1
+    set state=low_settled
+    alter vbleed dc=0
+    alter rcold r=1e15
+  end
+  if $index eq 2
+    set state=low_cold
+    alter rcold r=$&rcold
+  end
+  if $index eq 3
+    set state=high_settled
+    alter vbleed dc=$&vddc
+    alter rcold r=1e15
+  end
+  if $index eq 4
+    set state=high_cold
+    alter rcold r=$&rcold
+  end
+  op
+  echo "vreg_{$state}_v = $&v(vreg)"
+  ac dec 40 1 100meg
+  let tloop=-v(vreg)/v(vregd)
+  let tdb=db(tloop)
+  let tph=180/pi*cph(tloop)
+
+  * a measure that fails keeps its old value, so each starts from a mark
+  let a0=-1e3
+  let ugf=-1
+  let ugf_last=-1
+  let phase_first=1e3
+  let phase_last=1e3
+  let gain_at_180=1e3
+  meas ac a0 find tdb at=1
+  meas ac ugf when tdb=0 fall=1
+  meas ac ugf_last when tdb=0 fall=last
+  meas ac phase_first find tph when tdb=0 fall=1
+  meas ac phase_last find tph when tdb=0 fall=last
+  meas ac gain_at_180 find tdb when tph=-180 fall=1
+  if a0 lt 0 or ugf lt 0 or ugf_last lt 0 or phase_first gt 360 or phase_last gt 360
+    echo "loop error: no unity-gain crossing in state $state"
+    quit 1
+  end
+  let pm=phase_first+180
+  if phase_last+180 lt pm
+    let pm=phase_last+180
+  end
+  let ugf_khz=ugf_last/1e3
+  echo "dc_loop_gain_{$state}_db = $&a0"
+  echo "ugf_{$state}_khz = $&ugf_khz"
+  echo "phase_margin_{$state}_deg = $&pm"
+  if gain_at_180 lt 360
+    let gmdb=-gain_at_180
+    echo "gain_margin_{$state}_db = $&gmdb"
+    if gmdb lt $gm_least
+      set gm_least=$&gmdb
+    end
+  end
+  if pm lt $pm_least
+    set pm_least=$&pm
+  end
+end
+
+echo "phase_margin_deg = $pm_least"
+if $gm_least lt 1e3
+  echo "gain_margin_db = $gm_least"
+end
 rusage totalcputime
 .endc
 .end
