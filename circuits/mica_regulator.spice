@@ -16,19 +16,19 @@ xpt2 boost ibias vdd vdd sg13_lv_pmos w=1u l=4u m=3 as=0.34p ad=0.34p ps=2.68u p
 xpsw tail bleedb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while bleed is high
 
 * input pair
-xp1 n1 vref tail vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion for gm per current, 8 um2 for about 1.5 mv offset
-xp2 n2 fb tail vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to xp1
+xp1 n1 vref tail vdd sg13_lv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u $ weak inversion for gm per current, 128 um2 gives 0.19 mv vt sigma
+xp2 n2 fb tail vdd sg13_lv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u $ matched to xp1
 
 * mirrored first stage
-xn1 n1 n1 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for mirror accuracy
-xn2 n2 n2 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xn1
-xn3 d3 n1 foot vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 mirror
+xn1 n1 n1 vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 64 um2 in weak inversion, where its vt error counts almost as much as the pair's
+xn2 n2 n2 vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to xn1
+xn3 d3 n1 foot vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 mirror
 xk3 n3 tail d3 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the drain of xn4 under its cascode
-xp3 n3 n3 vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for output resistance
-xp4 gate n3 vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pull-up reaches within 0.1 v of vdd
-xn4 d4 n2 foot vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 mirror
+xp3 n3 n3 vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long for output resistance and 64 um2 for matching
+xp4 gate n3 vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pull-up reaches within 0.1 v of vdd
+xn4 d4 n2 foot vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 mirror
 xk4 gate tail d4 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, the lv nmos early voltage is only 3 v at any length
-xf foot en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacks under xn3 and xn4 so their subthreshold leakage stops in power-down
+xf foot en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ thick oxide stack under xn3 and xn4, an lv one let 0.8 na through the mirror branches in power-down at ff_hot
 
 * pass device
 xpp vreg gate vdd vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 90 ua at 0.34 v drop at ss_cold, l = 1 um keeps off leakage near 5 na
@@ -38,8 +38,8 @@ xpp vreg gate vdd vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.7u pd=20
 * the pass device starts off and the first stage releases it at its slew rate
 xc1 gate x cap_cmim w=45u l=45u $ top plate on the high-impedance gate
 xc2 gate x cap_cmim w=45u l=45u $ second half
-xrz1 x z vss rhigh w=0.5u l=80u $ nulling resistor while bleed is high, when the bleed current puts the output pole near 100 khz
-xrz2 z vreg vss rhigh w=0.5u l=320u $ with xrz1 about 1.1 mohm, which places the zero near the light-load output pole
+xrz1 x z vss rhigh w=0.5u l=160u $ about 0.47 mohm while bleed is high, twice the first cut, whose zero sat above the boosted crossover
+xrz2 z vreg vss rhigh w=0.5u l=240u $ with xrz1 about 1.1 mohm, which places the zero near the light-load output pole
 xzn z bleed vreg vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrz2 while bleed is high
 xzp z bleedb vreg vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the switch at code 63 where the nmos is weak
 cbx x vss 0.3p $ estimate: cap_cmim bottom plates, 5 percent
@@ -55,7 +55,7 @@ xo4 vreg enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xbu bg bleedb vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges bg within a microsecond when bleed rises, long to cut its off-state leakage into xbr
 xbr bg vss vss rhigh w=0.5u l=2940u $ about 8 mohm, so that with xbc the sink fades over some 30 us
 xbc vss bg vss vss sg13_hv_nmos w=10u l=10u m=24 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide, on vss so that supply steps do not reach bg
-xb1 vreg bg nb vss sg13_lv_nmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 1.7 ua, a larger sink needs a pass gate swing that the loop cannot follow before the release
+xb1 vreg bg nb vss sg13_lv_nmos w=0.9u l=20u as=0.31p ad=0.31p ps=2.48u pd=2.48u $ about 5 ua, so the output pole follows the boosted crossover (1.7 ua gave 49 deg at ff_hot)
 xb2 nb en vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the bleed while en is low
 
 * decoupling
