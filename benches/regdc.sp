@@ -26,10 +26,16 @@ xdiv vdd 0 vreg c0 c1 c2 c3 c4 c5 fb mica_divider
 rpump vreg 0 {pump_rin0}
 .csparam vreg0={vreg_code0} vreg63={vreg_code63} rpump0={pump_rin0} rpump63={pump_rin63} vddc={vdd}
 
+* from zero the operating point of one rhigh mismatch sample found a false state with the bottom
+* string segment at 0 V and vreg 8% high, so vreg starts near its target
+.nodeset v(vreg)={vreg_code0}
+
 .options method=gear reltol=1e-4
 .control
 * code 0, pump load
 op
+let tap=v(fb)/v(vreg)
+set tap0_pump=$&tap
 let vgate=v(xreg.gate)
 let err=100*abs(v(vreg)/vreg0-1)
 let decap_leak_code0_na=1e9*@n.xreg.xd.nsg13_hv_nmos[ige]
@@ -46,6 +52,8 @@ alter rpump r=1e12
 op
 let vgate=v(xreg.gate)
 let err=100*abs(v(vreg)/vreg0-1)
+let tap=v(fb)/v(vreg)
+set tap0_light=$&tap
 echo "vreg_code0_light_v = $&v(vreg)"
 echo "vgate_code0_light_v = $&vgate"
 set err1=$&err
@@ -57,6 +65,8 @@ end
 op
 let vgate=v(xreg.gate)
 let err=100*abs(v(vreg)/vreg63-1)
+let tap=v(fb)/v(vreg)
+set tap63_light=$&tap
 echo "vreg_code63_light_v = $&v(vreg)"
 echo "vgate_code63_light_v = $&vgate"
 set err2=$&err
@@ -66,6 +76,8 @@ alter rpump r=$&rpump63
 op
 let vgate=v(xreg.gate)
 let err=100*abs(v(vreg)/vreg63-1)
+let tap=v(fb)/v(vreg)
+set tap63_pump=$&tap
 let idd_reg_ua=1e6*(-i(vdd)-v(vreg)/rpump63)
 let decap_leak_code63_na=1e9*@n.xreg.xd.nsg13_hv_nmos[ige]
 let decap_code63_pf=1e12*@n.xreg.xd.nsg13_hv_nmos[cgg]
@@ -82,7 +94,25 @@ let errors[1]=$err1
 let errors[2]=$err2
 let errors[3]=$err3
 let worst=vecmax(errors)
+
+* the load does not move the tap, so a tap that moved is a false operating point
+let tap_shift0=abs($tap0_pump / $tap0_light - 1)
+let tap_shift63=abs($tap63_pump / $tap63_light - 1)
+if tap_shift0 gt 2e-4 or tap_shift63 gt 2e-4
+  echo "regdc error: the tap moved with the load, a false operating point"
+  quit 1
+end
 echo "vreg_err_pct = $&worst"
+
+* a mismatch sample carries a drawn threshold shift on the pair; its run stops here, because only
+* the vreg error row reads samples and the rest costs half the run
+let drawn_shift=abs(@n.xreg.xp1.nsg13_lv_pmos[delvto])
+if drawn_shift gt 0
+  echo "mismatch_sample = 1"
+  rusage totalcputime
+  quit 0
+end
+echo "mismatch_sample = 0"
 
 * gate current off, code 63 then code 0, pump load
 .include ../build/gate/regdc_off.inc
