@@ -15,6 +15,7 @@ written here set every such node from bench parameters:
 """
 
 import argparse
+import re
 import sys
 
 from mica.gatecurrent import top_instances
@@ -62,6 +63,12 @@ def expressions(library, instances):
                 if f"{path}.n{k}" in nodes:
                     values[f"{path}.n{k}"] = stage(k - 1)
             values[nets["vpump"]] = stage(STAGES)
+            # an extracted pump is flat, and its switch cells' nets keep the cell's name (xsw7_g)
+            for net in nodes:
+                cell = re.fullmatch(rf"{re.escape(path)}\.xsw(\d+)_([a-z0-9_]+)", net)
+                if cell and 1 <= int(cell.group(1)) <= STAGES + 1:
+                    high = stage(int(cell.group(1)) - 1)
+                    values[net] = f"{high} - {SWITCH_CLAMP_DROP}" if cell.group(2) == "x" else high
     if not values:
         raise NetlistError("no mica_pump below the top instances")
 
