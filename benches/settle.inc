@@ -1,13 +1,8 @@
-* settled pump at one code: pump and filter on the no-load staircase, every other block in
-* its loaded operating point, bypass released
-.param clock_start=1u supply_start={vdd} run_at=2u periods=100
-.param stop_time={run_at + periods*1u}
-.include ../build/taps/vreg.inc
-.include pump_load.inc
-.param vreg_target={code < 32 ? vreg_code0 : vreg_code63}
-.param pre_vreg={vreg_target} pre_alpha={code < 32 ? pump_alpha0 : pump_alpha63} pre_scale={start} pre_drop=0.2 pre_lift=0.35
-.param vpump_start={start*vreg_target*(1 + 13/(1 + (code < 32 ? pump_alpha0 : pump_alpha63)))}
-.csparam run_at={run_at} stop_time={stop_time} periods={periods} vpump_start={vpump_start}
+* whole macro at one code from the pump's periodic steady state, found by mica.pump at the
+* regulator's loaded vreg, every other block in its loaded operating point, bypass released
+.param clock_start=1u supply_start={vdd} run_at=2u
+.param stop_time={run_at + periods*1u} window={min(20, floor(periods/2))}
+.csparam run_at={run_at} stop_time={stop_time} periods={periods} window={window}
 
 .include mica_stimulus.inc
 
@@ -29,20 +24,26 @@ vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
 xdut vdd vss clk vref en run byp bleed c0 c1 c2 c3 c4 c5 vbias mica_core
 
-.include ../build/precharge/settle.inc
-.ic v(pad)={vpump_start - 0.2}
-
 .control
-.include ../build/gate/settle_tran.inc
+* written into the run folder by mica.settle from the netlist that is simulated
+.include gate_tran.inc
 save v(xdut.vpump) v(xdut.vreg) vsupply#branch
 * the operating point holds the pre-charged nodes, so every device starts with its charge; under
 * uic the kit's osdi models start from zero charge whatever the .ic, which emptied the vreg
 * decoupling and restarted the regulator
 tran 100n $&stop_time
 
-* settled: the last 20 periods against the 20 before
-let late_from = stop_time - 20u
-let early_from = stop_time - 40u
+* cycle averages, then the last window of at most 20 periods against the one before
+let k = 0
+while k < periods
+  let from = run_at + k*1u
+  let to = from + 1u
+  meas tran period_avg avg v(xdut.vpump) from=$&from to=$&to
+  echo "period $&k = $&period_avg"
+  let k = k + 1
+end
+let late_from = stop_time - window*1u
+let early_from = stop_time - 2*window*1u
 meas tran vpump_early avg v(xdut.vpump) from=$&early_from to=$&late_from
 meas tran vpump_late avg v(xdut.vpump) from=$&late_from to=$&stop_time
 meas tran vreg_low min v(xdut.vreg) from=$&late_from to=$&stop_time

@@ -1,4 +1,4 @@
-"""Settled output at codes 0 and 63, one ngspice process a code, side by side."""
+"""Settled output at codes 0 and 63: the pump's steady state at the loaded vreg, then the whole macro."""
 
 import argparse
 import math
@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from mica.gmid import spiceinit_text
+from mica.precharge import STAGES, expressions as precharge_expressions
 
 CODES = (0, 63)
 BODY = Path(__file__).resolve().parents[1] / "benches" / "settle.inc"
@@ -24,25 +25,36 @@ FILTER_STATE = BODY.with_name("filter_state.inc")
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 CPU = re.compile(r"^Total (?:elapsed|cpu) time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
-PERIODS = re.compile(r"^\.param .*\bperiods=(\d+)", re.MULTILINE)
+PERIOD_LINE = re.compile(r"^period (\d+) = (\S+)\s*$", re.MULTILINE)
 STATE = re.compile(r"^state of code (\d+)\s*$", re.MULTILINE)
 STATE_LINE = re.compile(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)\s*$")
 
 # mica_core's own nets that the gate-current deck names at its top level
 CORE_NETS = ("ibias", "fb")
 
+# whole-macro runs: a first one from the pump's steady state, whose approach places the start
+# of the settled one
+FIRST_PERIODS = 20
+SETTLED_PERIODS = 40
+# approach time constant in periods when the pump's search gives none
+DEFAULT_TAU = 70.0
+
+# filter output below VPUMP and hold-off rail above it at the start
+FILTER_DROP = 0.2
+FILTER_LIFT = 0.35
+
 
 class RunError(RuntimeError):
     pass
 
 
-def deck(code, header, netlist, body=BODY, start=None, state=None):
+def deck(code, header, netlist, body=BODY, state=None, periods=SETTLED_PERIODS):
     lines = [f"MICA-LIFT settled output at code {code}" if code is not None else "MICA-LIFT gate current",
              f".include {header}",
              f".include {netlist}"]
     if code is not None:
-        # the body sets no code or start of its own, so these are the only definitions
-        lines.append(f".param code={code} start={1 if start is None else start}")
+        # the body sets no code or period count of its own, so these are the only definitions
+        lines.append(f".param code={code} periods={periods}")
     if state is not None:
         lines.append(f".include {state}")
     lines += [f".include {body}", ".end", ""]
@@ -115,13 +127,54 @@ def parse_states(log, instance="xdut"):
     return states
 
 
+def parse_vregs(log):
+    """Loaded vreg of each code from the gate-current deck's operating points."""
+    vregs = {}
+    for code, text in re.findall(r"^state of code (\d+)\s*\n(.*?)(?=^state of code|\Z)", log, re.MULTILINE | re.DOTALL):
+        found = re.search(r"^vreg = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise RunError(f"state of code {code} prints no vreg")
+        vregs[int(code)] = float(found.group(1))
+    missing = [code for code in CODES if code not in vregs]
+    if missing:
+        raise RunError(f"no loaded vreg printed for code {missing[0]}")
+    return vregs
+
+
 def state_lines(state):
-    return "".join(f".ic v({net})={value:.6g}\n" for net, value in state.items())
+    return "".join(f".ic v({net})={value:.7g}\n" for net, value in state.items())
+
+
+def macro_state(expressions, pump_state, vreg, instance="xdut"):
+    """Start of the whole macro: the pump's captured steady state, filter and bypass pre-charged from it."""
+    from mica.pump import evaluate_expression
+
+    vpump = pump_state["vpump"]
+    values = dict(pre_vreg=vreg, pre_alpha=STAGES * vreg / (vpump - vreg) - 1, pre_scale=1.0,
+                  pre_drop=FILTER_DROP, pre_lift=FILTER_LIFT)
+    state = {net: evaluate_expression(text, values) for net, text in expressions.items()}
+    for net, value in pump_state.items():
+        if net not in ("vreg", "vpump") and not net.startswith("xpump."):
+            raise RunError(f"pump net {net} is not inside the pump")
+        state[f"{instance}.{net}"] = value
+    state["pad"] = vpump - FILTER_DROP
+    return state
 
 
 def parse_run(log, periods):
-    """Figures of one code's transient run, with its CPU time a clock period."""
+    """Figures of one code's transient run, with its cycle averages and its CPU time a clock period."""
     figures = parse_figures(log, RUN_FIGURES)
+    averages = {}
+    for index, text in PERIOD_LINE.findall(log):
+        try:
+            averages[int(index)] = float(text)
+        except ValueError:
+            raise RunError(f"cycle average {index} is not a number: {text}") from None
+    if sorted(averages) != list(range(periods)) or len(PERIOD_LINE.findall(log)) != periods:
+        raise RunError(f"run printed {len(averages)} cycle averages, not {periods}")
+    if not all(math.isfinite(value) for value in averages.values()):
+        raise RunError("a cycle average is not finite")
+    figures["averages"] = [averages[k] for k in range(periods)]
     cpu = CPU.findall(log)
     if not cpu:
         raise RunError("run printed no CPU time")
@@ -129,6 +182,36 @@ def parse_run(log, periods):
         raise RunError(f"period count {periods} is not positive")
     figures["cpu_period_s"] = float(cpu[0]) / periods
     return figures
+
+
+def approach_tau(result, run_periods):
+    """Time constant in periods of the pump's approach, from the residual slope of its search."""
+    from mica import pss
+
+    runs = [run for pair in result.rounds[1:] for run in pair] or [result.low, result.high]
+    try:
+        slope, _ = pss.fit(runs)
+    except pss.SearchError:
+        return DEFAULT_TAU
+    return -run_periods / math.log(1 + slope) if -1 < slope < 0 else DEFAULT_TAU
+
+
+def settled_level(averages, tau, skip=5):
+    """Level that cycle averages approach, fitted as a + b exp(-t/tau) past the first skip periods.
+
+    The regulator answers the pump's first edges for a few periods, so those are left out.
+    """
+    points = [(math.exp(-(k + 0.5) / tau), value) for k, value in enumerate(averages) if k >= skip]
+    if len(points) < 3 or tau <= 0:
+        raise RunError(f"{len(points)} cycle averages or time constant {tau:.3g} cannot place the settled level")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread <= 0:
+        raise RunError("cycle averages span no part of the approach")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return mean_y - slope * mean_x
 
 
 def combine(runs, gate):
@@ -146,6 +229,11 @@ def combine(runs, gate):
         figures[f"idd_tran_code{code}_ua"] = run["idd_tran_ua"]
         figures[f"idd_gate_code{code}_ua"] = gate[f"idd_gate_code{code}_ua"]
         figures[f"cpu_period_code{code}_s"] = run["cpu_period_s"]
+        figures[f"vpump_pump_code{code}_v"] = run["pump_vpump_v"]
+        figures[f"vpump_offset_code{code}_pct"] = 100 * (run["vpump_v"] - run["pump_vpump_v"]) / run["pump_vpump_v"]
+        figures[f"cpu_pump_code{code}_s"] = run["pump_cpu_s"]
+        figures[f"cpu_code{code}_s"] = run["pump_cpu_s"] + run["first_cpu_s"] + run["cpu_period_s"] * SETTLED_PERIODS
+    figures["vpump_spread_pct"] = max(runs[code]["pump_spread_pct"] for code in CODES)
     figures["idd_code63_ua"] = runs[63]["idd_tran_ua"] + gate["idd_gate_code63_ua"]
     figures["vpump_drift_pct"] = max(runs[code]["vpump_drift_pct"] for code in CODES)
     return figures
@@ -168,9 +256,11 @@ def run_name(key):
     return f"code{key}"
 
 
-def launch(folder, name, text):
+def launch(folder, name, text, files=None):
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
+    for file_name, content in (files or {}).items():
+        (run_folder / file_name).write_text(content)
     (run_folder / ".spiceinit").write_text(spiceinit_text() + "set norefvalue\nset ng_nomodcheck\n")
     (run_folder / "run.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_folder.resolve()), PDK="ihp-sg13g2")
@@ -195,48 +285,90 @@ def finish(launched, parse):
 
 
 def main(argv=None):
+    from mica import pss, pump
+    from mica.gatecurrent import TRANSIENT_SWITCHES, fragment, model_names, top_instances
+    from mica.stress import NetlistError, default_libraries, read_library
+
     parser = argparse.ArgumentParser(prog="python3 -m mica.settle", description=__doc__)
     parser.add_argument("--starts", nargs="+", type=float,
-                        help="pre-charge factors to compare, for example 1.03 0.97 (default: one run a code)")
+                        help="factors on the first guess of the pump's search, for example 1.03 0.97 "
+                             "(default: one search a code from the table staircase)")
     args = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as error:
         print(f"settle: {error.args[0]} is not set; run through signoff", file=sys.stderr)
         return 2
-    periods = int(PERIODS.search(BODY.read_text()).group(1))
+    starts = args.starts or [1.0]
 
     gate_process = launch(folder, "gate", deck(None, header, netlist, body=GATE_BODY))
     try:
-        gate, states = finish(gate_process, lambda text: (parse_figures(text, GATE_FIGURES), parse_states(text)))
+        gate, states, vregs = finish(gate_process, lambda text: (parse_figures(text, GATE_FIGURES), parse_states(text),
+                                                                 parse_vregs(text)))
     except RunError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    state_files = {}
-    for code, state in states.items():
-        state_files[code] = Path(folder) / "gate" / f"state_code{code}.inc"
-        state_files[code].write_text(state_lines(state))
 
-    processes = {}
-    if args.starts:
-        for code in CODES:
-            for start in args.starts:
-                processes[(code, start)] = launch(folder, run_name((code, start)),
-                                                  deck(code, header, netlist, start=start, state=state_files[code]))
-    else:
-        for code in CODES:
-            processes[code] = launch(folder, run_name(code), deck(code, header, netlist, state=state_files[code]))
+    # the pump alone at each code's loaded vreg, one search at a time
+    searches = {}
+    try:
+        library = read_library(default_libraries() + [netlist])
+        instances = top_instances(BODY, library)
+        expressions = precharge_expressions(library, instances)
+        gate_list = fragment(model_names(library, instances), 0, "python3 -m mica.settle", TRANSIENT_SWITCHES)
+        table = pump.table_params(pump.LOAD_TABLE)
+        for start in starts:
+            for code in CODES:
+                key = (code, start) if args.starts else code
+                corner = pump.Corner(vdd, code)
+                bench = pump.Bench(Path(folder) / "pump", header, netlist, corner, vregs[code],
+                                   label=f"{run_name(key)}_pump")
+                result, shape = pump.settle_unloaded(bench, pump.table_entry(table, "pump_alpha", corner), start)
+                searches[key] = (result, shape, bench.cpu)
+    except (RunError, pss.SearchError, NetlistError, OSError) as error:
+        print(f"settle: pump search: {error}", file=sys.stderr)
+        return 1
 
-    runs = {}
-    failed = []
-    for key, process in processes.items():
+    def run_macro(levels, periods, label):
+        """Whole-macro runs from the pump's shape at the given start levels, at most two side by side."""
+        done, failed = {}, []
+        keys = list(levels)
+        for first in range(0, len(keys), 2):
+            batch = {}
+            for key in keys[first:first + 2]:
+                code = key[0] if isinstance(key, tuple) else key
+                result, shape, _ = searches[key]
+                state_file = Path(folder) / f"state_{run_name(key)}{label}.inc"
+                start_state = macro_state(expressions, shape(levels[key]), vregs[code])
+                state_file.write_text(state_lines(states[code]) + state_lines(start_state))
+                batch[key] = launch(folder, run_name(key) + label,
+                                    deck(code, header, netlist, state=state_file, periods=periods),
+                                    files={"gate_tran.inc": gate_list})
+            for key, process in batch.items():
+                try:
+                    done[key] = finish(process, lambda text: parse_run(text, periods))
+                except RunError as error:
+                    failed.append(str(error))
+        return done, failed
+
+    # a first run from the pump's own steady state, whose approach moves the start of the second
+    first_runs, failed = run_macro({key: result.centre for key, (result, _, _) in searches.items()},
+                                   FIRST_PERIODS, "_first")
+    levels = {}
+    for key, run in first_runs.items():
+        result = searches[key][0]
+        tau = approach_tau(result, pump.PERIODS + pump.STOP_LAG)
         try:
-            runs[key] = finish(process, lambda text: parse_run(text, periods))
+            levels[key] = result.centre + settled_level(run["averages"], tau) - result.value
         except RunError as error:
-            failed.append(str(error))
-    if not failed:
-        filters = {key: launch(folder, f"{run_name(key)}_filter", filter_deck(run["vpump_v"], header, netlist))
-                   for key, run in runs.items()}
+            failed.append(f"{run_name(key)}_first: {error}")
+    runs, more = run_macro(levels, SETTLED_PERIODS, "") if not failed else ({}, [])
+    failed += more
+    keys = list(runs)
+    for first in range(0, len(keys), 2) if not failed else ():
+        filters = {key: launch(folder, f"{run_name(key)}_filter", filter_deck(runs[key]["vpump_v"], header, netlist))
+                   for key in keys[first:first + 2]}
         for key, process in filters.items():
             try:
                 runs[key].update(finish(process, lambda text: parse_figures(text, FILTER_FIGURES)))
@@ -247,10 +379,14 @@ def main(argv=None):
     if failed:
         return 1
 
+    for key, (result, _, cpu) in searches.items():
+        runs[key].update(pump_vpump_v=result.value, pump_spread_pct=result.spread_pct, pump_cpu_s=cpu,
+                         first_cpu_s=first_runs[key]["cpu_period_s"] * FIRST_PERIODS)
     if args.starts:
         for (code, start), figures in runs.items():
             label = f"{start:g}".replace(".", "p")
             print(f"vout_code{code}_start{label}_v = {figures['vout_v']:.6g}")
+            print(f"vpump_code{code}_start{label}_v = {figures['vpump_v']:.6g}")
         print(f"start_spread_pct = {agreement(runs):.6g}")
         return 0
     for name, value in combine(runs, gate).items():

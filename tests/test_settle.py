@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -9,8 +10,10 @@ CASES = Path(__file__).parent / "cases" / "settle"
 
 
 def runs():
-    found = {code: settle.parse_run((CASES / f"code{code}.log").read_text(), 130) for code in (0, 63)}
+    found = {code: settle.parse_run((CASES / f"code{code}.log").read_text(), 4) for code in (0, 63)}
     found[0]["vout_v"], found[63]["vout_v"] = 6.05, 10.15
+    found[0].update(pump_vpump_v=6.30, pump_spread_pct=0.04, pump_cpu_s=150.0, first_cpu_s=100.0)
+    found[63].update(pump_vpump_v=10.38, pump_spread_pct=0.06, pump_cpu_s=170.0, first_cpu_s=200.0)
     return found
 
 
@@ -34,6 +37,42 @@ def test_codes_are_not_swapped_and_supply_adds_gate_current():
     assert figures["vreg_code0_min_v"] == 0.4480 and figures["vreg_code63_max_v"] == 0.7470
 
 
+def test_pump_search_figures_by_code():
+    figures = settle.combine(runs(), gate())
+    assert figures["vpump_pump_code63_v"] == 10.38 and figures["cpu_pump_code0_s"] == 150.0
+    assert figures["vpump_offset_code63_pct"] == pytest.approx(100 * (10.40 - 10.38) / 10.38)
+    assert figures["vpump_offset_code0_pct"] == pytest.approx(100 * (6.29 - 6.30) / 6.30)
+
+
+@pytest.mark.parametrize("spreads", [(0.04, 0.06), (0.06, 0.04)])
+def test_worst_start_spread_in_either_order(spreads):
+    both = runs()
+    both[0]["pump_spread_pct"], both[63]["pump_spread_pct"] = spreads
+    assert settle.combine(both, gate())["vpump_spread_pct"] == 0.06
+
+
+def test_loaded_vreg_of_each_code():
+    text = (CASES / "gate.log").read_text()
+    assert settle.parse_vregs(text) == {0: 0.45, 63: 0.744}
+    with pytest.raises(settle.RunError, match="code 63 prints no vreg"):
+        settle.parse_vregs(text.replace("vreg = 7.4400000000e-01", ""))
+    with pytest.raises(settle.RunError, match="code 63"):
+        settle.parse_vregs(text.split("state of code 63")[0])
+
+
+def test_macro_state_takes_the_pump_and_lifts_the_filter_from_it():
+    expressions = {"xdut.vreg": "pre_vreg", "xdut.vpump": "pre_vreg*(1 + 13/(1 + pre_alpha))",
+                   "xdut.xpump.n1": "pre_vreg", "xdut.vbias": "pre_vreg*(1 + 13/(1 + pre_alpha)) - pre_drop",
+                   "xdut.xfilt.xbyp.hold": "pre_vreg*(1 + 13/(1 + pre_alpha)) + pre_lift"}
+    state = settle.macro_state(expressions, {"vreg": 0.74, "vpump": 10.3, "xpump.n1": 0.741}, 0.74)
+    assert state["xdut.vpump"] == 10.3 and state["xdut.xpump.n1"] == 0.741
+    assert state["xdut.vbias"] == pytest.approx(10.1) and state["pad"] == pytest.approx(10.1)
+    assert state["xdut.xfilt.xbyp.hold"] == pytest.approx(10.65)
+    assert settle.macro_state(expressions, {"vpump": 10.3, "xpump.xsw2_g": 1.4}, 0.74)["xdut.xpump.xsw2_g"] == 1.4
+    with pytest.raises(settle.RunError, match="xphase.ck"):
+        settle.macro_state(expressions, {"vpump": 10.3, "xphase.ck": 1.2}, 0.74)
+
+
 @pytest.mark.parametrize("drifts", [(0.010, 0.015), (0.015, 0.010)])
 def test_worst_drift_in_either_order(drifts):
     both = runs()
@@ -46,7 +85,7 @@ def test_missing_code_or_figure_fails():
         settle.combine({63: runs()[63]}, gate())
     text = (CASES / "code63.log").read_text().replace("vpump_v = 10.40\n", "")
     with pytest.raises(settle.RunError, match="vpump_v"):
-        settle.parse_run(text, 130)
+        settle.parse_run(text, 4)
     with pytest.raises(settle.RunError, match="vout_v"):
         settle.parse_figures("lift_v = 0.34\nvout_v = \n", settle.FILTER_FIGURES)
     with pytest.raises(settle.RunError, match="idd_gate_code63_ua"):
@@ -58,25 +97,48 @@ def test_missing_code_or_figure_fails():
     (("vpump_v = 10.40", "vpump_v = 10.4x"), "number"),
     (("alpha = 0.0008", "alpha = 0.0008\nalpha = 0.0009"), "twice"),
     (("idd_tran_ua = 6.50", "error: filter operating point is not a dc solution\nidd_tran_ua = 6.50"), "simulator"),
-    (("Total elapsed time (seconds) = 1300.0", ""), "CPU"),
+    (("Total elapsed time (seconds) = 40.0", ""), "CPU"),
 ])
 def test_garbled_run_fails(change, message):
     text = (CASES / "code63.log").read_text().replace(*change)
     with pytest.raises(settle.RunError, match=message):
-        settle.parse_run(text, 130)
+        settle.parse_run(text, 4)
 
 
-def test_deck_names_its_code_and_start():
-    text = settle.deck(63, "h.spice", "n.spice", start=1.03)
-    assert ".param code=63 start=1.03" in text
-    assert ".param code=0 start=1" in settle.deck(0, "h.spice", "n.spice")
-    assert not re.search(r"^\.param[^\n]*\b(start|code)=[0-9]", settle.BODY.read_text(), re.MULTILINE)
+def test_deck_names_its_code_and_state():
+    text = settle.deck(63, "h.spice", "n.spice", state="s.inc")
+    assert f".param code=63 periods={settle.SETTLED_PERIODS}\n" in text
+    assert text.index(".param code=63") < text.index(".include s.inc") < text.index(f".include {settle.BODY}")
+    assert ".param code=0 periods=20\n" in settle.deck(0, "h.spice", "n.spice", periods=20)
+    assert not re.search(r"^\.param[^\n]*\b(code|periods)=[0-9]", settle.BODY.read_text(), re.MULTILINE)
     assert text.splitlines()[0] == "MICA-LIFT settled output at code 63"
     assert ".param code" not in settle.deck(None, "h", "n", body=settle.GATE_BODY)
 
 
-def test_body_sets_the_period_count():
-    assert settle.PERIODS.search(settle.BODY.read_text()) is not None
+def test_run_keeps_its_cycle_averages_in_order():
+    assert runs()[63]["averages"] == [10.38, 10.39, 10.395, 10.40]
+    text = (CASES / "code63.log").read_text()
+    with pytest.raises(settle.RunError, match="3 cycle averages"):
+        settle.parse_run(text.replace("period 2 = 10.395\n", ""), 4)
+    with pytest.raises(settle.RunError, match="not 4"):
+        settle.parse_run(text.replace("period 2 = 10.395\n", "period 2 = 10.395\nperiod 2 = 10.396\n"), 4)
+    with pytest.raises(settle.RunError, match="not a number"):
+        settle.parse_run(text.replace("period 2 = 10.395", "period 2 = 10.3x"), 4)
+
+
+@pytest.mark.parametrize("tau", [50.0, 120.0])
+def test_settled_level_of_an_exponential_approach(tau):
+    averages = [10.30 - 0.05 * math.exp(-(k + 0.5) / tau) for k in range(20)]
+    assert settle.settled_level(averages, tau) == pytest.approx(10.30, abs=1e-9)
+    falling = [10.30 + 0.05 * math.exp(-(k + 0.5) / tau) for k in range(20)]
+    assert settle.settled_level(falling, tau) == pytest.approx(10.30, abs=1e-9)
+
+
+def test_settled_level_needs_an_approach():
+    with pytest.raises(settle.RunError):
+        settle.settled_level([10.3, 10.31, 10.32], 70.0)
+    with pytest.raises(settle.RunError):
+        settle.settled_level([10.3] * 10, -5.0)
 
 
 @pytest.mark.parametrize("order", [(1.03, 0.97), (0.97, 1.03)])
