@@ -61,17 +61,16 @@ def fit(runs):
     return slope, mean_start - mean_residual / slope
 
 
-def settle(evaluate, guess, half, target_pct, rounds=5, least_rounds=2, reach=8, shaped=False):
+def settle(evaluate, guess, half, target_pct, rounds=5, least_rounds=2, reach=8):
     """Steady state from pairs of runs; evaluate(low, high) returns the two Runs.
 
     A run that ends above its start began below the steady state. A pair whose low run rises
     and whose high run falls brackets it, and closes the search when its two outputs differ by
     at most target_pct. The first least_rounds - 1 pairs start from a guessed shape whose faster
     modes still move, so they neither close the search nor enter the fit, and the next pair is
-    centred between their ends. With shaped set, the first pair starts from a shape close to the
-    captured one, so it enters the fit and places the next pair, but still cannot close.
-    The fit takes every later run within reach half-widths of the pair, and a pair that does
-    not bracket moves the centre at most that far beyond its own starts.
+    centred between their ends. The fit takes every later run within reach half-widths of the
+    pair, or the pair alone where those give no falling residual, and a pair that does not
+    bracket moves the centre at most that far beyond its own starts.
     """
     if not (half > 0 and target_pct > 0 and guess > 0):
         raise SearchError("guess, half-width and target must be positive")
@@ -83,16 +82,18 @@ def settle(evaluate, guess, half, target_pct, rounds=5, least_rounds=2, reach=8,
         if not low.start < high.start:
             raise SearchError(f"pair started at {low.start:.6g} and {high.start:.6g}, not below and above")
         history.append((low, high))
-        if len(history) < least_rounds and not shaped:
+        if len(history) < least_rounds:
             # the ends have left the guessed shape behind, so the next pair sits between them
             centre = (low.end + high.end) / 2
             half = max(narrowest, abs(high.end - low.end) / 4)
             continue
 
         # runs near this pair, from rounds that began on the captured shape
-        first = 0 if shaped else least_rounds - 1
-        nearby = [run for pair in history[first:] for run in pair if abs(run.start - centre) <= reach * half]
-        _, root = fit(nearby if len(nearby) > 2 else [low, high])
+        nearby = [run for pair in history[least_rounds - 1:] for run in pair if abs(run.start - centre) <= reach * half]
+        try:
+            _, root = fit(nearby)
+        except SearchError:
+            _, root = fit([low, high])
         result = Result(low, high, list(history))
         if low.residual > 0 > high.residual and len(history) >= least_rounds and result.spread_pct <= target_pct:
             return result

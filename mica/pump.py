@@ -40,8 +40,8 @@ MIN_SPAN = 2e-3
 ROUNDS = 6
 # second load for the output resistance, about 2% of the output at code 63
 LOAD_CURRENT = 100e-9
-# drop a stage at the second load in units of I/(f C), from a tt run at code 63, and chold of
-# benches/pump.inc, for the second load's first pair only
+# output resistance for the second load's first pair where the table has none, 1.55 N/(f C)
+# from a tt run at code 63, and chold of benches/pump.inc
 LOAD_STEP = 1.55
 HOLD_CAP = 1.3e-12
 
@@ -182,15 +182,14 @@ class Bench:
         factor = (top - self.vin) / reference
         return {net: self.vin + (value - self.vin) * factor for net, value in state.items()}
 
-    def shifted(self, state, current):
+    def shifted(self, state, current, resistance):
         """A state moved by a load current's drop, which grows by a step a stage, so every net
         moves in proportion to its height above the input.
 
         The captured VPUMP also sags by the load's charge over the half-period since its last
         transfer.
         """
-        step = LOAD_STEP * current / (FREQUENCY * STAGE_CAP)
-        levels = self.scaled(state, state[self.top] - STAGES * step)
+        levels = self.scaled(state, state[self.top] - current * resistance)
         levels[self.top] -= current / (2 * FREQUENCY * HOLD_CAP)
         return levels
 
@@ -305,7 +304,7 @@ class Shape:
         return {net: near[net] + (level - near[self.top]) * self.direction[net] for net in near}
 
 
-def search(bench, shape, guess, half_pct, current, shaped=False):
+def search(bench, shape, guess, half_pct, current):
     """Settles the pump at one load, each pair's end states placing the next pair's starts."""
     evaluate = bench.pair(shape, current)
 
@@ -317,7 +316,7 @@ def search(bench, shape, guess, half_pct, current, shaped=False):
         shape.add(runs[0].extra["state"], runs[1].extra["state"])
         return runs
 
-    return pss.settle(tracked, guess, half_pct / 100 * guess, TARGET_PCT, rounds=ROUNDS, shaped=shaped)
+    return pss.settle(tracked, guess, half_pct / 100 * guess, TARGET_PCT, rounds=ROUNDS)
 
 
 def figures_of(result):
@@ -350,15 +349,19 @@ def main(argv=None):
         vin = params[f"vreg_code{0 if corner.code < 32 else 63}"]
         alpha_table = table_entry(params, "pump_alpha", corner)
         rin_table = table_entry(params, "pump_rin", corner)
+        try:
+            req_table = table_entry(params, "pump_req", corner)
+        except RunError:
+            req_table = LOAD_STEP * STAGES / (FREQUENCY * STAGE_CAP)
         bench = Bench(folder, header, netlist, corner, vin)
 
         unloaded, shape = settle_unloaded(bench, alpha_table)
         window, vpump, drift_pct = figures_of(unloaded)
 
         # second load, from the settled staircase less the chain's drop
-        loaded_state = bench.shifted(shape(unloaded.centre), LOAD_CURRENT)
+        loaded_state = bench.shifted(shape(unloaded.centre), LOAD_CURRENT, req_table)
         loaded_shape = Shape(bench.top, None, [loaded_state], shape.direction)
-        loaded = search(bench, loaded_shape, loaded_state[bench.top], LOAD_HALF_PCT, LOAD_CURRENT, shaped=True)
+        loaded = search(bench, loaded_shape, loaded_state[bench.top], LOAD_HALF_PCT, LOAD_CURRENT)
         _, vpump_loaded, drift_loaded_pct = figures_of(loaded)
     except (RunError, pss.SearchError, NetlistError, OSError) as error:
         print(f"pump: {error}", file=sys.stderr)

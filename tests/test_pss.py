@@ -119,8 +119,14 @@ def test_spread_in_either_order(outputs):
     assert result.centre == pytest.approx(10.22)
 
 
-def test_shaped_first_pair_places_the_second_but_cannot_close():
-    evaluate, starts = approach(rising=70.0, falling=70.0)
-    result = pss.settle(evaluate, STEADY + 0.001, 0.01, 0.08, shaped=True)
-    assert (starts[1][0] + starts[1][1]) / 2 == pytest.approx(STEADY, abs=1e-6)
-    assert len(result.rounds) == 2
+def test_noisy_neighbours_fall_back_to_the_pair_alone():
+    # the second and third pairs each fall with the start, but together they rise
+    pairs = iter([
+        (pss.Run(9.9, 9.95, 9.95), pss.Run(10.1, 10.05, 10.05)),
+        (pss.Run(10.00, 9.990, 10.0), pss.Run(10.01, 9.999, 10.2)),
+        (pss.Run(10.05, 10.060, 10.0), pss.Run(10.06, 10.069, 10.2)),
+        (pss.Run(10.149, 10.1491, 10.15), pss.Run(10.151, 10.1509, 10.15)),
+    ])
+    result = pss.settle(lambda low, high: next(pairs), 10.0, 0.1, 0.05, reach=100)
+    assert len(result.rounds) == 4
+    assert result.centre == pytest.approx(10.15)
