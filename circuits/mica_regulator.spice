@@ -13,7 +13,7 @@ xpb ibias ibias vdd vdd sg13_lv_pmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd
 xpt tail ibias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 75 na at tt, weak inversion
 
 xpt2 boost ibias vdd vdd sg13_lv_pmos w=1u l=4u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four times the tail while bleed is high
-xpsw tail bleedb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while bleed is high
+xpsw tail bgb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while bg is high, so the boost outlasts the bleed sink
 
 * input pair
 xp1 n1 vref tail vdd sg13_lv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u $ weak inversion for gm per current, 128 um2 gives 0.19 mv vt sigma
@@ -40,8 +40,8 @@ xc1 gate x cap_cmim w=45u l=45u $ top plate on the high-impedance gate
 xc2 gate x cap_cmim w=45u l=45u $ second half
 xrz1 x z vss rhigh w=0.5u l=160u $ about 0.47 mohm while bleed is high, twice the first cut, whose zero sat above the boosted crossover
 xrz2 z vreg vss rhigh w=0.5u l=240u $ with xrz1 about 1.1 mohm, which places the zero near the light-load output pole
-xzn z bleed vreg vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrz2 while bleed is high
-xzp z bleedb vreg vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the switch at code 63 where the nmos is weak
+xzn z bg vreg vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrz2 while bg is high
+xzp z bgb vreg vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the switch at code 63 where the nmos is weak
 cbx x vss 0.3p $ estimate: cap_cmim bottom plates, 5 percent
 
 * power-down
@@ -51,11 +51,14 @@ xo3 x enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xo4 vreg enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ thick oxide, a thin gate held at vdd leaks 5 na per um2 at ff_hot
 
 * bleed sink
-* bg falls slowly after bleed so that the loop follows the lost load
+* bg falls slowly after bleed so that the loop follows the lost load, and the tail boost and the
+* short nulling resistor go with it, because the unboosted loop let vreg rise 1.6% as a 5 ua sink faded
 xbu bg bleedb vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges bg within a microsecond when bleed rises, long to cut its off-state leakage into xbr
-xbr bg vss vss rhigh w=0.5u l=2940u $ about 8 mohm, so that with xbc the sink fades over some 30 us
+xbr bg vss vss rhigh w=0.5u l=2940u $ about 8 mohm, with xbc a time constant near 90 us at ss_cold
 xbc vss bg vss vss sg13_hv_nmos w=10u l=10u m=24 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide, on vss so that supply steps do not reach bg
 xb1 vreg bg nb vss sg13_lv_nmos w=0.9u l=20u as=0.31p ad=0.31p ps=2.48u pd=2.48u $ about 5 ua, so the output pole follows the boosted crossover (1.7 ua gave 49 deg at ff_hot)
+xgp bgb bg vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weak thick-oxide pull-up, so the boost holds until bg nears the nmos threshold
+xgn bgb bg vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick oxide, no gate current on bg
 xb2 nb en vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the bleed while en is low
 
 * decoupling
