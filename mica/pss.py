@@ -44,8 +44,12 @@ class Result:
         return (self.low.start + self.high.start) / 2
 
 
-def fit(runs):
-    """Slope of the residual against the start, and the start where the residual is zero."""
+def fit(runs, flattest=-0.01):
+    """Slope of the residual against the start, and the start where the residual is zero.
+
+    A slope above flattest means the runs hardly move from where they start, so a bracket they
+    close is noise rather than a steady state.
+    """
     count = len(runs)
     mean_start = sum(run.start for run in runs) / count
     mean_residual = sum(run.residual for run in runs) / count
@@ -58,6 +62,8 @@ def fit(runs):
     if not -1.5 < slope < 0:
         raise SearchError(f"residual slope {slope:.3g} against the start, so the runs do not approach "
                           "one steady state")
+    if slope > flattest:
+        raise SearchError(f"residual slope {slope:.3g} against the start, so the runs hardly leave their starts")
     return slope, mean_start - mean_residual / slope
 
 

@@ -130,3 +130,11 @@ def test_noisy_neighbours_fall_back_to_the_pair_alone():
     result = pss.settle(lambda low, high: next(pairs), 10.0, 0.1, 0.05, reach=100)
     assert len(result.rounds) == 4
     assert result.centre == pytest.approx(10.15)
+
+
+def test_runs_that_hardly_move_fail_rather_than_close():
+    # every run keeps its start within a fraction of a millivolt, so any bracket is noise
+    def evaluate(low, high):
+        return (pss.Run(low, low + 0.00002, low + 0.01), pss.Run(high, high - 0.00002, high + 0.01))
+    with pytest.raises(pss.SearchError, match="hardly leave"):
+        pss.settle(evaluate, 10.2, 0.003, 0.08)
