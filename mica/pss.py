@@ -74,9 +74,10 @@ def settle(evaluate, guess, half, target_pct, rounds=5, least_rounds=2, reach=8)
     and whose high run falls brackets it, and closes the search when its two outputs differ by
     at most target_pct. The first least_rounds - 1 pairs start from a guessed shape whose faster
     modes still move, so they neither close the search nor enter the fit, and the next pair is
-    centred between their ends. The fit takes every later run within reach half-widths of the
-    pair, or the pair alone where those give no falling residual, and a pair that does not
-    bracket moves the centre at most that far beyond its own starts.
+    centred between their ends. The next centre is where the pair's residual interpolates to
+    zero, or that of every later run within reach half-widths of the pair where the pair's own
+    residual does not fall, and a pair that does not bracket moves the centre at most that far
+    beyond its own starts.
     """
     if not (half > 0 and target_pct > 0 and guess > 0):
         raise SearchError("guess, half-width and target must be positive")
@@ -94,12 +95,13 @@ def settle(evaluate, guess, half, target_pct, rounds=5, least_rounds=2, reach=8)
             half = max(narrowest, abs(high.end - low.end) / 4)
             continue
 
-        # runs near this pair, from rounds that began on the captured shape
+        # the pair alone, since its start shape keeps settling from round to round, or where its
+        # residuals do not fall, the runs near it from rounds that began on the captured shape
         nearby = [run for pair in history[least_rounds - 1:] for run in pair if abs(run.start - centre) <= reach * half]
         try:
-            _, root = fit(nearby)
-        except SearchError:
             _, root = fit([low, high])
+        except SearchError:
+            _, root = fit(nearby)
         result = Result(low, high, list(history))
         if low.residual > 0 > high.residual and len(history) >= least_rounds and result.spread_pct <= target_pct:
             return result

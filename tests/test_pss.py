@@ -119,17 +119,43 @@ def test_spread_in_either_order(outputs):
     assert result.centre == pytest.approx(10.22)
 
 
-def test_noisy_neighbours_fall_back_to_the_pair_alone():
-    # the second and third pairs each fall with the start, but together they rise
+def test_pair_with_a_rising_residual_uses_its_neighbours():
+    # the third pair's own residual rises with the start, so the second and third together place
+    # the fourth
     pairs = iter([
         (pss.Run(9.9, 9.95, 9.95), pss.Run(10.1, 10.05, 10.05)),
-        (pss.Run(10.00, 9.990, 10.0), pss.Run(10.01, 9.999, 10.2)),
-        (pss.Run(10.05, 10.060, 10.0), pss.Run(10.06, 10.069, 10.2)),
-        (pss.Run(10.149, 10.1491, 10.15), pss.Run(10.151, 10.1509, 10.15)),
+        (pss.Run(10.00, 10.010, 10.0), pss.Run(10.02, 10.018, 10.2)),
+        (pss.Run(10.03, 10.0308, 10.0), pss.Run(10.04, 10.0412, 10.2)),
+        (pss.Run(10.0496, 10.0497, 10.05), pss.Run(10.0504, 10.0503, 10.05)),
     ])
-    result = pss.settle(lambda low, high: next(pairs), 10.0, 0.1, 0.05, reach=100)
+    asked = []
+
+    def evaluate(low, high):
+        asked.append((low + high) / 2)
+        return next(pairs)
+
+    result = pss.settle(evaluate, 10.0, 0.1, 0.05, reach=100)
     assert len(result.rounds) == 4
-    assert result.centre == pytest.approx(10.15)
+    slope, root = pss.fit([run for pair in result.rounds[1:3] for run in pair])
+    assert asked[3] == pytest.approx(root) and 10.03 < root < 10.04
+
+
+def test_latest_pair_places_the_next_when_the_shape_still_settles():
+    # each round the same start ends 0.5 mV lower, so older runs would hold the centre too high
+    pairs = iter([
+        (pss.Run(9.9, 9.95, 9.95), pss.Run(10.1, 10.05, 10.05)),
+        (pss.Run(10.00, 10.0100, 10.0), pss.Run(10.02, 10.0280, 10.2)),
+        (pss.Run(10.045, 10.0450, 10.0), pss.Run(10.055, 10.0540, 10.2)),
+        (pss.Run(10.044, 10.0441, 10.05), pss.Run(10.046, 10.0459, 10.05)),
+    ])
+    asked = []
+
+    def evaluate(low, high):
+        asked.append((low + high) / 2)
+        return next(pairs)
+
+    pss.settle(evaluate, 10.0, 0.1, 0.05, reach=100)
+    assert asked[3] == pytest.approx(10.045)
 
 
 def test_runs_that_hardly_move_fail_rather_than_close():
