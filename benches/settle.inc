@@ -1,6 +1,8 @@
 * whole macro at one code from the pump's periodic steady state, found by mica.pump at the
 * regulator's loaded vreg, every other block in its loaded operating point, bypass released
-.param clock_start=1u supply_start={vdd} run_at=2u
+* the phases start at once: the regulator leaves its operating point with the pump's current, and
+* waiting without the pump charged vreg up by several millivolts before the first edge
+.param clock_start=50n supply_start={vdd} run_at=50n
 .param stop_time={run_at + periods*1u} window={min(20, floor(periods/2))}
 .csparam run_at={run_at} stop_time={stop_time} periods={periods} window={window}
 
