@@ -54,19 +54,25 @@ xaopnb aoi phi2d vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xaop2 ao aoi vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xaon2 ao aoi vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10u pd=10u
 
-* switch on: the pull-down gate ramps through an rc, so b falls well after a has risen
-xbe1p bei ph1b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
-xbe1n bei ph1b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* switch on: the pull-down gate ramps through an rc, so b falls well after a has risen; the
+* pull-up holds b until that ramp nears the pull-down's threshold, because the gates of the
+* switches on b follow their pump nodes down at the line fall and kicked a floating b 0.36 v low
+xbe1p bei bens vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
+xbe1n bei bens vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xbr1p ben ph1b vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, sets the ramp
 xbr1n ben ph1b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns the pull-down off before the pull-up comes on
 xbr1c ben vss cap_cmim w=2.6u l=2.6u $ 10 ff, with the 4 um pull-up about 10 ns at tt
+xbs1p bens ben vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the pull-up of b lets go only once the ramp nears the pull-down's threshold
+xbs1n bens ben vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, low trip point
 xbep2 be bei vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=20u pd=20u $ about 200 ohm, so the pump edges coupled back through seven 50 ff capacitors move the line by tens of mv
 xben2 be ben vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10u pd=10u
-xbo1p boi ph2b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
-xbo1n boi ph2b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbo1p boi bons vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ predriver, fan-out of five
+xbo1n boi bons vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xbr2p bon ph2b vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, sets the ramp
 xbr2n bon ph2b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbr2c bon vss cap_cmim w=2.6u l=2.6u
+xbs2p bons bon vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbs2n bons bon vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbop2 bo boi vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=20u pd=20u
 xbon2 bo bon vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10u pd=10u
 
@@ -132,6 +138,8 @@ cw_bei bei vss 2f
 cw_boi boi vss 2f
 cw_ben ben vss 2f
 cw_bon bon vss 2f
+cw_bens bens vss 2f
+cw_bons bons vss 2f
 cw_abyp abyp vss 2f
 cw_bbyp bbyp vss 2f
 cw_lift lift vss 2f

@@ -16,7 +16,7 @@ HERE = Path(__file__).resolve().parent
 
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "NWell": 31,
-    "Metal4": 50, "Metal5": 67, "MIM": 36, "TopMetal1": 126,
+    "Metal4": 50, "Metal5": 67, "MIM": 36, "TopMetal1": 126, "ThickGateOx": 44,
 }
 LABEL_TYPE = 25
 
@@ -40,8 +40,8 @@ PHASE_PITCH = 2.5
 
 PCELLS = {
     "pmos_1u": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
-    "pmos_0u3": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "pmoshv_1u": ("pmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}),
+    "pmoshv_2u": ("pmosHV", {"w": "2u", "l": "0.45u", "ng": "2"}),
     "cmim_stage": ("cmim", {"w": f"{STAGE_CAP}u", "l": f"{STAGE_CAP}u"}),
     "cmim_boot": ("cmim", {"w": f"{BOOT_CAP}u", "l": f"{BOOT_CAP}u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
@@ -107,7 +107,10 @@ class Sheet:
 
 # switch cell, origin at the lower left of the main switch's active area
 
-SWITCH_X, CLAMP1_X, CLAMP2_X, LIMIT_X, WELL_TAP_X = 0.0, 2.0, 4.0, 6.0, 8.4
+# xp1 is two 1 um fingers, so the cell keeps the height of its 1 um devices
+SWITCH_X, CLAMP1_X, CLAMP2_X, WELL_TAP_X = 0.0, 2.0, 5.4, 8.4
+# xp1's g finger rises right of the device, xp2's x strip left of its own
+G_RISER_X, X_RISER_X = 4.3, 4.9
 GATE_PAD_Y = 1.6
 X_TRACK_Y, G_TRACK_Y = 2.3, 3.0
 OUT_TRACK_Y = -0.8
@@ -126,38 +129,40 @@ def draw_switch(pcells):
     cell = gdstk.Cell("mica_bootsw")
     sheet = Sheet(cell, pcells)
 
-    # devices in one n-well on out
+    # devices in one n-well on out: the main switch thin oxide for its threshold, the clamp pair
+    # thick oxide, because x swings 0.9 VDD + VREG below out
     sheet.place("pmos_1u", SWITCH_X, 0)
-    sheet.place("pmos_0u3", CLAMP1_X, 0)
-    sheet.place("pmos_0u3", CLAMP2_X, 0)
-    sheet.place("pmoshv_1u", LIMIT_X, 0)
+    sheet.place("pmoshv_2u", CLAMP1_X, 0)
+    sheet.place("pmoshv_1u", CLAMP2_X, 0)
     sheet.place("ntap", WELL_TAP_X, 0)
+    # one thick-oxide region over both clamps, which lie closer than TGO.e's 0.86 um
+    sheet.rect("ThickGateOx", CLAMP1_X + 2.0, -0.62, CLAMP2_X, 1.62)
     sheet.rect("NWell", CELL_WELL.x0, CELL_WELL.y0, CELL_WELL.x1, CELL_WELL.y1)
 
-    # gate contacts and their tracks
-    gates = [(SWITCH_X + 0.405, 1.18, 0.13, G_TRACK_Y), (CLAMP1_X + 0.405, 0.48, 0.13, X_TRACK_Y),
-             (CLAMP2_X + 0.405, 0.48, 0.13, G_TRACK_Y), (LIMIT_X + 0.565, 1.18, 0.45, X_TRACK_Y)]
+    # gate contacts and their tracks; xp1's two fingers join above the active area
+    gates = [(SWITCH_X + 0.405, 1.18, 0.13, G_TRACK_Y), (CLAMP1_X + 0.565, 1.18, 0.45, X_TRACK_Y),
+             (CLAMP2_X + 0.565, 1.18, 0.45, G_TRACK_Y)]
     for x, top, length, track in gates:
         sheet.rect("GatPoly", x - length / 2, top - 0.1, x + length / 2, GATE_PAD_Y)
         sheet.place("via_poly", x, GATE_PAD_Y)
         sheet.rect("Metal1", x - 0.13, GATE_PAD_Y - 0.08, x + 0.13, track + 0.105)
         sheet.place("via_m1m3", x, track)
         sheet.rect("Metal2", x - 0.145, track - 0.3, x + 0.145, track + 0.3)
+    sheet.rect("GatPoly", CLAMP1_X + 0.34, 1.08, CLAMP1_X + 1.62, 1.5)
 
-    # clamp and limiter sources up to the x and g tracks
-    for strip_x, strip_y, riser_x, track in [(CLAMP1_X + 0.15, 0.15, 1.5, G_TRACK_Y),
-                                             (CLAMP2_X + 0.15, 0.15, 3.5, X_TRACK_Y),
-                                             (LIMIT_X + 0.15, 0.5, 5.4, X_TRACK_Y)]:
-        sheet.place("via_m1m2", strip_x, strip_y)
-        sheet.rect("Metal1", strip_x - 0.145, strip_y - 0.25, strip_x + 0.145, strip_y + 0.25)
-        sheet.hline("Metal2", riser_x, strip_x, strip_y, 0.2)
-        sheet.vline("Metal2", riser_x, strip_y, track, 0.2)
+    # xp1's middle strip (g) and xp2's left strip (x) up to their tracks
+    for strip_x, riser_x, track in [(CLAMP1_X + 0.98, G_RISER_X, G_TRACK_Y),
+                                    (CLAMP2_X + 0.15, X_RISER_X, X_TRACK_Y)]:
+        sheet.place("via_m1m2", strip_x, 0.5)
+        sheet.rect("Metal1", strip_x - 0.145, 0.25, strip_x + 0.145, 0.75)
+        sheet.hline("Metal2", riser_x, strip_x, 0.5, 0.2)
+        sheet.vline("Metal2", riser_x, 0.5, track, 0.2)
         sheet.place("via_m2m3", riser_x, track)
-    sheet.hline("Metal3", CLAMP1_X + 0.405, X_CAP_VIA[0], X_TRACK_Y, 0.3)
-    sheet.hline("Metal3", G_CAP_VIA[0], CLAMP2_X + 0.405, G_TRACK_Y, 0.3)
+    sheet.hline("Metal3", CLAMP1_X + 0.565, X_CAP_VIA[0], X_TRACK_Y, 0.3)
+    sheet.hline("Metal3", G_CAP_VIA[0], CLAMP2_X + 0.565, G_TRACK_Y, 0.3)
 
     # drains and the well tap to out
-    for strip_x in (SWITCH_X + 0.66, CLAMP1_X + 0.66, CLAMP2_X + 0.66, LIMIT_X + 0.98):
+    for strip_x in (SWITCH_X + 0.66, CLAMP1_X + 0.15, CLAMP1_X + 1.81, CLAMP2_X + 0.98):
         sheet.rect("Metal1", strip_x - 0.08, OUT_TRACK_Y - 0.2, strip_x + 0.08, 0.0)
         sheet.place("via_m1m2", strip_x, OUT_TRACK_Y)
     sheet.rect("Metal1", WELL_TAP_X + 0.08, OUT_TRACK_Y - 0.2, WELL_TAP_X + 0.92, 0.03)
