@@ -7,6 +7,8 @@
 .csparam run_at={run_at} stop_time={stop_time} periods={periods} window={window}
 
 .include mica_stimulus.inc
+* the macro's top level, not a listed cell, so that the drawn pump's extraction stays in
+.include ../circuits/mica_core.spice
 
 * phases start on a clock edge, bypass released
 vrun run_source 0 pwl(0 0 {run_at} 0 {run_at + 2n} {vdd})

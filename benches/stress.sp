@@ -2,6 +2,8 @@ MICA-LIFT cold-start stress, bypass on, code from the run
 .param code=63 clock_start=11u supply_start=0
 
 .include mica_stimulus.inc
+* the macro's top level, not a listed cell, so that the drawn pump's extraction stays in
+.include ../circuits/mica_core.spice
 
 * sequencer levels during a start: run, bypass and bleed high
 venable enable_source 0 pwl(0 0 12u 0 12.002u {vdd})

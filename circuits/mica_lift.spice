@@ -1,4 +1,5 @@
 .include mica_seq_io.spice
+.include mica_core.spice
 
 .subckt mica_lift vdd vss clk vref en c0 c1 c2 c3 c4 c5 vbias ready
 

@@ -13,6 +13,9 @@ from mica.precharge import STAGES, expressions as precharge_expressions
 
 CODES = (0, 63)
 BODY = Path(__file__).resolve().parents[1] / "benches" / "settle.inc"
+# the macro's top level, which the body includes itself, so that the listed leaf blocks keep
+# the drawn pump's extraction
+CORE = BODY.parents[1] / "circuits" / "mica_core.spice"
 
 # every figure a code's run must print
 RUN_FIGURES = ("vpump_v", "vpump_drift_pct", "vreg_min_v", "vreg_mean_v", "vreg_max_v", "alpha",
@@ -313,7 +316,7 @@ def main(argv=None):
     # the pump alone at each code's loaded vreg, one search at a time
     searches = {}
     try:
-        library = read_library(default_libraries() + [netlist])
+        library = read_library(default_libraries() + [netlist, CORE])
         instances = top_instances(BODY, library)
         expressions = precharge_expressions(library, instances)
         gate_list = fragment(model_names(library, instances), 0, "python3 -m mica.settle", TRANSIENT_SWITCHES)
