@@ -31,9 +31,11 @@ CAPTURE_DELAY = 0.3e-6
 # run lengths in periods; drift compares the last window with the one before
 PERIODS = 8
 WINDOW = 3
-# first pair from the table staircase, later pairs from the captured staircase
-FIRST_HALF_PCT = 0.5
-LOAD_HALF_PCT = 0.3
+# first pair from the table staircase, later pairs from the captured staircase; the table's
+# parasitic ratio places the first pair within a few millivolts
+FIRST_HALF_PCT = 0.15
+# the second load starts from captured states moved by the table's output resistance
+LOAD_HALF_PCT = 0.1
 TARGET_PCT = 0.08
 # captures closer than this give too noisy a slow-mode direction
 MIN_SPAN = 2e-3
@@ -41,9 +43,10 @@ ROUNDS = 6
 # second load for the output resistance, about 2% of the output at code 63
 LOAD_CURRENT = 100e-9
 # output resistance for the second load's first pair where the table has none, 1.55 N/(f C)
-# from a tt run at code 63, and chold of benches/pump.inc
+# from a tt run at code 63, and the output node: chold of benches/pump.inc with the last
+# switch and its wiring, from the sag of the captured VPUMP at tt (extracted core)
 LOAD_STEP = 1.55
-HOLD_CAP = 1.3e-12
+HOLD_CAP = 1.75e-12
 
 PERIOD_LINE = re.compile(r"^period (\d+) = (\S+)\s*$", re.MULTILINE)
 STATE_LINE = re.compile(r"^state (\S+) = (\S+)\s*$", re.MULTILINE)
@@ -305,7 +308,11 @@ class Shape:
 
 
 def search(bench, shape, guess, half_pct, current):
-    """Settles the pump at one load, each pair's end states placing the next pair's starts."""
+    """Settles the pump at one load, each pair's end states placing the next pair's starts.
+
+    The first pair starts from a guessed shape (the table's staircase, or captured states moved
+    by the table's output resistance) whose faster modes still move, so it only centres the next.
+    """
     evaluate = bench.pair(shape, current)
 
     def tracked(low, high):
