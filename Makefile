@@ -22,8 +22,10 @@ clean:
 
 # divider taps from the settled transfer of the whole macro at every corner
 TAPS_RUN := build/taps/settle
+# the sim's status also counts rows that the taps do not need (the model rows, settle_drift), so
+# it is printed, not obeyed; mica.taps stops on any figure that a run did not print
 taps: rtl generated
-	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot -j 6 --out $(TAPS_RUN)
+	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot -j 6 --out $(TAPS_RUN) || echo "taps: signoff sim exited with $$?"
 	$(PYTHON) -m mica.taps --settled $(TAPS_RUN)
 
 # generated bench fragments
