@@ -147,6 +147,46 @@ Sequencer co-simulation in regstart
    Sources with the RTL's timing, through kit buffers, give the same figures in 20 s to 30 s,
    so regstart uses them and seqio keeps the co-simulation.
 
+Regulator offset against the output budget (design review R24)
+   With a 4/2 um input pair and 2/8 um mirrors, regdc on fixed-seed mismatch samples gave a
+   VREG sigma of 0.9% at ss_cold, so a 3-sigma part read 5.66 V at code 0. The pair is now
+   16/8 um (128 um2, 16 times the area) and the mirrors 4/16 um (64 um2, four times), all in
+   weak inversion, where the mirrors' threshold error counts almost as much as the pair's. On
+   20 fixed-seed samples a corner, VREG has a sigma of 0.33% to 0.40% and the worst sample is
+   1.12% off (ff_hot), against the 1.3% that the output budget leaves the regulator (regdc,
+   regulator_dc_mismatch, schematic). The kit's rhigh mismatch draw is centred on +1 sigma
+   rather than on zero, so the code-63 mean moves by +0.45% under mismatch; the row judges
+   each sample with that shift in it.
+
+Phase margin while bleed is high (design review R25)
+   The loop bench's row read only the bleed-low state; with bleed high it printed 49.2 degrees
+   at ff_hot, code 0, still with the settled pump as load rather than the cold pump's 8.24 kohm,
+   because the boosted tail lifts the crossover
+   towards the output pole of a pass device that the 1.7 uA sink hardly loads. The sink is now
+   about 5 uA (0.9/20 um), which moves that pole up with the boosted crossover, and the bleed-state
+   nulling resistor is 160 um of rhigh (about 0.47 Mohm) rather than 80 um, whose zero had sat
+   above the crossover. The least margin over bleed high and low and the settled and cold loads
+   is 74.5 and 81.7 degrees at tt, 84.3 and 92.7 at ss_cold and 60.5 and 63.6 at ff_hot (codes 0
+   and 63; loop).
+
+VREG rise as the larger sink faded
+   With the 5 uA sink, VREG rose by 1.6% while bg faded, because the tail boost and the short
+   nulling resistor were switched off by bleed itself, so the unboosted loop had to follow the
+   rest of the fading load. Both now follow bg through a thick-oxide inverter (xgp, xgn, bgb),
+   which holds the boost until bg nears the sink's threshold; the peak from enable through the
+   bleed fall is 0.91% or less (regstart).
+
+False operating point in a mismatch sample
+   From zero, the operating point of one rhigh mismatch sample found a state with the bottom
+   string segment at 0 V and VREG 8% high, which read as a large regulator error. regdc now
+   gives VREG a nodeset at its target and stops with an error when the tap ratio moves with the
+   load, which it cannot do in a true operating point.
+
+Mirror foot in power-down
+   The mirror branches' new 4/16 um devices let 0.8 nA through an lv nMOS foot in power-down at
+   ff_hot; the foot is now a thick-oxide device, and the power-down current is 195.9 nA at
+   ff_hot.
+
 Phase generator and pump
 ------------------------
 
@@ -250,16 +290,38 @@ Floating well in the bootstrapped switch
    in is above out, which loses some current to the substrate through the parasitic pnp; that
    is not modelled.
 
+Switch gates that kept the last half-period's level
+   The first search for the periodic steady state of the extracted pump did not close at
+   ss_cold, code 63: two runs started 48 mV apart each moved by only 0.025 mV in 8 periods,
+   and a 30-period run of the schematic crept by 0.03 mV a period. A trace of every switch
+   showed why: switches 1 to 13 reached only 0.29 V of gate drive at ss_cold (0.39 V at tt),
+   against about 0.9 VDD by design, and only switch 14, whose output is VPUMP and has no line,
+   reached 0.96 V. Each switch's output node falls by VREG with its own line just before the
+   switch's transfer, while its clamp phase A is still low, and the gate has to follow it down
+   through xp1. The thick-oxide diode added for the cold start (next entries) held x within
+   about 0.5 V of out, which left xp1 too little drive, so the gate stayed up to 0.8 V above
+   its output, held there by the drain junction, and the transfer lost VREG of its drive. The
+   same fault had hidden behind the fixed-count runs that read back their start (design review
+   R26). The clamp pair is now thick-oxide (xp1 2/0.45 um, xp2 1/0.45 um), which lets x sit
+   0.9 VDD + VREG below out without overstress, and the diode is gone. The gates of the seven
+   switches on a B line then move down with their outputs at the line fall and kicked the B
+   line, which floated between its pull-up and the slow pull-down ramp, 0.36 V low, so B's
+   pull-up now lets go only when the ramp nears the pull-down's threshold. The gate drive of
+   switches 1 to 13 is now 0.85 V at ss_cold, code 63, and 1.0 V at tt (schematic, 8-period
+   runs from the same start); the four dead-time rows hold at every corner (phasegen).
+
 Clamp node overstress at the line edge
    With the well on out, x falls with A just before out steps up by VREG, and out - x reached
    1.654 V at ff_hot, code 63. The clamp diode was widened from 0.3 um to 1 um so x follows the
-   step (peak 1.445 V).
+   step (peak 1.445 V). Since the clamp pair became thick-oxide, out - x bears on no thin gate.
 
 Switch-cell clamp node left behind at start-up
    In the bootstrapped switch, the clamp node x is only tied to the well node w while the gate is
    pushed down. During a cold start w rises every cycle and x was left up to 1.9 V below it,
-   above the 1.65 V sg13_lv limit. A thick-oxide diode-connected pMOS from w to x now holds x
-   within about 0.7 V of w.
+   above the 1.65 V sg13_lv limit. A thick-oxide diode-connected pMOS from w to x then held x
+   within about 0.7 V of w. That diode took the switch's gate drive away in steady state and is
+   gone; x now drives thick-oxide clamps, which stand its full swing (Switch gates that kept the
+   last half-period's level).
 
 Bottom-plate estimate ten times too high
    The pump's stage capacitors first carried a 5% bottom-plate estimate, which put 4.8 uA of the

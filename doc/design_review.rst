@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had only the requirements and the plan.
 Each finding below keeps its failing case, its severity, the fix taken and the test or run
 that covers it. Rows R1 to R14 come from the first review, rows C1 to C4 from a second reading
-of the plan, and rows R15 to R23 from a review of the first cut's netlists and whole-circuit runs. A run named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
+of the plan, rows R15 to R23 from a review of the first cut's netlists and whole-circuit runs, and rows R24 to
+R27 from a review of the landing in which the whole macro first settled at every corner. A run
+named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +190,43 @@ of the plan, and rows R15 to R23 from a review of the first cut's netlists and w
      - BLEED is high from enable and the regulator starts softly.
      - ``regstart`` (VREG peak at codes 0 and 63, own row at 2%); the 1 ms return at ff_hot in
        the long runs.
+   * - R24
+     - With the first-cut pair and mirrors VREG had a 0.9% sigma at ss_cold, so a 3-sigma part
+       read 5.66 V at code 0.
+     - serious
+     - Input pair 16/8 um and mirrors 4/16 um (16 and 4 times the area), the taps re-placed from
+       the settled transfer of the extracted core, the offset carried in the output budget.
+     - ``regdc`` on 20 fixed-seed mismatch samples at every corner, row
+       regulator_dc_mismatch (VREG error at codes 0 and 63 on every sample, at most 1.3%); the
+       0.5% row on the nominal run.
+   * - R25
+     - The loop bench printed 49.2 degrees at ff_hot, code 0, with BLEED high, while the locked
+       row read only the bleed-low state, and the cold pump's load was never simulated.
+     - serious
+     - A 5 uA bleed sink, a longer bleed-state nulling resistor, and the tail boost and short
+       nulling resistor following the fading sink.
+     - ``loop`` at every corner and both codes: phase_margin_deg is the least over bleed high and
+       low and the settled and cold-pump loads, each printed; planted fault
+       tests/faults/nulling_switch_swapped.patch fails that row.
+   * - R26
+     - The pump and settle benches returned mostly their own start (alpha 0.0085 or 0.0273 from
+       two pre-charges at tt, code 63).
+     - serious
+     - A steady-state search in mica/pss.py from pairs of short runs started below and above
+       (with short tests on a synthetic approach), the pump's output resistance from two
+       settled loads, and the settle runs started from the pump's steady state. The search
+       also showed that the switches had only 0.29 V to 0.39 V of gate drive, which the
+       fixed-count runs had hidden; the clamp pair is now thick-oxide (doc/design_notes.rst).
+     - ``pump`` in ``signoff/mica_pump.toml`` (rows pump_start_spread and
+       pump_loaded_start_spread, at most 0.1% of VPUMP; req_kohm printed); ``settle`` (rows
+       settle_start_spread and settle_drift).
+   * - R27
+     - Each 10 fF on a pump node lowers the code-0 output by 5.7 mV at ss_cold, and a MIM drawn
+       the wrong way up adds about 60 fF a node.
+     - serious
+     - The drawn core (layout/mica_pump.py): pump node on each MIM's top plate, pumping line on
+       the bottom plate, no pump-node wire over the other line, high-voltage wells 3 um apart;
+       the taps re-placed from the extracted transfer (``make taps``).
+     - ``signoff/mica_pump.toml``: DRC, LVS, extraction and pump_alpha on the extracted core at
+       every corner and both codes; ``settle`` on the extracted core; planted layout fault
+       tests/faults/pump_node_on_metal5.patch fails LVS.
