@@ -17,19 +17,27 @@ def run_seconds(log_text):
 
 
 def collect(root):
-    """(bench, corner, seconds) for each deck run below root; a command bench's runs are added up."""
+    """(bench, corner, seconds) for each deck run below root; a command bench's runs are added up.
+
+    Bench folders sit under any spec folder, so a planted fault's reruns count too, and a command
+    bench's runs may sit a level deeper (the settle bench's pump searches).
+    """
     rows = []
-    for folder in sorted(pathlib.Path(root).glob("*/spec/*/*/")):
-        if (folder / "run.log").exists():
-            logs = [folder / "run.log"]
-        elif (folder / "command.log").exists():
-            logs = sorted(folder.glob("*/run.log"))
-            if not logs:
-                raise ValueError(f"{folder}: command bench with no ngspice run")
-        else:
-            continue
-        seconds = sum(run_seconds(log.read_text(errors="replace")) for log in logs)
-        rows.append((folder.parent.name, folder.name, seconds))
+    root = pathlib.Path(root)
+    for spec in sorted(path for path in root.rglob("spec") if path.is_dir()):
+        fault = "faults" in spec.relative_to(root).parts
+        for folder in sorted(spec.glob("*/*/")):
+            if (folder / "run.log").exists():
+                logs = [folder / "run.log"]
+            elif (folder / "command.log").exists():
+                logs = sorted(folder.rglob("run.log"))
+                if not logs:
+                    raise ValueError(f"{folder}: command bench with no ngspice run")
+            else:
+                continue
+            seconds = sum(run_seconds(log.read_text(errors="replace")) for log in logs)
+            bench = folder.parent.name + (" (fault)" if fault else "")
+            rows.append((bench, folder.name, seconds))
     return rows
 
 
@@ -45,9 +53,9 @@ def main(argv=None):
     if not rows:
         print(f"cputime: no bench run found under {args.root}", file=sys.stderr)
         return 1
-    print(f"{'bench':<12} {'corner':<16} {'cpu s':>8}")
+    print(f"{'bench':<20} {'corner':<16} {'cpu s':>8}")
     for bench, corner, seconds in sorted(rows, key=lambda row: -row[2]):
-        print(f"{bench:<12} {corner:<16} {seconds:8.1f}")
+        print(f"{bench:<20} {corner:<16} {seconds:8.1f}")
     bench, corner, seconds = max(rows, key=lambda row: row[2])
     print(f"longest run: {bench} at {corner}, {seconds:.1f} s")
     print(f"total: {sum(row[2] for row in rows):.0f} s of CPU in {len(rows)} runs")

@@ -60,3 +60,19 @@ def test_command_bench_without_runs_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("settle: code63 failed\n")
     assert cputime.main([str(tmp_path)]) == 1
+
+
+def test_nested_search_runs_and_fault_reruns_count(tmp_path, capsys):
+    folder = tmp_path / "mica_lift" / "spec" / "settle" / "tt"
+    for name, seconds in [("code0", 100.0), ("pump/code0_pump01", 40.0), ("pump/code0_pump02", 20.0)]:
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(f"Total elapsed time (seconds) = {seconds} \n")
+    (folder / "command.log").write_text("vout_code0_v = 6.0\n")
+    fault = tmp_path / "mica_lift" / "faults" / "nulling_switch_swapped" / "spec" / "loop" / "tt"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("Total elapsed time (seconds) = 7.0 \n")
+    assert cputime.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "longest run: settle at tt, 160.0 s" in out
+    assert "loop (fault)" in out
+    assert "total: 167 s of CPU in 2 runs" in out
