@@ -371,6 +371,20 @@ Pre-charge emptied at the first step under uic
    regulator that the loop bench's phase margin does not show. The pre-charge staircase takes
    the parasitic ratios of 200-period settle runs (benches/pump_load.inc).
 
+VPUMP drift that follows VREG's slow tail
+   With the pump started at its periodic steady state, the settle runs on the extracted core
+   still drifted by 0.020% to 0.029% over their last 20 of 40 periods (make taps run, three
+   corners), against the project's 0.02% row. A 20-period run before the settled one, whose
+   fitted approach with the pump's own time constant moved the start, did not help: at tt the
+   moved start was the same within 0.5 mV, and at ff_hot, code 0 it moved 14 mV down and the run
+   then rose. A 40-period trace at tt, code 0 saving VREG and the hold-off rail showed the cause:
+   VREG starts 0.17% below its resistive-load operating point when the pump's edges begin and
+   climbs back by 0.6 mV over 40 periods, more slowly towards the end, and VPUMP follows it at a
+   nearly fixed ratio (13.917 at the first period, 13.904 at the 40th). It is a slow tail of the
+   regulator after the step from a resistive to a pumped load, not a start of the pump away from
+   its steady state. The first run was dropped, which saves about a quarter of the bench's CPU,
+   and settle_drift stays pending with this reason (signoff/pending).
+
 Taps from the settled transfer
    The first taps followed a placeholder law. ``make taps`` now runs the settle bench at the
    three corners and places the 64 taps so that each code's VREG lies midway between the VREG

@@ -35,12 +35,10 @@ STATE_LINE = re.compile(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)\s*$")
 # mica_core's own nets that the gate-current deck names at its top level
 CORE_NETS = ("ibias", "fb")
 
-# whole-macro runs: a first one from the pump's steady state, whose approach places the start
-# of the settled one
-FIRST_PERIODS = 20
+# whole-macro run from the pump's steady state at the loaded vreg; a 20-period run before it,
+# whose fitted approach moved the start, was dropped: what still moves is vreg's slow tail after
+# the pump starts, which that fit could not place (doc/design_notes.rst)
 SETTLED_PERIODS = 40
-# approach time constant in periods when the pump's search gives none
-DEFAULT_TAU = 70.0
 
 # filter output below VPUMP and hold-off rail above it at the start
 FILTER_DROP = 0.2
@@ -187,36 +185,6 @@ def parse_run(log, periods):
     return figures
 
 
-def approach_tau(result, run_periods):
-    """Time constant in periods of the pump's approach, from the residual slope of its search."""
-    from mica import pss
-
-    runs = [run for pair in result.rounds[1:] for run in pair] or [result.low, result.high]
-    try:
-        slope, _ = pss.fit(runs)
-    except pss.SearchError:
-        return DEFAULT_TAU
-    return -run_periods / math.log(1 + slope) if -1 < slope < 0 else DEFAULT_TAU
-
-
-def settled_level(averages, tau, skip=5):
-    """Level that cycle averages approach, fitted as a + b exp(-t/tau) past the first skip periods.
-
-    The regulator answers the pump's first edges for a few periods, so those are left out.
-    """
-    points = [(math.exp(-(k + 0.5) / tau), value) for k, value in enumerate(averages) if k >= skip]
-    if len(points) < 3 or tau <= 0:
-        raise RunError(f"{len(points)} cycle averages or time constant {tau:.3g} cannot place the settled level")
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread <= 0:
-        raise RunError("cycle averages span no part of the approach")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return mean_y - slope * mean_x
-
-
 def combine(runs, gate):
     """Bench figures from the runs at codes 0 and 63 and the gate-current run."""
     if sorted(runs) != sorted(CODES):
@@ -235,7 +203,7 @@ def combine(runs, gate):
         figures[f"vpump_pump_code{code}_v"] = run["pump_vpump_v"]
         figures[f"vpump_offset_code{code}_pct"] = 100 * (run["vpump_v"] - run["pump_vpump_v"]) / run["pump_vpump_v"]
         figures[f"cpu_pump_code{code}_s"] = run["pump_cpu_s"]
-        figures[f"cpu_code{code}_s"] = run["pump_cpu_s"] + run["first_cpu_s"] + run["cpu_period_s"] * SETTLED_PERIODS
+        figures[f"cpu_code{code}_s"] = run["pump_cpu_s"] + run["cpu_period_s"] * SETTLED_PERIODS
     figures["vpump_spread_pct"] = max(runs[code]["pump_spread_pct"] for code in CODES)
     figures["idd_code63_ua"] = runs[63]["idd_tran_ua"] + gate["idd_gate_code63_ua"]
     figures["vpump_drift_pct"] = max(runs[code]["vpump_drift_pct"] for code in CODES)
@@ -355,19 +323,7 @@ def main(argv=None):
                     failed.append(str(error))
         return done, failed
 
-    # a first run from the pump's own steady state, whose approach moves the start of the second
-    first_runs, failed = run_macro({key: result.centre for key, (result, _, _) in searches.items()},
-                                   FIRST_PERIODS, "_first")
-    levels = {}
-    for key, run in first_runs.items():
-        result = searches[key][0]
-        tau = approach_tau(result, pump.PERIODS + pump.STOP_LAG)
-        try:
-            levels[key] = result.centre + settled_level(run["averages"], tau) - result.value
-        except RunError as error:
-            failed.append(f"{run_name(key)}_first: {error}")
-    runs, more = run_macro(levels, SETTLED_PERIODS, "") if not failed else ({}, [])
-    failed += more
+    runs, failed = run_macro({key: result.centre for key, (result, _, _) in searches.items()}, SETTLED_PERIODS, "")
     keys = list(runs)
     for first in range(0, len(keys), 2) if not failed else ():
         filters = {key: launch(folder, f"{run_name(key)}_filter", filter_deck(runs[key]["vpump_v"], header, netlist))
@@ -383,8 +339,7 @@ def main(argv=None):
         return 1
 
     for key, (result, _, cpu) in searches.items():
-        runs[key].update(pump_vpump_v=result.value, pump_spread_pct=result.spread_pct, pump_cpu_s=cpu,
-                         first_cpu_s=first_runs[key]["cpu_period_s"] * FIRST_PERIODS)
+        runs[key].update(pump_vpump_v=result.value, pump_spread_pct=result.spread_pct, pump_cpu_s=cpu)
     if args.starts:
         for (code, start), figures in runs.items():
             label = f"{start:g}".replace(".", "p")

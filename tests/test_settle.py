@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 
@@ -12,8 +11,8 @@ CASES = Path(__file__).parent / "cases" / "settle"
 def runs():
     found = {code: settle.parse_run((CASES / f"code{code}.log").read_text(), 4) for code in (0, 63)}
     found[0]["vout_v"], found[63]["vout_v"] = 6.05, 10.15
-    found[0].update(pump_vpump_v=6.30, pump_spread_pct=0.04, pump_cpu_s=150.0, first_cpu_s=100.0)
-    found[63].update(pump_vpump_v=10.38, pump_spread_pct=0.06, pump_cpu_s=170.0, first_cpu_s=200.0)
+    found[0].update(pump_vpump_v=6.30, pump_spread_pct=0.04, pump_cpu_s=150.0)
+    found[63].update(pump_vpump_v=10.38, pump_spread_pct=0.06, pump_cpu_s=170.0)
     return found
 
 
@@ -124,21 +123,6 @@ def test_run_keeps_its_cycle_averages_in_order():
         settle.parse_run(text.replace("period 2 = 10.395\n", "period 2 = 10.395\nperiod 2 = 10.396\n"), 4)
     with pytest.raises(settle.RunError, match="not a number"):
         settle.parse_run(text.replace("period 2 = 10.395", "period 2 = 10.3x"), 4)
-
-
-@pytest.mark.parametrize("tau", [50.0, 120.0])
-def test_settled_level_of_an_exponential_approach(tau):
-    averages = [10.30 - 0.05 * math.exp(-(k + 0.5) / tau) for k in range(20)]
-    assert settle.settled_level(averages, tau) == pytest.approx(10.30, abs=1e-9)
-    falling = [10.30 + 0.05 * math.exp(-(k + 0.5) / tau) for k in range(20)]
-    assert settle.settled_level(falling, tau) == pytest.approx(10.30, abs=1e-9)
-
-
-def test_settled_level_needs_an_approach():
-    with pytest.raises(settle.RunError):
-        settle.settled_level([10.3, 10.31, 10.32], 70.0)
-    with pytest.raises(settle.RunError):
-        settle.settled_level([10.3] * 10, -5.0)
 
 
 @pytest.mark.parametrize("order", [(1.03, 0.97), (0.97, 1.03)])

@@ -78,14 +78,24 @@ signoff/pending lists every open row.
 
 ## Verification
 
-Every block bench runs at the three corners in CI. The pump bench drives the pump and its phase
-generator from a stiff VREG with 0.4 nF of decoupling at the VREG of codes 0 and 63 and prints
-the parasitic ratio, the input resistance and capacitance (kept in `benches/pump_load.inc` for
-the loop, regulator and settle benches) and the phase generator's supply current. The settle
-bench runs the whole macro at codes 0 and 63 as two ngspice processes: the pump starts on the
-no-load staircase of its corner, the regulator, bias and divider in their loaded operating
-point, and the macro runs 100 clock periods with the bypass released. VBIAS is then the
-operating point of the filter block at the settled VPUMP with the load, and the supply current
+Every block bench runs at the three corners in CI. The pumping core is drawn (`make layout`,
+`layout/mica_pump.py`, below) and has its own configuration, `signoff/mica_pump.toml`, of kind
+analog: zero DRC errors, an LVS match, extraction with capacitance only, and the pump bench on
+the extracted core at every corner and both codes. The pump bench drives the extracted pump and
+the schematic phase generator from a stiff VREG with 0.4 nF of decoupling and settles it to its
+periodic steady state (`mica/pss.py`): pairs of 8-period runs start below and above it, each
+run's end state places the next pair, and the search closes once a pair's low run rises, its
+high run falls and their cycle-averaged outputs differ by at most 0.08%; that difference is the
+figure that shows the result does not depend on its start (rows pump_start_spread and
+pump_loaded_start_spread, at most 0.1%). A second search at 100 nA gives the output resistance.
+The bench prints the parasitic ratio, the input resistance and the charge of one pumping edge
+(kept in `benches/pump_load.inc` for the loop, regulator and settle benches) and the phase
+generator's supply current. The settle bench lists the leaf blocks only, so that it holds the
+extracted pump (a listed parent would hide its child's layout), and runs the whole macro at codes
+0 and 63 as two ngspice processes: the pump's steady state is searched at the regulator's loaded
+VREG, a 20-period whole-macro run from it places the start of a 40-period run, the regulator,
+bias and divider start in their loaded operating point, and the bypass is released. VBIAS is then
+the operating point of the filter block at the settled VPUMP with the load, and the supply current
 adds the gate current of the regulator, bias and divider measured at the same code.
 
 PSP's gate-current branch returns NaN in ngspice's Newton iterations, and the kit's models have
@@ -96,10 +106,11 @@ leakage figure keeps the three branches on; `regdc` holds the shift of VREG with
 under 0.1% at every corner. Every simulation runs with gear integration, trtol=1 and 1 fF from
 every node to ground (cshunt), which is the schematics' wire-load floor
 (`signoff/parts/mica_cells.toml`). `mica/precharge.py` writes the pre-charge of every pump
-node, switch-cell gate and clamp node, filter node and cap_cmim internal node. The settle bench
-starts from an operating point that holds those nodes, because under `uic` the kit's OSDI models
-start from zero charge whatever the .ic and VREG was emptied at the first step. The pump bench
-and the long runs start under `uic`, the long runs from a zero supply.
+node, switch-cell gate and clamp node, filter node and cap_cmim internal node; the pump and
+settle benches write their own from the states that their runs end in. Their runs start from an
+operating point that holds those nodes, because under `uic` the kit's OSDI models start from zero
+charge whatever the .ic and VREG was emptied at the first step. The long runs start under `uic`
+from a zero supply.
 
 The wake, the cold-start stress, the returns from power-down, the 3% high and low settle
 agreement and the pump with every PSP branch on are too long for CI. `make long` runs them and
