@@ -77,7 +77,7 @@ def settle(evaluate, guess, half, target_pct, rounds=5, least_rounds=2, reach=8)
     centred between their ends. The next centre is where the pair's residual interpolates to
     zero, or that of every later run within reach half-widths of the pair where the pair's own
     residual does not fall, and a pair that does not bracket moves the centre at most that far
-    beyond its own starts.
+    beyond its own starts, with twice the half-width for the next such step.
     """
     if not (half > 0 and target_pct > 0 and guess > 0):
         raise SearchError("guess, half-width and target must be positive")
@@ -107,9 +107,11 @@ def settle(evaluate, guess, half, target_pct, rounds=5, least_rounds=2, reach=8)
             return result
 
         moved = min(max(root, low.start - reach * half), high.start + reach * half)
-        # a clamped step keeps its width, so a far steady state is still reached
         if moved == root:
             half = max(narrowest, min(half, abs(root - centre)) / 6)
+        else:
+            # a clamped step doubles its width, so a far steady state is reached in a few rounds
+            half *= 2
         centre = moved
     low, high = history[-1]
     raise SearchError(f"no pair closed in {rounds} rounds: last pair from {low.start:.6g} and {high.start:.6g} "

@@ -49,6 +49,16 @@ def test_starts_above_and_below_agree():
     assert abs(values[0] - values[1]) < 0.0004 * STEADY
 
 
+@pytest.mark.parametrize("factor", [0.97, 1.03])
+def test_narrow_first_pair_reaches_a_far_steady_state(factor):
+    # the pump bench's first half-width is 0.15% of the guess; a start 3% away still settles
+    guess = factor * STEADY
+    evaluate, starts = approach()
+    result = pss.settle(evaluate, guess, 0.0015 * guess, 0.08, rounds=6)
+    assert result.value == pytest.approx(STEADY + OFFSET, abs=0.0004 * STEADY)
+    assert len(starts) <= 6
+
+
 def test_pair_after_the_first_fit_is_centred_on_a_linear_approach():
     evaluate, starts = approach(rising=70.0, falling=70.0)
     pss.settle(evaluate, 10.15, 0.05, 0.08)

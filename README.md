@@ -93,8 +93,8 @@ The bench prints the parasitic ratio, the input resistance and the charge of one
 generator's supply current. The settle bench lists the leaf blocks only, so that it holds the
 extracted pump (a listed parent would hide its child's layout), and runs the whole macro at codes
 0 and 63 as two ngspice processes: the pump's steady state is searched at the regulator's loaded
-VREG, a 20-period whole-macro run from it places the start of a 40-period run, the regulator,
-bias and divider start in their loaded operating point, and the bypass is released. VBIAS is then
+VREG, and a 40-period whole-macro run starts from it, with the regulator, bias and divider in
+their loaded operating point and the bypass released. VBIAS is then
 the operating point of the filter block at the settled VPUMP with the load, and the supply current
 adds the gate current of the regulator, bias and divider measured at the same code.
 
