@@ -422,3 +422,29 @@ Whole-macro runs that still stopped with gate current off
    all three PSP branches off. All three are leakage or breakdown currents, far below the pump's
    microamperes, and the pump_gate and pump_fine long runs compare the pump with all three on
    and off at the same 1 ns steps. DC, AC, noise and leakage figures keep all three on.
+Benches
+-------
+
+Settle bench that named the macro
+   The settle bench listed mica_core as its cell, and a listed parent hides the layouts below it,
+   so its runs held the schematic pump although the pump's layout key was set. The cells list now
+   holds the leaf blocks (with the phase generator and the filter as the parents of their own
+   undrawn cells, since a cell listed twice stopped the bench on a subcircuit defined twice), the
+   decks include circuits/mica_core.spice themselves, and the extracted pump's devices
+   (pre_layout=0) stand in the settle runs' netlist.
+
+Steady-state search from a start 3% away
+   Once the pump bench's first pairs were narrowed to 0.15% of the guess, for a table that places
+   them within a few millivolts, the long-run agreement case, which starts the search 3% below,
+   stopped with "no pair closed in 6 rounds": a pair that does not bracket may move the centre
+   only eight half-widths past its starts, about 30 mV a round against 160 mV to go. Such a
+   clamped step now doubles the half-width, so the reach grows each round; a unit test starts
+   3% above and below with the narrow first pair.
+
+Loaded search started from the wrong level
+   The second load's first pair starts from the captured states moved down by the table's output
+   resistance times 100 nA and by the load's sag on the output node over a half-period. With the
+   first tables (2.92 Mohm at tt, code 63) and the bench's 1.3 pF alone for the sag, the pair
+   started 190 mV below its steady state and the search took five pairs. The table now holds the
+   extracted pump's resistances (1.27 to 1.54 Mohm), and the sag uses 1.75 pF, the output node
+   with the last switch and its wiring, from the captured sag at tt.
