@@ -5,8 +5,23 @@ Whole-circuit transients too long for CI, run by ``make long`` on the schematics
 PSP branches of the transient list off (README, Verification) and recorded here by
 ``python3 -m mica.longruns record``. This file is generated, so edit the script, not the file.
 
+agreement: settle from pre-charges 3% high and 3% low
+-----------------------------------------------------
+
+Bench ``agreement`` at tt, commit a85cbbc+, started 2026-12-20 23:56 UTC, ended 2026-12-21 00:04 UTC, stopped with exit status 1.
+
+Run tt, CPU 7 s: no figure printed.
+
+Note: The pump's steady-state searches from 3% above closed at both codes (code 0 at 6.2664 V, code 63 at 10.311 V, spreads 0.059% and 0.059%); the search from 3% below stopped in its fourth pair at code 0, on 'timestep too small' at 3.5 us in run code0_start0.97_pump06, so no whole-macro run followed. The traceback line quoted below is the bench's own: run as a script, mica.settle did not catch the RunError that mica.pump raised, which is mended since.
+
+Failure: agreement tt: the command of bench agreement exited with 1: raise RunError(f"{run_folder.name}: {error} (see {run_folder / 'run.log'})") from None; see build/long/agreement/sim/spec/agreement/tt/command.log
+
+Failure: row settle_agreement, not measured: 1 of 1 runs gave no value: at tt, the command of bench agreement exited with 1: raise RunError(f"{run_folder.name}: {error} (see {run_folder / 'run.log'})") from None; see build/long/agreement/sim/spec/agreement/tt/command.log
+
 wake: enable to release at code 63 with the sequencer in d_cosim
 ----------------------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
 
 Bench ``wake`` at tt, commit 9415b85, started 2026-12-20 09:42 UTC, ended 2026-12-20 13:43 UTC, stopped with exit status 1.
 
@@ -17,45 +32,6 @@ Note: Stopped by hand after 4 h of run time (about 12,400 s of CPU), before its 
 Failure: row wake_typical, not measured: 1 of 1 runs gave no value: at tt, ngspice: exit code -15; see build/long/wake/sim/spec/wake/tt/run.log
 
 Failure: tt: the run did not finish
-
-return_short: 1 ms power-down with the pump still charged
----------------------------------------------------------
-
-Bench ``retn_short`` at ff_hot with code = [63], commit 9415b85, started 2026-12-20 09:42 UTC, ended 2026-12-20 12:18 UTC, stopped with exit status 1.
-
-Run ff_hot_code_63.0, CPU not printed: gate_off_cards 386.
-
-Note: Stopped by hand after 2 h 35 min (about 8,000 s of CPU), before its end, to give the machine to the final CI run; it ran the delay cell from before its repair, so its stress figure would not have stood for the present circuit.
-
-Failure: ff_hot_code_63.0: the run did not finish
-
-stress: cold start with the bypass on
--------------------------------------
-
-Bench ``stress`` at ss_cold, ff_hot with code = [0, 63], commit 9875bb9, started 2026-12-20 10:48 UTC, ended 2026-12-20 11:39 UTC, finished.
-
-==============================  ==================  ============  ======
-row                             where               value         unit
-==============================  ==================  ============  ======
-stress_devices                  ss_cold code=0.0    1.29114       V
-stress_devices                  ss_cold code=63.0   1.47701       V
-stress_devices                  ff_hot code=0.0     1.53655       V
-stress_devices                  ff_hot code=63.0    1.53655       V
-stress_gap                      ss_cold code=0.0    0.118494      V
-stress_gap                      ss_cold code=63.0   0.118494      V
-stress_gap                      ff_hot code=0.0     0.195193      V
-stress_gap                      ff_hot code=63.0    0.260987      V
-==============================  ==================  ============  ======
-
-Run ff_hot_code_0.0, CPU 2765 s: gap_max_v 0.195193, gate_off_cards 348, lv_max_v 1.53655, vbias_end_v 5.44728.
-
-Run ff_hot_code_63.0, CPU 2730 s: gap_max_v 0.260987, gate_off_cards 348, lv_max_v 1.53655, vbias_end_v 8.91436.
-
-Run ss_cold_code_0.0, CPU 3014 s: gap_max_v 0.118494, gate_off_cards 348, lv_max_v 1.29114, vbias_end_v 5.30439.
-
-Run ss_cold_code_63.0, CPU 3015 s: gap_max_v 0.118494, gate_off_cards 348, lv_max_v 1.47701, vbias_end_v 7.59838.
-
-Note: Every run finished and both rows are met. The worst sg13_lv pair is the drain to bulk of the clock Schmitt input (xphase.xsn1) at ff_hot and a pump switch at ss_cold code 63. The earlier runs of this case read 16.4 V on the bias start-up node (commit 12ce005) and 1.91 V on a delay-cell node (commit 9415b85); both are mended in the circuits and described in doc/design_notes.rst.
 
 return_ff_hot: 100 ms power-down after code 63, then enable
 -----------------------------------------------------------
@@ -84,6 +60,19 @@ Failure: ff_hot_code_0.0: the transient stopped before its end, figures not kept
 
 Failure: ff_hot_code_63.0: the transient stopped before its end, figures not kept
 
+return_short: 1 ms power-down with the pump still charged
+---------------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
+
+Bench ``retn_short`` at ff_hot with code = [63], commit 9415b85, started 2026-12-20 09:42 UTC, ended 2026-12-20 12:18 UTC, stopped with exit status 1.
+
+Run ff_hot_code_63.0, CPU not printed: gate_off_cards 386.
+
+Note: Stopped by hand after 2 h 35 min (about 8,000 s of CPU), before its end, to give the machine to the final CI run; it ran the delay cell from before its repair, so its stress figure would not have stood for the present circuit.
+
+Failure: ff_hot_code_63.0: the run did not finish
+
 pump_gate: pump with gate current on, 1 ns steps
 ------------------------------------------------
 
@@ -110,22 +99,35 @@ Run ff_hot_code_63.0, CPU 730 s: alpha 0.0196871, cin_pf 1.68876, gate_off_cards
 
 Run tt_code_63.0, CPU 704 s: alpha 0.0152614, cin_pf 1.63547, gate_off_cards 152, idd_phase_ua 2.56986, iin_ua 2.25639, rin_kohm 328.718, rin_match_pct 3.88353, vpump_drift_pct 0.0209979, vpump_v 10.2391.
 
-agreement: settle from pre-charges 3% high and 3% low
------------------------------------------------------
+stress: cold start with the bypass on
+-------------------------------------
 
 Kept from the previous record: this checkout has no run folder for the case.
 
-Bench ``agreement`` at tt, commit 82c75a9, started 2026-12-20 07:58 UTC, ended 2026-12-20 08:27 UTC, stopped with exit status 1.
+Bench ``stress`` at ss_cold, ff_hot with code = [0, 63], commit 9875bb9, started 2026-12-20 10:48 UTC, ended 2026-12-20 11:39 UTC, finished.
 
 ==============================  ==================  ============  ======
 row                             where               value         unit
 ==============================  ==================  ============  ======
-settle_agreement                tt                  1.96437       %
+stress_devices                  ss_cold code=0.0    1.29114       V
+stress_devices                  ss_cold code=63.0   1.47701       V
+stress_devices                  ff_hot code=0.0     1.53655       V
+stress_devices                  ff_hot code=63.0    1.53655       V
+stress_gap                      ss_cold code=0.0    0.118494      V
+stress_gap                      ss_cold code=63.0   0.118494      V
+stress_gap                      ff_hot code=0.0     0.195193      V
+stress_gap                      ff_hot code=63.0    0.260987      V
 ==============================  ==================  ============  ======
 
-Run tt, CPU 6791 s: start_spread_pct 1.96437, vout_code0_start0p97_v 5.98435, vout_code0_start1p03_v 6.01157, vout_code63_start0p97_v 9.91755, vout_code63_start1p03_v 10.1143.
+Run ff_hot_code_0.0, CPU 2765 s: gap_max_v 0.195193, gate_off_cards 348, lv_max_v 1.53655, vbias_end_v 5.44728.
 
-Note: 130 periods from pre-charges 3% above and below the staircase leave 0.45% between the two at code 0 and 1.96% at code 63, so the settle time constant at code 63 is several hundred periods, as the linear model in the tool notes gives for a 3% start (274 periods to 0.02%); the CI settle bench starts from the measured staircase instead.
+Run ff_hot_code_63.0, CPU 2730 s: gap_max_v 0.260987, gate_off_cards 348, lv_max_v 1.53655, vbias_end_v 8.91436.
+
+Run ss_cold_code_0.0, CPU 3014 s: gap_max_v 0.118494, gate_off_cards 348, lv_max_v 1.29114, vbias_end_v 5.30439.
+
+Run ss_cold_code_63.0, CPU 3015 s: gap_max_v 0.118494, gate_off_cards 348, lv_max_v 1.47701, vbias_end_v 7.59838.
+
+Note: Every run finished and both rows are met. The worst sg13_lv pair is the drain to bulk of the clock Schmitt input (xphase.xsn1) at ff_hot and a pump switch at ss_cold code 63. The earlier runs of this case read 16.4 V on the bias start-up node (commit 12ce005) and 1.91 V on a delay-cell node (commit 9415b85); both are mended in the circuits and described in doc/design_notes.rst.
 
 return_tt: 100 ms power-down after code 63, then enable
 -------------------------------------------------------

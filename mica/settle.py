@@ -297,7 +297,8 @@ def main(argv=None):
                                    label=f"{run_name(key)}_pump")
                 result, shape = pump.settle_unloaded(bench, pump.table_entry(table, "pump_alpha", corner), start)
                 searches[key] = (result, shape, bench.cpu)
-    except (RunError, pss.SearchError, NetlistError, OSError) as error:
+    # run as a script this module is __main__, and mica.pump raises mica.settle's RunError
+    except (RunError, pump.RunError, pss.SearchError, NetlistError, OSError) as error:
         print(f"settle: pump search: {error}", file=sys.stderr)
         return 1
 

@@ -153,7 +153,8 @@ from the project's lock.
 | circuits | one SPICE subcircuit a block; `mica_core` is the analog top, `mica_lift` adds the sequencer |
 | benches | ngspice decks; `benches/long.toml` holds the runs too long for CI |
 | rtl, tb | the sequencer and its Icarus bench |
-| mica | Python: gm/ID tables, divider taps, settle bench, gate-current lists, pre-charge, stress probes, long-run record, CPU-time report |
+| layout | gdstk script of the drawn pumping core, the kit's PCells through KLayout, the high-voltage well spacing check |
+| mica | Python: gm/ID tables, divider taps, steady-state search, pump and settle benches, gate-current lists, pre-charge, stress probes, long-run record, CPU-time report |
 | signoff | sign-off configuration, locked limits, shared parts and the pending list |
-| doc | design review table, design notes and the long-run record |
+| doc | design review table, design notes, the long-run and crossed-corner records, the layout picture |
 | tests | unit tests, with their inputs in tests/cases |
