@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "pump.inc"
 LOAD_TABLE = ROOT / "benches" / "pump_load.inc"
 VREG_TABLE = ROOT / "build" / "taps" / "vreg.inc"
+# the phase generator as its schematic, for a netlist that holds the pump alone, so that the
+# drawn pump's configuration counts the bench as one on the extracted core
+PHASE_CIRCUITS = [ROOT / "circuits" / "mica_delay.spice", ROOT / "circuits" / "mica_phasegen.spice"]
 
 FREQUENCY = 1e6
 STAGE_CAP = 10e-12
@@ -155,6 +157,9 @@ class Bench:
         self.count = 0
         self.cpu = 0.0
         library = read_library(default_libraries() + [netlist])
+        self.phase = [] if "mica_phasegen" in library else PHASE_CIRCUITS
+        if self.phase:
+            library = read_library(default_libraries() + [netlist] + self.phase)
         instances = top_instances(CIRCUIT, library)
         self.expressions = expressions(library, instances)
 
@@ -203,7 +208,7 @@ class Bench:
         end = RUN_AT + periods / FREQUENCY
         lines = [f"MICA-LIFT pump at code {self.corner.code} from a given staircase",
                  f".include {self.header}",
-                 f".include {self.netlist}",
+                 f".include {self.netlist}"] + [f".include {path}" for path in self.phase] + [
                  f".param code={self.corner.code} vin={self.vin:.6g} iload={current:.6g}",
                  f".param run_at={RUN_AT:.6g} stop_at={stop_at:.6g}",
                  f".include {CIRCUIT}"]
@@ -273,11 +278,11 @@ class Bench:
                        extra={"figures": figures, "state": state, "drift": drift, "averages": averages})
 
     def pair(self, state_at, current, periods=PERIODS):
-        """evaluate() for mica.pss: two runs side by side, from state_at(level) of each start level."""
+        """evaluate() for mica.pss: the two runs from state_at(level) of each start level, one after
+        the other, so that a bench holds one core a run; signoff already runs the corners and codes
+        side by side, and two runs at once only made each one dearer on a loaded machine."""
         def evaluate(low, high):
-            launched = [self.start(state_at(level), periods, current) for level in (low, high)]
-            with ThreadPoolExecutor(2) as pool:
-                return list(pool.map(lambda item: self.read(item[0], item[1], periods), zip(launched, (low, high))))
+            return [self.read(self.start(state_at(level), periods, current), level, periods) for level in (low, high)]
         return evaluate
 
 
