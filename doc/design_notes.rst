@@ -448,3 +448,13 @@ Loaded search started from the wrong level
    started 190 mV below its steady state and the search took five pairs. The table now holds the
    extracted pump's resistances (1.27 to 1.54 Mohm), and the sag uses 1.75 pF, the output node
    with the last switch and its wiring, from the captured sag at tt.
+
+Crossed-corner runs from a stale target file
+   The crossed-corner suite was started with ``python3 -m mica.longruns run --suite crossed``
+   rather than ``make crossed`` just after the taps moved, so build/taps/vreg.inc still held the
+   previous taps' VREG targets (1.0% higher at code 0, 0.9% at code 63). regdc then read a 1.0% to
+   1.2% VREG error at every crossed corner and regstart its peaks against the old targets, and the
+   pump bench ran at the old VREG. regdc, loop and regstart were run again after ``make
+   generated``; the pump's crossed runs keep the old VREG, which moves VPUMP by about 1% but not
+   the parasitic ratio, the input match or the start spreads that they judge
+   (doc/crossed_corners.rst).
