@@ -35,45 +35,57 @@ supply; only the capacitors and the n-well junctions hold the high voltage.
 
 ## Results
 
-Figures from `signoff run signoff/mica_lift.toml` (CI) on the schematics, no layout being drawn
-yet, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 80 C). A row
-with one value names the worst corner. The whole-circuit figures come from transients with the PSP gate-current,
-gate-induced drain leakage and impact-ionisation branches off (see Verification).
-
-The figures are from the CI run of commit e84a6e7 on a fresh clone (`signoff run`, schematic,
-blocks as transistors, settle at 100 periods from its operating point).
+Figures from `signoff run` in CI on a fresh clone, at the corners tt (1.2 V, 27 C), ss_cold
+(1.08 V, -20 C) and ff_hot (1.32 V, 80 C); a row with one value names the worst corner. The
+settle and pump rows stand on the drawn pumping core as extracted (`signoff/mica_pump.toml`
+draws, checks and extracts it; the settle runs' netlist holds its `pre_layout=0` devices and
+extraction capacitors), with every other block as its schematic; the other rows are schematic.
+The whole-circuit figures come from transients with the PSP gate-current, gate-induced drain
+leakage and impact-ionisation branches off (see Verification). The figures are from the CI run
+of commit COMMIT.
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
-| output at code 0, settled | 5.70 V to 6.30 V | 5.989 V, 5.830 V, 6.147 V | tt, ss_cold, ff_hot | settle |
-| output at code 63, settled | 9.50 V to 10.50 V | 9.985 V, 9.792 V, 10.173 V | tt, ss_cold, ff_hot | settle |
-| supply current, code 63 | at most 12 uA | 5.86 uA (gate current below 0.1 nA) | tt | settle |
-| supply current, code 63, other corners | none | 4.83 uA, 7.51 uA | ss_cold, ff_hot | settle |
-| VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7407 V, 0.7420 V, 0.7434 V | tt | settle |
-| VPUMP drift in the last 20 of 100 periods (own row) | at most 0.02% | 0.051%, missed (0.030% ss_cold, 0.039% ff_hot) | tt | settle |
-| pump parasitic ratio alpha, codes 0 and 63 | none | 0.020 and 0.017, 0.016 and 0.018, 0.025 and 0.020 | tt, ss_cold, ff_hot | pump |
-| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 300 and 316 kohm, 311 and 335 kohm, 271 and 304 kohm | tt, ss_cold, ff_hot | pump |
-| phase generator supply with the pump, code 63 | none | 2.47 uA, 2.02 uA, 3.16 uA | tt, ss_cold, ff_hot | pump |
-| regulator phase margin | at least 55 deg | 75.7 deg | ff_hot, code 0 | loop |
-| regulator start-up | at most 100 us | 87.5 us | ss_cold | regstart |
-| VREG peak at enable and bleed fall (own row) | at most 2% | 0.73% | ss_cold, code 0 | regstart |
-| VREG shift with gate current off (own row) | at most 0.1% | 0.008% | ff_hot | regdc |
-| VREG against target (own row) | at most 0.5% | 0.18% | ff_hot | regdc |
+| output at code 0, settled | 5.70 V to 6.30 V | 5.991 V, 5.818 V, 6.176 V | tt, ss_cold, ff_hot | settle, extracted core |
+| output at code 63, settled | 9.50 V to 10.50 V | 9.982 V, 9.811 V, 10.177 V | tt, ss_cold, ff_hot | settle, extracted core |
+| supply current, code 63 | at most 12 uA | 5.13 uA (gate current below 0.1 nA) | tt | settle, extracted core |
+| supply current, code 63, other corners | none | 4.06 uA, 7.27 uA | ss_cold, ff_hot | settle, extracted core |
+| VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7340 V, 0.7349 V, 0.7359 V | tt | settle, extracted core |
+| settled VPUMP from starts below and above (own row) | at most 0.1% apart | 0.057% | every corner | settle, extracted core |
+| VPUMP drift in the last 20 of 40 periods (own row) | at most 0.02% | 0.028%, 0.027%, 0.030%, missed | tt, ss_cold, ff_hot | settle, extracted core |
+| pump parasitic ratio alpha, codes 0 and 63 | at most 0.03 | 0.0073 and 0.0074, 0.0065 and 0.0068, 0.0089 and 0.0091 | tt, ss_cold, ff_hot | pump, extracted core |
+| the same on the schematic pump | none | 0.0054 and 0.0056, 0.0049 and 0.0052, 0.0067 and 0.0071 | tt, ss_cold, ff_hot | pump, schematic (signoff sim --schematic on the circuits of commit bcd24f5) |
+| pump output resistance from 0 and 100 nA, codes 0 and 63 | none | 1.39 and 1.39 Mohm, 1.27 and 1.27 Mohm, 1.55 and 1.52 Mohm | tt, ss_cold, ff_hot | pump, extracted core |
+| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 519 and 520 kohm, 521 and 510 kohm, 487 and 492 kohm | tt, ss_cold, ff_hot | pump, extracted core |
+| settled VPUMP from starts below and above, no load and 100 nA (own rows) | at most 0.1% apart | 0.059% at most | every corner and code | pump, extracted core |
+| phase generator supply with the pump, code 63 | none | 2.69 uA, 2.06 uA, 3.93 uA | tt, ss_cold, ff_hot | pump, extracted core |
+| drawn pumping core: area, DRC, LVS | none | 138,267 um2 (981 um x 141 um), no DRC error, LVS match | | mica_pump drc, lvs |
+| regulator phase margin, least of bleed high and low, settled and cold pump | at least 55 deg | 59.4 deg (61.9 at code 63) | ff_hot, code 0 | loop |
+| regulator start-up | at most 100 us | 88.7 us | ss_cold | regstart |
+| VREG peak at enable and bleed fall (own row) | at most 2% | 1.03% | ss_cold, code 0 | regstart |
+| VREG shift with gate current off (own row) | at most 0.1% | 0.018% | ff_hot | regdc |
+| VREG against target (own row) | at most 0.5% | 0.16% | ff_hot | regdc |
+| VREG against target, 20 fixed-seed mismatch samples a corner (own row) | at most 1.3% | 1.13% (worst of 60) | ff_hot | regdc |
 | filter corner | at most 0.1 Hz | 0.080 Hz | ff_hot | filter |
 | hold-off lift above VPUMP (own rows) | 0.3 V to 0.5 V | 0.306 V to 0.440 V | ss_cold, ff_hot | filter |
 | output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms | ff_hot | noise |
 | VBIAS at READY, code 0 after code 63 (own row) | at most 5% | 3.29% | ss_cold | reenable |
 | largest sg13_lv voltage in the filter block (own row) | at most 1.65 V | 1.46 V | ff_hot | reenable |
 | output 1 s after READY against its DC value (own row) | at most 0.81% | 6.52%, missed | ss_cold, code 0 | release |
-| phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 2.00, 0.35, 6.59, 12.4 ns | ff_hot | phasegen |
+| phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 2.00, 0.35, 9.58, 15.6 ns | ff_hot | phasegen |
 | enable to bypass release (own row) | 1024 us to 1030 us | 1026.2 us | tt | seqio |
-| power-down current (stretch) | at most 100 nA | 196 nA, missed | ff_hot | powerdown |
+| power-down current (stretch) | at most 100 nA | 204 nA, missed | ff_hot | powerdown |
 | step law, start-up, model agreement, logic and flow rows | see the specification | not measured | | pending, parts not built |
 
-The cold-start stress long run (commit 9875bb9) meets both of its rows at ss_cold and ff_hot
-(1.54 V largest sg13_lv voltage, 0.26 V largest VPUMP to VBIAS gap). The wake, the returns from
-power-down and the settle agreement have no figure yet. doc/long_runs.rst records each long run
-with its commit, failures included, doc/crossed_corners.rst the crossed-corner runs, and
+The extracted core has a higher parasitic ratio than its schematic (0.0065 to 0.0091 against
+0.0049 to 0.0071), about 0.002 or 20 fF more on each 10 pF node, from the plate and wiring
+capacitance that the schematic leaves out (the extraction holds 1.6 pF of wiring in all, lines
+included); the budget of design review R27 allows 0.03. The cold-start stress long run (commit 9875bb9) met both of its
+rows at ss_cold and ff_hot before the switch cell's clamp pair became thick-oxide and the pump
+was drawn (1.54 V largest sg13_lv voltage, 0.26 V largest VPUMP to VBIAS gap); it has not been
+rerun since. The wake and the returns from power-down have no figure yet, and the rerun of the
+settle agreement stopped in the pump's search from 3% below. doc/long_runs.rst records each long
+run with its commit, failures included, doc/crossed_corners.rst the crossed-corner runs, and
 signoff/pending lists every open row.
 
 ## Verification
