@@ -7,7 +7,7 @@ all: rtl generated
 -include $(sort $(wildcard mk/*.mk))
 
 # settled output at codes 0 and 63 at tt, printing vbias and the cpu time a clock period
-run: rtl generated
+run: rtl generated layout
 	signoff sim $(CONFIG) settle --corner tt
 
 test: rtl

@@ -197,8 +197,8 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
      - Input pair 16/8 um and mirrors 4/16 um (16 and 4 times the area), the taps re-placed from
        the settled transfer of the extracted core, the offset carried in the output budget.
      - ``regdc`` on 20 fixed-seed mismatch samples at every corner, row
-       regulator_dc_mismatch (VREG error at codes 0 and 63 on every sample, at most 1.3%); the
-       0.5% row on the nominal run.
+       regulator_dc_mismatch (VREG error at codes 0 and 63 on every sample, at most 1.3%; worst
+       1.13% at ff_hot in CI); the 0.5% row on the nominal run (0.16%).
    * - R25
      - The loop bench printed 49.2 degrees at ff_hot, code 0, with BLEED high, while the locked
        row read only the bleed-low state, and the cold pump's load was never simulated.
@@ -206,8 +206,8 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
      - A 5 uA bleed sink, a longer bleed-state nulling resistor, and the tail boost and short
        nulling resistor following the fading sink.
      - ``loop`` at every corner and both codes: phase_margin_deg is the least over bleed high and
-       low and the settled and cold-pump loads, each printed; planted fault
-       tests/faults/nulling_switch_swapped.patch fails that row.
+       low and the settled and cold-pump loads, each printed (least 59.4 degrees, ff_hot, code 0,
+       in CI); planted fault tests/faults/nulling_switch_swapped.patch fails that row.
    * - R26
      - The pump and settle benches returned mostly their own start (alpha 0.0085 or 0.0273 from
        two pre-charges at tt, code 63).
@@ -218,8 +218,10 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
        also showed that the switches had only 0.29 V to 0.39 V of gate drive, which the
        fixed-count runs had hidden; the clamp pair is now thick-oxide (doc/design_notes.rst).
      - ``pump`` in ``signoff/mica_pump.toml`` (rows pump_start_spread and
-       pump_loaded_start_spread, at most 0.1% of VPUMP; req_kohm printed); ``settle`` (rows
-       settle_start_spread and settle_drift).
+       pump_loaded_start_spread, at most 0.1% of VPUMP, 0.059% at most in CI; req_kohm printed,
+       1.27 to 1.55 Mohm); ``settle`` (settle_start_spread 0.057%; settle_drift 0.027% to
+       0.030%, pending: VREG's slow tail after the pump starts); the long-run agreement, rerun
+       once, stopped in the search from 3% below (doc/long_runs.rst).
    * - R27
      - Each 10 fF on a pump node lowers the code-0 output by 5.7 mV at ss_cold, and a MIM drawn
        the wrong way up adds about 60 fF a node.
@@ -228,5 +230,6 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
        the bottom plate, no pump-node wire over the other line, high-voltage wells 3 um apart;
        the taps re-placed from the extracted transfer (``make taps``).
      - ``signoff/mica_pump.toml``: DRC, LVS, extraction and pump_alpha on the extracted core at
-       every corner and both codes; ``settle`` on the extracted core; planted layout fault
-       tests/faults/pump_node_on_metal5.patch fails LVS.
+       every corner and both codes (0.0065 to 0.0091 against 0.03; schematic 0.0049 to 0.0071);
+       ``settle`` on the extracted core (5.818 V to 6.176 V at code 0, 9.811 V to 10.177 V at
+       code 63); planted layout fault tests/faults/pump_node_on_metal5.patch fails LVS.

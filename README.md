@@ -42,7 +42,7 @@ draws, checks and extracts it; the settle runs' netlist holds its `pre_layout=0`
 extraction capacitors), with every other block as its schematic; the other rows are schematic.
 The whole-circuit figures come from transients with the PSP gate-current, gate-induced drain
 leakage and impact-ionisation branches off (see Verification). The figures are from the CI run
-of commit COMMIT.
+of commit a242923 (30 minutes on an otherwise idle 8-core machine).
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
@@ -135,28 +135,33 @@ and the passives inside the proof range (`benches/crossed.toml`), and writes
 ## Getting started
 
 ```
-make all     # sequencer build and the generated bench fragments in build/
+make all     # sequencer build, the drawn pumping core and the generated bench fragments in build/
 make test    # unit tests and the sequencer's Icarus bench
-make run     # settled output at codes 0 and 63 at tt, VBIAS and the CPU time a clock period
+make run     # settled output at codes 0 and 63 at tt on the extracted core, and the CPU time a clock period
 ```
 
-`make run` takes about 20 to 25 minutes: two ngspice processes run side by side, each 1,000 s to
-1,300 s of CPU for 100 clock periods, after a regulator operating point of a few seconds. The CI
-runs of commits e84a6e7 and 9fa8ceb, with the same benches and figures, took 22 and 24 minutes for
-`signoff run` on an otherwise idle 8-core machine, and 11,781 s and 12,749 s of CPU in 47 runs, of
-which the settle bench took 7,681 s and 8,303 s (12.1 s to 14.0 s of CPU a clock period). The
-second total is above the project's 12,000 s goal for a 2-core machine; the settle bench alone on
-the same machine took 9.8 s to 11.7 s a period, so most of the spread is contention between the
-runs. The settle runs stop at 100 periods so that a 2-core machine stays within CI's 120 minutes. `.ci/run` installs what it needs, runs `make all` and `make test`,
-then `signoff run` on every configuration in `signoff/`, and prints the CPU time of every bench
-run, their total and the pending list.
+`make run` draws the pump if needed and runs the settle bench at tt, which takes about 20 minutes:
+the pump's steady-state search at each code (six 8-period runs, one at a time), then the two
+40-period whole-macro runs side by side, each 12 s to 18 s of CPU a clock period. `make layout`
+draws the pumping core alone (gdstk, installed from PyPI into build/layout/venv, with the kit's
+PCells through KLayout's Python) and writes doc/mica_pump_layout.png. The CI run of commit a242923
+took 30 minutes on an otherwise idle 8-core machine and 10,097 s of CPU in 113 runs, under the
+project's 12,000 s goal for a 2-core machine: settle 4,499 s (1,485 s to 1,528 s a corner, 12.0 s to
+13.0 s a clock period), pump 3,750 s (600 s to 688 s a run, about 450 s alone, against the 250 s
+asked), regdc and reenable 500 s each, the rest under 250 s each. `.ci/run` installs what it needs,
+runs `make all` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints
+the CPU time of every bench run, their total and the pending list.
 
 ## Sign-off
 
 The project needs the `signoff` tool on the PATH. Its last line decides: only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its
-reason and best figure. The locked limits are `signoff/mica_lift.limits.toml`, copied unchanged
-from the project's lock.
+reason and best figure. There are two configurations: `signoff/mica_lift.toml` (kind models:
+the macro's rows, every block as transistors, the pump as extracted) and `signoff/mica_pump.toml`
+(kind analog: the drawn pumping core's DRC, LVS, extraction and its pump_alpha row). Their locked
+limits are `signoff/mica_lift.limits.toml` and `signoff/mica_pump.limits.toml`, copied unchanged
+from the project's lock. In the CI run of commit a242923 the first ended SIGNOFF OPEN and the
+second SIGNOFF PASS.
 
 ## Layout of the repository
 
