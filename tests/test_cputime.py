@@ -42,12 +42,17 @@ def test_empty_folder_fails(tmp_path):
     assert cputime.main([str(tmp_path)]) == 1
 
 
-def test_command_bench_runs_are_added_and_total_printed(tmp_path, capsys):
-    folder = tmp_path / "mica_lift" / "spec" / "settle" / "tt"
-    for name, seconds in [("code0", 100.0), ("code63", 250.0), ("gate", 2.5)]:
+def write_command_bench(root, runs):
+    """A settle command bench at tt whose runs sit in the given subfolders."""
+    folder = root / "mica_lift" / "spec" / "settle" / "tt"
+    for name, seconds in runs:
         (folder / name).mkdir(parents=True)
         (folder / name / "run.log").write_text(f"Total elapsed time (seconds) = {seconds} \n")
     (folder / "command.log").write_text("vout_code0_v = 6.0\n")
+
+
+def test_command_bench_runs_are_added_and_total_printed(tmp_path, capsys):
+    write_command_bench(tmp_path, [("code0", 100.0), ("code63", 250.0), ("gate", 2.5)])
     write_log(tmp_path, "pump", "tt", "Total elapsed time (seconds) = 50.0 \n")
     assert cputime.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
@@ -63,11 +68,7 @@ def test_command_bench_without_runs_fails(tmp_path):
 
 
 def test_nested_search_runs_and_fault_reruns_count(tmp_path, capsys):
-    folder = tmp_path / "mica_lift" / "spec" / "settle" / "tt"
-    for name, seconds in [("code0", 100.0), ("pump/code0_pump01", 40.0), ("pump/code0_pump02", 20.0)]:
-        (folder / name).mkdir(parents=True)
-        (folder / name / "run.log").write_text(f"Total elapsed time (seconds) = {seconds} \n")
-    (folder / "command.log").write_text("vout_code0_v = 6.0\n")
+    write_command_bench(tmp_path, [("code0", 100.0), ("pump/code0_pump01", 40.0), ("pump/code0_pump02", 20.0)])
     fault = tmp_path / "mica_lift" / "faults" / "nulling_switch_swapped" / "spec" / "loop" / "tt"
     fault.mkdir(parents=True)
     (fault / "run.log").write_text("Total elapsed time (seconds) = 7.0 \n")

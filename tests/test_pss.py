@@ -129,6 +129,17 @@ def test_spread_in_either_order(outputs):
     assert result.centre == pytest.approx(10.22)
 
 
+def scripted(pairs):
+    """evaluate() that returns the given pairs in turn, and the centres it was asked for."""
+    asked = []
+
+    def evaluate(low, high):
+        asked.append((low + high) / 2)
+        return next(pairs)
+
+    return evaluate, asked
+
+
 def test_pair_with_a_rising_residual_uses_its_neighbours():
     # the third pair's own residual rises with the start, so the second and third together place
     # the fourth
@@ -138,12 +149,7 @@ def test_pair_with_a_rising_residual_uses_its_neighbours():
         (pss.Run(10.03, 10.0308, 10.0), pss.Run(10.04, 10.0412, 10.2)),
         (pss.Run(10.0496, 10.0497, 10.05), pss.Run(10.0504, 10.0503, 10.05)),
     ])
-    asked = []
-
-    def evaluate(low, high):
-        asked.append((low + high) / 2)
-        return next(pairs)
-
+    evaluate, asked = scripted(pairs)
     result = pss.settle(evaluate, 10.0, 0.1, 0.05, reach=100)
     assert len(result.rounds) == 4
     slope, root = pss.fit([run for pair in result.rounds[1:3] for run in pair])
@@ -158,12 +164,7 @@ def test_latest_pair_places_the_next_when_the_shape_still_settles():
         (pss.Run(10.045, 10.0450, 10.0), pss.Run(10.055, 10.0540, 10.2)),
         (pss.Run(10.044, 10.0441, 10.05), pss.Run(10.046, 10.0459, 10.05)),
     ])
-    asked = []
-
-    def evaluate(low, high):
-        asked.append((low + high) / 2)
-        return next(pairs)
-
+    evaluate, asked = scripted(pairs)
     pss.settle(evaluate, 10.0, 0.1, 0.05, reach=100)
     assert asked[3] == pytest.approx(10.045)
 
