@@ -458,3 +458,9 @@ Crossed-corner runs from a stale target file
    generated``; the pump's crossed runs keep the old VREG, which moves VPUMP by about 1% but not
    the parasitic ratio, the input match or the start spreads that they judge
    (doc/crossed_corners.rst).
+
+Failed pump run in the settle bench's search ended in a traceback
+   Run as ``python3 -m mica.settle`` the module is ``__main__``, whose RunError is another class
+   than the one mica.pump raises, so a stopped pump run escaped the bench's handler. The first
+   mend caught both classes; the script now runs ``main`` through the imported module, so there is
+   one class and one handler.

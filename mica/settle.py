@@ -297,8 +297,7 @@ def main(argv=None):
                                    label=f"{run_name(key)}_pump")
                 result, shape = pump.settle_unloaded(bench, pump.table_entry(table, "pump_alpha", corner), start)
                 searches[key] = (result, shape, bench.cpu)
-    # run as a script this module is __main__, and mica.pump raises mica.settle's RunError
-    except (RunError, pump.RunError, pss.SearchError, NetlistError, OSError) as error:
+    except (RunError, pss.SearchError, NetlistError, OSError) as error:
         print(f"settle: pump search: {error}", file=sys.stderr)
         return 1
 
@@ -354,4 +353,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run through the imported module, so that its RunError is the one mica.pump raises
+    from mica import settle
+
+    sys.exit(settle.main())
