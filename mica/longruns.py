@@ -22,6 +22,9 @@ class Case:
     at: dict = field(default_factory=dict)
     purpose: str = ""
     processes: int = 1
+    # decks that name or probe schematic devices (gate-current list, stress probes) run on the
+    # schematics; the drawn pump's flat netlist keeps no schematic device names
+    schematic: bool = False
 
     def runs(self):
         count = len(self.corners) * self.processes
@@ -34,6 +37,8 @@ class Case:
                  "-j", str(cores), "--out", str(out)]
         for name, values in self.at.items():
             words += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+        if self.schematic:
+            words.append("--schematic")
         return words
 
 
@@ -49,14 +54,15 @@ class Suite:
 
 # in the order they are started, so the longest come first
 LONG_CASES = [
-    Case("wake", "wake", ["tt"], {}, "enable to release at code 63 with the sequencer in d_cosim"),
-    Case("return_ff_hot", "retn", ["ff_hot"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
-    Case("return_short", "retn_short", ["ff_hot"], {"code": [63]}, "1 ms power-down with the pump still charged"),
+    Case("wake", "wake", ["tt"], {}, "enable to release at code 63 with the sequencer in d_cosim",
+         schematic=True),
+    Case("return_ff_hot", "retn", ["ff_hot"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable", schematic=True),
+    Case("return_short", "retn_short", ["ff_hot"], {"code": [63]}, "1 ms power-down with the pump still charged", schematic=True),
     Case("pump_gate", "pump_gate", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current on, 1 ns steps"),
-    Case("pump_fine", "pump_fine", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current off, 1 ns steps"),
-    Case("stress", "stress", ["ss_cold", "ff_hot"], {"code": [0, 63]}, "cold start with the bypass on"),
+    Case("pump_fine", "pump_fine", ["tt", "ff_hot"], {"code": [63]}, "pump with gate current off, 1 ns steps", schematic=True),
+    Case("stress", "stress", ["ss_cold", "ff_hot"], {"code": [0, 63]}, "cold start with the bypass on", schematic=True),
     Case("agreement", "agreement", ["tt"], {}, "settle from pre-charges 3% high and 3% low", processes=4),
-    Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable"),
+    Case("return_tt", "retn", ["tt"], {"code": [0, 63]}, "100 ms power-down after code 63, then enable", schematic=True),
 ]
 
 ROOT = Path(__file__).resolve().parents[1]
