@@ -77,3 +77,33 @@ def test_nested_search_runs_and_fault_reruns_count(tmp_path, capsys):
     assert "longest run: settle at tt, 160.0 s" in out
     assert "loop (fault)" in out
     assert "total: 167 s of CPU in 2 runs" in out
+
+
+def write_command_log(root, bench, text):
+    folder = root / "mica_lift" / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    return folder
+
+
+def test_command_bench_without_ngspice_takes_its_cpu_line(tmp_path, capsys):
+    write_command_log(tmp_path, "flow", "setup_slack_slow_ns = 900.1\ncpu_s = 84.5\n")
+    write_log(tmp_path, "pump", "tt", "Total elapsed time (seconds) = 20.0 \n")
+    assert cputime.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "longest run: flow at tt, 84.5 s" in out
+    assert "total: 104 s of CPU in 2 runs" in out
+
+
+def test_cpu_beside_ngspice_runs_is_added_once(tmp_path, capsys):
+    folder = write_command_log(tmp_path, "model", "cpu_s = 40.0\ncpu_other_s = 6.0\n")
+    (folder / "blocks").mkdir()
+    (folder / "blocks" / "run.log").write_text("Total elapsed time (seconds) = 40.0 \n")
+    assert cputime.main([str(tmp_path)]) == 0
+    assert "total: 46 s of CPU in 1 runs" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["cpu_s = fast\n", "cpu_s = -3\n", "failures = 0\n"])
+def test_command_bench_with_garbled_or_missing_cpu_fails(tmp_path, text):
+    write_command_log(tmp_path, "logic", text)
+    assert cputime.main([str(tmp_path)]) == 1
