@@ -464,3 +464,10 @@ Failed pump run in the settle bench's search ended in a traceback
    than the one mica.pump raises, so a stopped pump run escaped the bench's handler. The first
    mend caught both classes; the script now runs ``main`` through the imported module, so there is
    one class and one handler.
+
+Wake long run on the extracted pump
+   The wake deck includes a gate-current list written by ``make generated`` from the schematics,
+   while ``signoff sim`` put the extracted pump's flat netlist in its place, so ngspice stopped at
+   once on ``no such device or model name xdut.xcore.xpump.xsw1.xsw:sg13g2_lv_pmos_psp``. The
+   long runs whose decks name or probe schematic devices (wake, returns, stress and the fine pump
+   run) now run with ``--schematic``, which the record's heading already stated.
