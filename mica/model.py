@@ -18,8 +18,13 @@ BENCHES = {
 }
 
 MODEL_FIGURES = ("step_min_db", "step_max_db", "vbias_code0_v", "vbias_code63_v", "startup_us",
-                 "ripple_vbias_uv", "ripple_vpump_mv", "tail_error_1s_pct")
+                 "ripple_vbias_uv", "ripple_vpump_mv", "tail_error_1s_pct", "reenable_error_pct",
+                 "reenable_vreg_peak_pct")
 LOGIC_FIGURES = ("failures", "unknown_after_reset")
+# block simulations printed beside the model's own figures
+BLOCK_FIGURES = ("vreg_0", "vreg_63", "vreg_rise_s", "alpha_0", "alpha_63", "req_0", "req_63", "cout_0", "cout_63",
+                 "rin_0", "rin_63", "ripple_0", "ripple_63", "bleed_0", "vreg_cap_0", "vreg_cap_63",
+                 "filter_cap_f", "pump_start_spread_pct_0", "pump_start_spread_pct_63", "cpu_s")
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 # the bench's own failure lines, printed before its count
@@ -88,10 +93,10 @@ def block_parameters(folder, header, netlist, vdd):
     from mica import blocks
 
     folder = Path(folder)
-    values = blocks.measure(folder / "blocks", header, netlist, vdd)
+    values, report = blocks.measure(folder / "blocks", header, netlist, vdd)
     params = folder / "params.txt"
     blocks.write_params(params, values)
-    return params, values
+    return params, report
 
 
 def icarus_seconds():
@@ -116,9 +121,9 @@ def main(argv=None):
 
     try:
         if args.params:
-            params, values = Path(args.params), {}
+            params, report = Path(args.params), {}
         else:
-            params, values = block_parameters(folder, header, netlist, vdd)
+            params, report = block_parameters(folder, header, netlist, vdd)
         before = icarus_seconds()
         wanted = MODEL_FIGURES if args.bench == "model" else LOGIC_FIGURES
         figures, failures = run_bench(args.bench, params, folder / "icarus", wanted)
@@ -126,7 +131,7 @@ def main(argv=None):
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    except RuntimeError as error:
+    except (RuntimeError, ValueError) as error:
         print(f"model: block simulations: {error}", file=sys.stderr)
         return 1
 
@@ -134,6 +139,9 @@ def main(argv=None):
         print(f"model: {line}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for name in BLOCK_FIGURES:
+        if name in report:
+            print(f"block_{name} = {report[name]:.6g}")
     # with no block simulation the bench's whole CPU is Icarus's
     print(f"{'cpu_s' if args.params else 'cpu_other_s'} = {icarus:.3g}")
     return 0

@@ -43,6 +43,8 @@ module mica_lift_model #(
     int  stages;
     real vreg_code[CODES];
     real vreg_rise_s;
+    real bleed_sink[2];
+    real vreg_cap[2];
     real alpha[2];
     real req[2];
     real cout[2];
@@ -76,6 +78,7 @@ module mica_lift_model #(
     real last_event_s;
     bit  held_run;
     bit  held_bypass;
+    bit  held_bleed;
     int  held_code;
     bit  ripple_steps = 1'b0;
 
@@ -157,6 +160,12 @@ module mica_lift_model #(
                 $fatal(1, "%s: vreg_%0d is negative", params_path, code_index);
         end
         vreg_rise_s = take_positive("vreg_rise_s");
+        for (int t = 0; t < 2; t++) begin
+            c             = t * (CODES - 1);
+            bleed_sink[t] = take($sformatf("bleed_%0d", c));
+            vreg_cap[t]   = take_positive($sformatf("vreg_cap_%0d", c));
+            if (bleed_sink[t] < 0.0) $fatal(1, "%s: bleed_%0d is negative", params_path, c);
+        end
 
         // pump at codes 0 and 63
         for (int t = 0; t < 2; t++) begin
@@ -226,24 +235,44 @@ module mica_lift_model #(
             filter_y[t][k] = $asinh(filter_i[t][k] / filter_scale[t]);
     endtask
 
-    // pump figures against VREG
-    function automatic real pump_weight(input real v);
+    // figures against VREG, held at the end values outside codes 0 and 63
+    function automatic real weight(input real v, input real at_code0, input real at_code63);
         real w;
-        if (vin[1] == vin[0]) return 0.0;
-        w = (v - vin[0]) / (vin[1] - vin[0]);
+        if (at_code63 == at_code0) return 0.0;
+        w = (v - at_code0) / (at_code63 - at_code0);
         return w < 0.0 ? 0.0 : (w > 1.0 ? 1.0 : w);
+    endfunction
+
+    function automatic real pump_weight(input real v);
+        return weight(v, vin[0], vin[1]);
     endfunction
 
     function automatic real blend(input real at_code0, input real at_code63, input real w);
         return at_code0 + w * (at_code63 - at_code0);
     endfunction
 
+    function automatic real pump_gain(input real v);
+        return 1.0 + stages / (1.0 + blend(alpha[0], alpha[1], pump_weight(v)));
+    endfunction
+
     function automatic real pump_source(input real v);
-        return (1.0 + stages / (1.0 + blend(alpha[0], alpha[1], pump_weight(v)))) * v;
+        return pump_gain(v) * v;
     endfunction
 
     function automatic real pump_resistance(input real v);
         return blend(req[0], req[1], pump_weight(v));
+    endfunction
+
+    function automatic real input_resistance(input real v);
+        return blend(rin[0], rin[1], pump_weight(v));
+    endfunction
+
+    function automatic real regulator_capacitance(input real v);
+        return blend(vreg_cap[0], vreg_cap[1], weight(v, vreg_code[0], vreg_code[CODES - 1]));
+    endfunction
+
+    function automatic real bleed_current(input real v);
+        return blend(bleed_sink[0], bleed_sink[1], weight(v, vreg_code[0], vreg_code[CODES - 1]));
     endfunction
 
     function automatic real pump_capacitance(input real v);
@@ -322,12 +351,37 @@ module mica_lift_model #(
         return settled_vbias(code_index) * load_mems_ohm / (load_route_ohm + load_mems_ohm);
     endfunction
 
+    // node chain VREG, VPUMP, VBIAS, pad, with VBIAS merged into VPUMP while the bypass is closed
+    real row_lower[4];
+    real row_diag[4];
+    real row_upper[4];
+    real row_rhs[4];
+    real node_v[4];
+
+    function automatic void solve_rows(input int count);
+        real m;
+        for (int k = 1; k < count; k++) begin
+            m             = row_lower[k] / row_diag[k - 1];
+            row_diag[k]  -= m * row_upper[k - 1];
+            row_rhs[k]   -= m * row_rhs[k - 1];
+        end
+        node_v[count - 1] = row_rhs[count - 1] / row_diag[count - 1];
+        for (int k = count - 2; k >= 0; k--)
+            node_v[k] = (row_rhs[k] - row_upper[k] * node_v[k + 1]) / row_diag[k];
+    endfunction
+
     // one backward Euler step over the held switch states
     task automatic integrate(input real now_s, input real dt);
         bit  pumping;
-        real target;
-        real source;
+        int  count;
+        real rise;
+        real at_v;
+        real gain;
         real g_pump;
+        real g_in;
+        real back;
+        real i_bleed;
+        real c_reg;
         real saw;
         real c_pump;
         real c_bias;
@@ -337,73 +391,82 @@ module mica_lift_model #(
         real i_filter;
         real g_filter;
         real drop;
-        real a1, b1, r1, c2, a2, b2, r2, c3, a3, r3, m;
+        real kept[4];
 
         pumping = held_run && clock_running(now_s - dt);
 
-        // regulator
-        if (held_run) begin
-            target = vreg_code[held_code];
-            vreg   = target + (vreg - target) * $exp(-dt / reg_tau);
-        end else begin
-            vreg = 0.0;
-        end
-
-        // pump
-        source = pump_source(vreg);
-        g_pump = pumping ? 1.0 / pump_resistance(vreg) : 0.0;
-        saw    = pumping ? pump_ripple(now_s, vreg, dt) : 0.0;
-        c_pump = pump_capacitance(vreg) / dt;
+        // Figures are held over the step at the higher of VREG and its rise, so a rising VREG
+        // takes them at the end of the step and one pushed above its target at the start.
+        rise    = held_run ? vreg_code[held_code] + (vreg - vreg_code[held_code]) * $exp(-dt / reg_tau) : 0.0;
+        at_v    = rise > vreg ? rise : vreg;
+        gain    = pump_gain(at_v);
+        g_pump  = pumping ? 1.0 / pump_resistance(at_v) : 0.0;
+        g_in    = pumping ? 1.0 / input_resistance(at_v) : 0.0;
+        back    = (stages + 1) * g_pump;
+        i_bleed = held_bleed ? bleed_current(at_v) : 0.0;
+        c_reg   = regulator_capacitance(at_v) / dt;
+        saw     = pumping ? pump_ripple(now_s, at_v, dt) : 0.0;
+        c_pump  = pump_capacitance(at_v) / dt;
 
         // filter and load
         c_bias  = filter_cap_f / dt;
         c_pad   = (load_route_f + load_mems_f) / dt;
         g_route = 1.0 / load_route_ohm;
         g_mems  = 1.0 / load_mems_ohm;
-
-        if (held_bypass) begin
-            // bypass closed
-            a1 = c_pump + c_bias + g_pump + g_route;
-            b1 = -g_route;
-            r1 = (c_pump + c_bias) * vp + g_pump * source - g_route * saw;
-            c2 = -g_route;
-            a2 = c_pad + g_route + g_mems;
-            r2 = c_pad * vpad + g_route * saw;
-            m    = a1 * a2 - b1 * c2;
-            vp   = (r1 * a2 - b1 * r2) / m;
-            vpad = (a1 * r2 - c2 * r1) / m;
-            vb   = vp + saw;
-        end else begin
-            // pseudo-resistor linearised about the present drop
-            drop     = vp + saw - vb;
+        if (!held_bypass) begin
+            drop = vp + saw - vb;
             eval_filter(vp, drop);
             i_filter = law_current;
             g_filter = law_slope;
-
-            // VPUMP, VBIAS and pad as a tridiagonal system
-            a1 = c_pump + g_pump + g_filter;
-            b1 = -g_filter;
-            r1 = c_pump * vp + g_pump * source - i_filter - g_filter * (saw - drop);
-            c2 = -g_filter;
-            a2 = c_bias + g_filter + g_route;
-            b2 = -g_route;
-            r2 = c_bias * vb + i_filter + g_filter * (saw - drop);
-            c3 = -g_route;
-            a3 = c_pad + g_route + g_mems;
-            r3 = c_pad * vpad;
-
-            m  = c2 / a1;
-            a2 = a2 - m * b1;
-            r2 = r2 - m * r1;
-            m  = c3 / a2;
-            a3 = a3 - m * b2;
-            r3 = r3 - m * r2;
-
-            vpad = r3 / a3;
-            vb   = (r2 - b2 * vpad) / a2;
-            vp   = (r1 - b1 * vb) / a1;
         end
 
+        // The pass device only sources. The step is solved once with VREG on its first-order rise
+        // and once with the pass device off, and the higher VREG is the backward Euler solution.
+        for (int pass = 1; pass >= (held_run ? 0 : 1); pass--) begin
+            // VREG
+            if (pass) begin
+                row_diag[0]  = 1.0;
+                row_upper[0] = 0.0;
+                row_rhs[0]   = rise;
+            end else begin
+                row_diag[0]  = c_reg + g_in + back * gain;
+                row_upper[0] = -back;
+                row_rhs[0]   = c_reg * vreg - i_bleed;
+            end
+
+            // VPUMP
+            row_lower[1] = -g_pump * gain;
+            if (held_bypass) begin
+                row_diag[1]  = c_pump + c_bias + g_pump + g_route;
+                row_upper[1] = -g_route;
+                row_rhs[1]   = (c_pump + c_bias) * vp - g_route * saw;
+                count        = 3;
+            end else begin
+                // pseudo-resistor linearised about the present drop
+                row_diag[1]  = c_pump + g_pump + g_filter;
+                row_upper[1] = -g_filter;
+                row_rhs[1]   = c_pump * vp - i_filter - g_filter * (saw - drop);
+                row_lower[2] = -g_filter;
+                row_diag[2]  = c_bias + g_filter + g_route;
+                row_upper[2] = -g_route;
+                row_rhs[2]   = c_bias * vb + i_filter + g_filter * (saw - drop);
+                count        = 4;
+            end
+
+            // pad
+            row_lower[count - 1] = -g_route;
+            row_diag[count - 1]  = c_pad + g_route + g_mems;
+            row_upper[count - 1] = 0.0;
+            row_rhs[count - 1]   = c_pad * vpad + (held_bypass ? g_route * saw : 0.0);
+
+            solve_rows(count);
+            if (pass || node_v[0] > kept[0]) foreach (kept[k]) kept[k] = node_v[k];
+        end
+
+        vreg  = kept[0];
+        vp    = kept[1];
+        vb    = held_bypass ? vp + saw : kept[2];
+        vpad  = kept[count - 1];
         vpump = vp + saw;
     endtask
 
@@ -419,6 +482,7 @@ module mica_lift_model #(
         // take the new switch states
         run_now    = run === 1'b1;
         bypass_now = bypass === 1'b1;
+        held_bleed = bleed === 1'b1;
         if (run_now != held_run || bypass_now != held_bypass) last_event_s = now_s;
         if (bypass_now && !held_bypass) begin
             c_pump = pump_capacitance(vreg);
@@ -457,6 +521,7 @@ module mica_lift_model #(
         last_event_s = 0.0;
         held_run     = 1'b0;
         held_bypass  = 1'b0;
+        held_bleed   = 1'b0;
         held_code    = 0;
 
         load_params();
@@ -466,7 +531,7 @@ module mica_lift_model #(
         forever begin
             fork
                 #(next_step() * 1e9);
-                @(run or bypass or code_q or en or ripple_steps);
+                @(run or bypass or bleed or code_q or en or ripple_steps);
             join_any
             disable fork;
             advance();

@@ -139,6 +139,16 @@ module mica_lift_tb;
         clock_on = 1'b1;
     endtask
 
+    // largest VREG while BLEED is high
+    task automatic bleed_peak(output real peak);
+        peak = 0.0;
+        wait (bleed === 1'b1);
+        while (bleed === 1'b1) begin
+            if (vreg > peak) peak = vreg;
+            @(vreg or bleed);
+        end
+    endtask
+
     // one start from the enable edge to the release: timing, latch and the output at READY
     task automatic follow(input int enable_edge, input logic [5:0] latched, input logic [5:0] later,
                           input int stop_after, input string label);
@@ -209,7 +219,8 @@ module mica_lift_tb;
     endtask
 
     initial begin
-        int enable_edge;
+        int  enable_edge;
+        real vreg_peak;
 
         // reset from power-up
         wait (model.loaded);
@@ -249,6 +260,21 @@ module mica_lift_tb;
         enable(enable_edge);
         follow(enable_edge, 6'd63, 6'd5, 400, "CLK stopped and restarted");
         power_down("EN low after the fifth READY");
+
+        // code 0 after code 63, with VPUMP and VBIAS still high from the short power-down
+        code = 6'd63;
+        enable(enable_edge);
+        follow(enable_edge, 6'd63, 6'd63, -1, "code 63 before a re-enable");
+        power_down("short power-down at code 63");
+        code = 6'd0;
+        enable(enable_edge);
+        fork
+            bleed_peak(vreg_peak);
+            follow(enable_edge, 6'd0, 6'd0, -1, "code 0 after code 63");
+        join
+        $display("code 0 after code 63: VREG peak %.4f V while BLEED high, %.2f%% above code 0", vreg_peak,
+                 100.0 * (vreg_peak - model.vreg_code[0]) / model.vreg_code[0]);
+        power_down("EN low after the re-enable");
 
         // EN unknown in mid-count, then low
         enable(enable_edge);

@@ -9,6 +9,7 @@ module mica_model_tb;
     localparam int  RIPPLE_WRITTEN  = 5;
     localparam real TAIL_S          = 1.0;
     localparam real TAIL_SAMPLE_S   = 10e-3;
+    localparam real POWER_DOWN_S    = 5e-6;
 
     logic       clk = 1'b0;
     logic       en;
@@ -34,6 +35,8 @@ module mica_model_tb;
     real   ripple_vbias_v;
     real   ripple_vpump_v;
     real   tail_vbias_1s;
+    real   reenable_vbias;
+    real   reenable_vreg_peak;
 
     mica_lift_model model (
         .clk   (clk),
@@ -167,6 +170,40 @@ module mica_model_tb;
         $fclose(fd);
     endtask
 
+    // code 0 after the code-63 tail, with VPUMP and VBIAS held through a short power-down
+    task automatic reenable();
+        int fd = open_csv("reenable.csv", "time_us,vreg_v,vpump_v,vbias_v,pad_v,bleed,ready");
+
+        @(negedge clk);
+        #(period_ns / 5);
+        en = 1'b0;
+        #(POWER_DOWN_S * 1e9);
+        code = '0;
+        @(negedge clk);
+        #(period_ns / 5);
+        en        = 1'b1;
+        enable_ns = $realtime;
+
+        reenable_vreg_peak = 0.0;
+        fork
+            while (ready !== 1'b1) begin
+                if (vreg > reenable_vreg_peak) reenable_vreg_peak = vreg;
+                @(vreg or ready);
+            end
+            while (ready !== 1'b1) begin
+                $fdisplay(fd, "%.3f,%.6f,%.6f,%.6f,%.6f,%b,%b", ($realtime - enable_ns) / 1000.0, vreg, vpump,
+                          vbias, pad, bleed, ready);
+                #(period_ns);
+            end
+        join_any
+        wait (ready === 1'b1);
+        #1;
+        reenable_vbias = vbias;
+        $fdisplay(fd, "%.3f,%.6f,%.6f,%.6f,%.6f,%b,%b", ($realtime - enable_ns) / 1000.0, vreg, vpump, vbias, pad,
+                  bleed, ready);
+        $fclose(fd);
+    endtask
+
     initial begin
         en = 1'b0;
         if (!$value$plusargs("out=%s", out_dir)) out_dir = "build/model";
@@ -179,6 +216,7 @@ module mica_model_tb;
         startup();
         ripple_window();
         tail();
+        reenable();
         if (startup_us < 0.0) $fatal(1, "VBIAS never reached 90%% of its settled code-63 value");
 
         $display("step_min_db = %.6f", step_min_db);
@@ -189,6 +227,9 @@ module mica_model_tb;
         $display("ripple_vbias_uv = %.4g", ripple_vbias_v * 1e6);
         $display("ripple_vpump_mv = %.4f", ripple_vpump_v * 1e3);
         $display("tail_error_1s_pct = %.4f", 100.0 * $abs(tail_vbias_1s - vbias_code63) / vbias_code63);
+        $display("reenable_error_pct = %.4f", 100.0 * (reenable_vbias - model.settled_vbias(0)) / model.settled_vbias(0));
+        $display("reenable_vreg_peak_pct = %.3f",
+                 100.0 * (reenable_vreg_peak - model.vreg_code[0]) / model.vreg_code[0]);
         $finish;
     end
 
