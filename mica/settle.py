@@ -210,6 +210,18 @@ def combine(runs, gate):
     return figures
 
 
+def model_errors(figures, outputs):
+    """Model against the transistors on the settled output at each code, magnitude in percent."""
+    errors = {}
+    for code in CODES:
+        model_value, transistors = outputs[f"vbias_code{code}_v"], figures[f"vout_code{code}_v"]
+        if transistors <= 0:
+            raise RunError(f"settled output at code {code} is {transistors:.6g} V")
+        errors[f"model_vout_code{code}_v"] = model_value
+        errors[f"model_error_code{code}_pct"] = 100 * abs(model_value / transistors - 1)
+    return errors
+
+
 def agreement(runs):
     """Largest spread of the settled output between starts, over the codes, in percent of the mean."""
     spreads = []
@@ -347,7 +359,18 @@ def main(argv=None):
             print(f"vpump_code{code}_start{label}_v = {figures['vpump_v']:.6g}")
         print(f"start_spread_pct = {agreement(runs):.6g}")
         return 0
-    for name, value in combine(runs, gate).items():
+    figures = combine(runs, gate)
+
+    # the model at this corner from its own block simulations
+    from mica import model
+    try:
+        params, _ = model.block_parameters(Path(folder) / "model", header, netlist, vdd)
+        outputs, _ = model.run_bench("model", params, Path(folder) / "model" / "icarus", model.MODEL_FIGURES)
+        figures.update(model_errors(figures, outputs))
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"settle: model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

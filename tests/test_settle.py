@@ -157,3 +157,27 @@ def test_filter_deck_sets_the_settled_pump_output():
     assert ".param vpump_dc=10.3851 rpump=10k" in text
     assert text.index(f".include {settle.FILTER_BENCH}") < text.index(".control") < text.index(f".include {settle.FILTER_STATE}")
     assert 'echo "vout_v = $&vout"' in text
+
+
+@pytest.mark.parametrize("model_low, model_high", [(5.94, 10.1), (10.1, 5.94)])
+def test_model_error_per_code_in_either_order(model_low, model_high):
+    figures = {"vout_code0_v": 6.0, "vout_code63_v": 10.0}
+    outputs = {"vbias_code0_v": model_low, "vbias_code63_v": model_high}
+    errors = settle.model_errors(figures, outputs)
+    assert errors["model_error_code0_pct"] == pytest.approx(100 * abs(model_low / 6.0 - 1))
+    assert errors["model_error_code63_pct"] == pytest.approx(100 * abs(model_high / 10.0 - 1))
+
+
+def test_model_error_catches_a_factor_of_two():
+    errors = settle.model_errors({"vout_code0_v": 6.0, "vout_code63_v": 10.0},
+                                 {"vbias_code0_v": 12.0, "vbias_code63_v": 5.0})
+    assert errors["model_error_code0_pct"] == pytest.approx(100.0)
+    assert errors["model_error_code63_pct"] == pytest.approx(50.0)
+
+
+def test_model_error_refuses_a_missing_or_dead_output():
+    with pytest.raises(KeyError):
+        settle.model_errors({"vout_code0_v": 6.0, "vout_code63_v": 10.0}, {"vbias_code0_v": 6.0})
+    with pytest.raises(settle.RunError):
+        settle.model_errors({"vout_code0_v": 0.0, "vout_code63_v": 10.0},
+                            {"vbias_code0_v": 6.0, "vbias_code63_v": 10.0})
