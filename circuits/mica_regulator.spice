@@ -56,7 +56,7 @@ xo4 vreg enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xbu bg bleedb vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges bg within a microsecond when bleed rises, long to cut its off-state leakage into xbr
 xbr bg vss vss rhigh w=0.5u l=2940u $ about 8 mohm, with xbc a time constant near 90 us at ss_cold
 xbc vss bg vss vss sg13_hv_nmos w=10u l=10u m=24 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide, on vss so that supply steps do not reach bg
-xb1 vreg bg nb vss sg13_lv_nmos w=0.9u l=20u as=0.31p ad=0.31p ps=2.48u pd=2.48u $ about 5 ua, so the output pole follows the boosted crossover (1.7 ua gave 49 deg at ff_hot)
+xb1 vreg bg nb vss sg13_lv_nmos w=1.8u l=20u as=0.61p ad=0.61p ps=4.28u pd=4.28u $ about 10 ua, so a re-enable at a lower code drains the pump's reverse charge before the release (5 ua left the output 9% high in the model); also holds the output pole above the boosted crossover
 xgp bgb bg vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weak thick-oxide pull-up, so the boost holds until bg nears the nmos threshold
 xgn bgb bg vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick oxide, no gate current on bg
 xb2 nb en vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the bleed while en is low

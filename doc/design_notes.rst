@@ -471,3 +471,19 @@ Wake long run on the extracted pump
    once on ``no such device or model name xdut.xcore.xpump.xsw1.xsw:sg13g2_lv_pmos_psp``. The
    long runs whose decks name or probe schematic devices (wake, returns, stress and the fine pump
    run) now run with ``--schematic``, which the record's heading already stated.
+
+Re-enable at a lower code with a 5 uA bleed
+   The model's re-enable case (code 63 settled, EN low for 5 us, enabled at code 0) read the output
+   7.9% above code 0's settled value at READY at tt. The pump's switches conduct both ways, so the
+   output's charge (about 0.44 nC over its 110 pF) comes back into VREG as about 14 times as much
+   (6 nC), and the pass device cannot sink it. The bleed that design review C1 called for had been
+   cut to about 5 uA for the loop's phase margin (R25), which removes 4.6 nC in the 924 clocks while
+   BLEED is high. The bleed device xb1 is now twice as wide (about 10 uA). On the schematic the loop
+   then gives at least 61.7 deg (ff_hot, code 0), the regulator start 89.3 us and the VREG peak
+   1.62% at ss_cold (signoff sim loop regstart at the three corners).
+
+Filter law refused for a leakage offset
+   The model stopped on the first real parameter file because it asked every point of the
+   pseudo-resistor's current to take the sign of VPUMP - VBIAS. Leakage into VBIAS puts about 1 fA
+   through the pair at zero drop, so the current crosses zero near -3.6 mV at tt. Only the ends of
+   the sweep are now held to the sign of the drop.

@@ -111,7 +111,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]) if not args.params else Path(os.environ.get("SIGNOFF_DIR", "."))
+        folder = Path(os.environ["SIGNOFF_DIR"]) if not args.params else Path(os.environ.get("SIGNOFF_DIR", "build/model/run"))
         if not args.params:
             header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
             vdd = float(os.environ["SIGNOFF_VDD"])

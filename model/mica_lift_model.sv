@@ -218,11 +218,13 @@ module mica_lift_model #(
                 $fatal(1, "%s: %s_dv is not strictly ascending at point %0d", params_path, prefix, k);
             if (k > 0 && filter_i[t][k] < filter_i[t][k - 1])
                 $fatal(1, "%s: %s_i falls at point %0d", params_path, prefix, k);
-            if (filter_i[t][k] * filter_dv[t][k] < 0.0)
-                $fatal(1, "%s: %s_i_%0d has the wrong sign", params_path, prefix, k);
             if (filter_i[t][k] != 0.0 && (smallest == 0.0 || $abs(filter_i[t][k]) < smallest))
                 smallest = $abs(filter_i[t][k]);
         end
+        // leakage into VBIAS moves the zero crossing by a few millivolts, so only the ends of the
+        // sweep must take the sign of dv
+        if (!(filter_i[t][0] < 0.0 && filter_i[t][filter_points[t] - 1] > 0.0))
+            $fatal(1, "%s: %s_i does not take the sign of dv at the ends of the sweep", params_path, prefix);
         if (filter_dv[t][0] > -0.3 + 1e-9 || filter_dv[t][filter_points[t] - 1] < 0.6 - 1e-9)
             $fatal(1, "%s: %s_dv does not span -0.3 V to 0.6 V", params_path, prefix);
         if (smallest == 0.0) $fatal(1, "%s: %s_i is zero throughout", params_path, prefix);
