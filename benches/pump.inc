@@ -1,9 +1,8 @@
 * pump and phase generator from a stiff input with the regulator's decoupling
-* run_at and stop_at raise and drop RUN, which starts and stops the lines at once
+* run_at and stop_at raise and drop RUN, which starts and stops the lines at once; the deck sets vin
 .param clock_start=1u supply_start={vdd}
 .include ../build/taps/vreg.inc
 .include pump_load.inc
-.param vin={code < 32 ? vreg_code0 : vreg_code63}
 
 .include mica_stimulus.inc
 

@@ -487,3 +487,9 @@ Filter law refused for a leakage offset
    pseudo-resistor's current to take the sign of VPUMP - VBIAS. Leakage into VBIAS puts about 1 fA
    through the pair at zero drop, so the current crosses zero near -3.6 mV at tt. Only the ends of
    the sweep are now held to the sign of the drop.
+
+Pump runs at the table's VREG
+   benches/pump.inc set vin from the tap table after the pump and settle benches had set it from
+   the loaded VREG, and ngspice keeps the last definition, so the settle bench's pump search ran
+   about 50 uV off the regulator's loaded level at tt (0.7 mV of VPUMP at code 0). The include no
+   longer sets vin; each deck does.

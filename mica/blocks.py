@@ -491,9 +491,8 @@ class PumpBench(pump.Bench):
                  f".include {self.netlist}"] + [f".include {path}" for path in self.phase] + [
                  f".param code={self.corner.code} iload={current:.6g}",
                  f".param run_at={pump.RUN_AT:.6g} stop_at={stop_at:.6g}",
-                 f".include {pump.CIRCUIT}",
-                 # pump.inc sets vin from the tap table, and ngspice takes the last definition
-                 f".param vin={self.vin:.7g}"]
+                 f".param vin={self.vin:.7g}",
+                 f".include {pump.CIRCUIT}"]
         lines += [f".ic v({net})={value:.7g}" for net, value in state.items()]
         lines += [".control", f".include {self.gate_list}",
                   "save v(vpump) v(vreg) v(pv) v(nv) vinput#branch vsupply#branch",

@@ -225,7 +225,8 @@ module mica_lift_tb;
         // reset from power-up
         wait (model.loaded);
         reset_from_unknown("reset from power-up");
-        check(vpump == 0.0 && vbias == 0.0, "reset from power-up: model not at rest");
+        // the pseudo-resistor's measured law passes femtoamperes of leakage at zero drop
+        check($abs(vpump) < 1e-6 && $abs(vbias) < 1e-6, "reset from power-up: model not at rest");
 
         // enable, latch, bleed and release, CODE changed while enabled
         code = 6'd45;
