@@ -386,19 +386,15 @@ def every_vreg(ends, ratios):
 
 
 def check_law(vregs, targets):
-    """A false operating point shows as a step out of the law or an end far from its tap target."""
+    """A false operating point of the regulator shows as an end far from its tap target.
+
+    The inner codes are not judged here: a step out of the law there is the circuit's own, and the
+    model's step rows report it.
+    """
     for code in CODES:
         if code in vregs and abs(vregs[code] / targets[code] - 1) > 0.03:
             raise RunError(f"vreg at code {code} is {vregs[code]:.5g} V, more than 3% from its target "
                            f"{targets[code]:.5g} V")
-    codes = sorted(vregs)
-    if codes == list(range(CODE_COUNT)):
-        mean = math.log(vregs[CODE_COUNT - 1] / vregs[0]) / (CODE_COUNT - 1)
-        for code in codes[1:]:
-            step = math.log(vregs[code] / vregs[code - 1])
-            if not 0.3 * mean < step < 3 * mean:
-                raise RunError(f"vreg step into code {code} is {100 * step:.3g}%, against {100 * mean:.3g}% "
-                               "on average")
 
 
 def rise_deck(header, netlist, circuit, gate_list, vdd, level):
