@@ -493,3 +493,14 @@ Pump runs at the table's VREG
    the loaded VREG, and ngspice keeps the last definition, so the settle bench's pump search ran
    about 50 uV off the regulator's loaded level at tt (0.7 mV of VPUMP at code 0). The include no
    longer sets vin; each deck does.
+
+Divider ratios from a deck of their own
+   VREG at the inner codes is taken from the regulator's operating points at codes 0 and 63 and
+   the divider's ratio at every code, read by a continuation sweep of the code through the switch
+   tree (64 operating points of the whole regulator took about 100 s of CPU). With the divider
+   alone in that deck every mismatch sample failed the check that the sweep and the operating
+   points agree at the ends (0.67298 against 0.67350 at code 0), because ngspice draws a sample's
+   mismatch instance by instance in netlist order, so the divider drew other values there. The
+   sweep's deck now instantiates the bias and the regulator ahead of the divider as the regulator's
+   deck does, with every pin grounded. Forcing VREG beside a live regulator, in the same deck or
+   with EN low, stopped the sweep's first point at ss_cold in gmin stepping.

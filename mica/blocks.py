@@ -228,11 +228,30 @@ class Runner:
 
 # regulator
 
-def regulator_circuit(vdd, loads, capacitance=0.0, transient=False):
+def code_sources(vdd):
+    """The code bits from one swept source, so that a continuation sweep steps the code."""
+    lines = ["vcode code 0 0"]
+    for bit in range(6):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        lines.append(f"bc{bit} c{bit} 0 v = {vdd} * (floor((v(code) + 0.5) / {low}) - 2 * floor((v(code) + 0.5) / {high}))")
+    return "\n".join(lines) + "\n"
+
+
+def regulator_circuit(vdd, loads, capacitance=0.0, transient=False, swept=False, forced=False):
     """Bias, regulator and divider; loads is (vreg0, rin0, vreg63, rin63), the pump's input
-    resistance taken between the two ends by VREG."""
+    resistance taken between the two ends by VREG.
+
+    swept takes the code from one source and adds a source that can force VREG near each code's
+    level through rforce; forced closes it and holds EN low, so that the regulator is off.
+    """
     vreg0, rin0, vreg63, rin63 = loads
     slope = (rin63 - rin0) / (vreg63 - vreg0)
+    if swept:
+        codes = (code_sources(vdd)
+                 + f"bforce force 0 v = {vreg0:.6g} * exp(ln({vreg63 / vreg0:.9g}) * floor(v(code) + 0.5) / {CODE_COUNT - 1})\n"
+                 f"rforce force vreg {1 if forced else 1e15:g}\n")
+    else:
+        codes = "".join(f"vc{bit} c{bit} 0 {vdd if transient else 0}\n" for bit in range(6))
     if transient:
         run_at = ENABLE_AT + RUN_DELAY
         controls = (f"ven en_source 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 2e-9:.6g} {vdd})\n"
@@ -240,10 +259,9 @@ def regulator_circuit(vdd, loads, capacitance=0.0, transient=False):
                     f"vbleed bleed 0 pwl(0 0 {run_at:.6g} 0 {run_at + 1e-9:.6g} {vdd} {run_at + 924e-6:.6g} {vdd} "
                     f"{run_at + 924e-6 + 1e-9:.6g} 0)\n")
     else:
-        controls = f"ven en 0 {vdd}\nvbleed bleed 0 0\n"
+        controls = f"ven en 0 {0 if forced else vdd}\nvbleed bleed 0 0\n"
     return ("* bias, regulator and divider with the pump's input as their load\n"
-            f"vdd vdd 0 {vdd}\n" + controls
-            + "".join(f"vc{bit} c{bit} 0 {vdd if transient else 0}\n" for bit in range(6))
+            f"vdd vdd 0 {vdd}\n" + controls + codes
             + "vref vrefs 0 0.3\nrref vrefs vref 10k\n"
             "xbias vdd 0 en ibias mica_bias\n"
             "xreg vdd 0 en bleed vref fb ibias vreg mica_regulator\n"
@@ -256,9 +274,12 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def regulator_deck(header, netlist, circuit, vdd, guess, codes=CODES, sinks=False):
+def regulator_deck(header, netlist, circuit, vdd, guess, codes=CODES, sinks=False, swept=False):
     """Operating points at the given codes, each with every tap of the string, and with sinks the
-    bleed current and the decoupling capacitance at each code with BLEED high."""
+    bleed current and the decoupling capacitance at each code with BLEED high.
+
+    With a swept circuit the code is set by its one source (divider_deck uses the same circuit).
+    """
     lines = ["MICA-LIFT regulator VREG and divider taps by code with the pump's input as load",
              f".include {header}", f".include {netlist}", f".include {circuit}",
              # from zero one rhigh mismatch sample found a false state with vreg 8% high
@@ -266,7 +287,9 @@ def regulator_deck(header, netlist, circuit, vdd, guess, codes=CODES, sinks=Fals
              ".options method=gear reltol=1e-4", ".control"]
     bits = [0] * 6
     for code in codes:
-        for bit, value in enumerate(code_bits(code)):
+        if swept:
+            lines.append(f"alter vcode dc={code}")
+        for bit, value in enumerate(code_bits(code)) if not swept else ():
             if value != bits[bit]:
                 lines.append(f"alter vc{bit} dc={vdd * value}")
         bits = code_bits(code)
@@ -324,17 +347,20 @@ def parse_regulator(codes, taps=True, sinks=False):
 
 
 def divider_deck(header, netlist, vdd, vreg0, vreg63):
-    """fb over VREG at every code through the switch tree, the divider driven near each code's VREG
-    and the code stepped by one continuation sweep."""
-    bits = []
-    for bit in range(6):
-        low, high = 2 ** bit, 2 ** (bit + 1)
-        bits.append(f"bc{bit} c{bit} 0 v = {vdd} * (floor((v(code) + 0.5) / {low}) - 2 * floor((v(code) + 0.5) / {high}))")
+    """fb over VREG at every code through the switch tree, by a continuation sweep of the code with
+    VREG forced near each code's level.
+
+    The bias and the regulator are instantiated ahead of the divider as in the regulator's deck,
+    with every pin grounded, so that a mismatch sample draws the same divider in both decks; a
+    regulator held off beside the forced VREG stopped the sweep's first point at ss_cold.
+    """
     return "\n".join([
         "MICA-LIFT divider ratio at every code through the switch tree",
         f".include {header}", f".include {netlist}",
-        f"vdd vdd 0 {vdd}", "vcode code 0 0", *bits,
+        f"vdd vdd 0 {vdd}", code_sources(vdd).rstrip("\n"),
         f"bvreg vreg 0 v = {vreg0:.6g} * exp(ln({vreg63 / vreg0:.9g}) * floor(v(code) + 0.5) / {CODE_COUNT - 1})",
+        "xbias 0 0 0 0 mica_bias",
+        "xreg 0 0 0 0 0 0 0 0 mica_regulator",
         "xdiv vdd 0 vreg c0 c1 c2 c3 c4 c5 fb mica_divider",
         ".options method=gear reltol=1e-6",
         ".control", f"dc vcode 0 {CODE_COUNT - 1} 1", "let ratio = v(fb) / v(vreg)",
@@ -832,15 +858,17 @@ def measure(folder, header, netlist, vdd, every_code=False):
     loads = (pumps[0]["vin"], pumps[0]["rin"], pumps[63]["vin"], pumps[63]["rin"])
     circuit = folder / "regulator.inc"
     circuit.write_text(regulator_circuit(vdd, loads))
+    swept_circuit = folder / "regulator_swept.inc"
+    swept_circuit.write_text(regulator_circuit(vdd, loads, swept=True))
     rise_circuit = folder / "regulator_rise.inc"
     rise_circuit.write_text(regulator_circuit(vdd, loads, pumps[63]["edge_charge"] / pumps[63]["vin"], transient=True))
     library = read_library(default_libraries() + [netlist])
     gate_list = folder / "regulator_gate_tran.inc"
     gate_list.write_text(gate_fragment(model_names(library, top_instances(rise_circuit, library)), 0,
                                        "python3 -m mica.blocks", TRANSIENT_SWITCHES))
-    jobs = {"regulator": (regulator_deck(header, netlist, circuit, vdd, first["vreg"][0], sinks=True),
+    jobs = {"regulator": (regulator_deck(header, netlist, swept_circuit, vdd, first["vreg"][0], sinks=True, swept=True),
                           parse_regulator(CODES, taps=False, sinks=True), None),
-            "divider": (divider_deck(header, netlist, vdd, first["vreg"][0], first["vreg"][63]), parse_ratios, None)}
+            "divider": (divider_deck(header, netlist, vdd, loads[0], loads[2]), parse_ratios, None)}
     jobs.update({f"filter{code}": (filter_deck(header, netlist, pumps[code]["vpump"]), parse_filter, None)
                  for code in CODES})
     if every_code:

@@ -23,6 +23,11 @@ module mica_lift_model #(
     localparam int CODES      = 64;
     localparam int MAX_POINTS = 256;
 
+    // Within about 0.25 V of zero drop the cold corner's sweep reads leakage and its own
+    // tolerance, a few femtoamperes that may fall from one point to the next, so a fall below a
+    // hundredth of the load's 1 pA is taken as noise.
+    localparam real LAW_RESOLUTION_A = 1e-14;
+
     logic [5:0] code_q;
 
     mica_seq sequencer (
@@ -216,7 +221,7 @@ module mica_lift_model #(
         for (int k = 0; k < filter_points[t]; k++) begin
             if (k > 0 && filter_dv[t][k] <= filter_dv[t][k - 1])
                 $fatal(1, "%s: %s_dv is not strictly ascending at point %0d", params_path, prefix, k);
-            if (k > 0 && filter_i[t][k] < filter_i[t][k - 1])
+            if (k > 0 && filter_i[t][k] < filter_i[t][k - 1] - LAW_RESOLUTION_A)
                 $fatal(1, "%s: %s_i falls at point %0d", params_path, prefix, k);
             if (filter_i[t][k] != 0.0 && (smallest == 0.0 || $abs(filter_i[t][k]) < smallest))
                 smallest = $abs(filter_i[t][k]);
