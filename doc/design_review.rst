@@ -108,8 +108,12 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
      - Re-enabling at a lower code leaves VREG high, because the pump conducts backwards and the
        pass device cannot sink, so READY rises with the output about 30% high.
      - serious
-     - A 20 uA bleed from VREG while BYPASS is high, ended 100 clocks before the release.
-     - ``retn`` (enable at code 0 after code 63), pending; model case pending with the model.
+     - A bleed from VREG while BLEED is high, ended 100 clocks before the release. The bleed was
+       cut to about 5 uA for the loop's phase margin (R25), and the model then read the output 7.9%
+       high at READY after a 5 us power-down at tt, so it is about 10 uA again (61.7 deg at ff_hot
+       with it).
+     - ``model`` (reenable_error_pct, row model_reenable, at every corner) and the re-enable case of
+       ``logic``; ``retn`` in the long runs, pending.
    * - C2
      - A settle run with the bypass released reads back its own pre-charge of VBIAS.
      - serious
@@ -203,11 +207,11 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
      - The loop bench printed 49.2 degrees at ff_hot, code 0, with BLEED high, while the locked
        row read only the bleed-low state, and the cold pump's load was never simulated.
      - serious
-     - A 5 uA bleed sink, a longer bleed-state nulling resistor, and the tail boost and short
-       nulling resistor following the fading sink.
+     - A 5 uA bleed sink (10 uA since C1's model case), a longer bleed-state nulling resistor, and
+       the tail boost and short nulling resistor following the fading sink.
      - ``loop`` at every corner and both codes: phase_margin_deg is the least over bleed high and
-       low and the settled and cold-pump loads, each printed (least 59.4 degrees, ff_hot, code 0,
-       in CI); planted fault tests/faults/nulling_switch_swapped.patch fails that row.
+       low and the settled and cold-pump loads, each printed (least 61.7 degrees, ff_hot, code 0,
+       with the 10 uA bleed, signoff sim on the circuits of commit d40f666); planted fault tests/faults/nulling_switch_swapped.patch fails that row.
    * - R26
      - The pump and settle benches returned mostly their own start (alpha 0.0085 or 0.0273 from
        two pre-charges at tt, code 63).

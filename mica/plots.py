@@ -124,12 +124,13 @@ def ripple_curve(model, out, caption):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mica.plots", description=__doc__)
     parser.add_argument("--run", required=True, help="signoff's build folder, e.g. build/signoff/mica_lift")
+    parser.add_argument("--settle-run", help="signoff's build folder of the settle bench (default: --run)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     run = Path(args.run)
     model = run / "spec" / "model" / args.corner / "icarus" / "model"
-    settle = run / "spec" / "settle" / args.corner / "command.log"
+    settle = Path(args.settle_run or run) / "spec" / "settle" / args.corner / "command.log"
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()

@@ -3,7 +3,7 @@ VVP      ?= vvp
 
 MODEL_PARAMS ?= tests/cases/model/params_tt.txt
 MODEL_BUILD  := build/model
-SLIP_BUILD   := build/hc
+SLIP_BUILD   := build/slips
 MODEL_SOURCES := rtl/mica_seq.sv model/mica_lift_model.sv
 
 .PHONY: model-tb logic-tb logic-slips

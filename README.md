@@ -35,14 +35,19 @@ supply; only the capacitors and the n-well junctions hold the high voltage.
 
 ## Results
 
+doc/datasheet.rst is the reference manual, with every figure, its source and the run that made
+it. The table below is the summary from CI and from the runs it names.
+
 Figures from `signoff run` in CI on a fresh clone, at the corners tt (1.2 V, 27 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 80 C); a row with one value names the worst corner. The
 settle and pump rows stand on the drawn pumping core as extracted (`signoff/mica_pump.toml`
 draws, checks and extracts it; the settle runs' netlist holds its `pre_layout=0` devices and
 extraction capacitors), with every other block as its schematic; the other rows are schematic.
 The whole-circuit figures come from transients with the PSP gate-current, gate-induced drain
-leakage and impact-ionisation branches off (see Verification). The figures are from the CI run
-of commit a242923 (30 minutes on an otherwise idle 8-core machine).
+leakage and impact-ionisation branches off (see Verification). A row that names no other run is from the
+CI run of commit a242923 (30 minutes on an otherwise idle 8-core machine); the circuits have since
+changed only by the regulator's bleed device, which is off in the settled benches, and by the
+pump bench's method.
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
@@ -53,16 +58,16 @@ of commit a242923 (30 minutes on an otherwise idle 8-core machine).
 | VREG in the last 20 periods, code 63 (min, mean, max) | none | 0.7340 V, 0.7349 V, 0.7359 V | tt | settle, extracted core |
 | settled VPUMP from starts below and above (own row) | at most 0.1% apart | 0.057% | every corner | settle, extracted core |
 | VPUMP drift in the last 20 of 40 periods (own row) | at most 0.02% | 0.028%, 0.027%, 0.030%, missed | tt, ss_cold, ff_hot | settle, extracted core |
-| pump parasitic ratio alpha, codes 0 and 63 | at most 0.03 | 0.0073 and 0.0074, 0.0065 and 0.0068, 0.0089 and 0.0091 | tt, ss_cold, ff_hot | pump, extracted core |
+| pump parasitic ratio alpha, codes 0 and 63 | at most 0.03 | 0.0076 and 0.0077, 0.0064 and 0.0069, 0.0085 and 0.0084 | tt, ss_cold, ff_hot | pump, extracted core (signoff sim on the circuits of commit d40f666) |
 | the same on the schematic pump | none | 0.0054 and 0.0056, 0.0049 and 0.0052, 0.0067 and 0.0071 | tt, ss_cold, ff_hot | pump, schematic (signoff sim --schematic on the circuits of commit bcd24f5) |
-| pump output resistance from 0 and 100 nA, codes 0 and 63 | none | 1.39 and 1.39 Mohm, 1.27 and 1.27 Mohm, 1.55 and 1.52 Mohm | tt, ss_cold, ff_hot | pump, extracted core |
-| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 519 and 520 kohm, 521 and 510 kohm, 487 and 492 kohm | tt, ss_cold, ff_hot | pump, extracted core |
-| settled VPUMP from starts below and above, no load and 100 nA (own rows) | at most 0.1% apart | 0.059% at most | every corner and code | pump, extracted core |
-| phase generator supply with the pump, code 63 | none | 2.69 uA, 2.06 uA, 3.93 uA | tt, ss_cold, ff_hot | pump, extracted core |
+| pump output resistance from 0 and 100 nA, codes 0 and 63 | none | 1.39 and 1.39 Mohm, 1.30 and 1.25 Mohm, 1.49 and 1.44 Mohm | tt, ss_cold, ff_hot | pump, extracted core (same run) |
+| pump input resistance, codes 0 and 63 | within 20% of the loop bench's load (own row) | 507 and 511 kohm, 521 and 506 kohm, 497 and 511 kohm | tt, ss_cold, ff_hot | pump, extracted core (same run) |
+| settled VPUMP from two starts on the slow mode, no load and 100 nA (own rows) | at most 0.1% apart | 0.0091% at most | every corner and code | pump, extracted core (same run) |
+| phase generator supply with the pump, code 63 | none | 2.65 uA, 2.02 uA, 3.88 uA | tt, ss_cold, ff_hot | pump, extracted core (same run) |
 | drawn pumping core: area, DRC, LVS | none | 138,267 um2 (981 um x 141 um), no DRC error, LVS match | | mica_pump drc, lvs |
-| regulator phase margin, least of bleed high and low, settled and cold pump | at least 55 deg | 59.4 deg (61.9 at code 63) | ff_hot, code 0 | loop |
-| regulator start-up | at most 100 us | 88.7 us | ss_cold | regstart |
-| VREG peak at enable and bleed fall (own row) | at most 2% | 1.03% | ss_cold, code 0 | regstart |
+| regulator phase margin, least of bleed high and low, settled and cold pump | at least 55 deg | 61.7 deg | ff_hot, code 0 | loop (signoff sim on the circuits of commit d40f666, 10 uA bleed) |
+| regulator start-up | at most 100 us | 89.3 us | ss_cold | regstart (same run) |
+| VREG peak at enable and bleed fall (own row) | at most 2% | 1.62% | ss_cold, code 0 | regstart (same run) |
 | VREG shift with gate current off (own row) | at most 0.1% | 0.018% | ff_hot | regdc |
 | VREG against target (own row) | at most 0.5% | 0.16% | ff_hot | regdc |
 | VREG against target, 20 fixed-seed mismatch samples a corner (own row) | at most 1.3% | 1.13% (worst of 60) | ff_hot | regdc |
@@ -75,7 +80,13 @@ of commit a242923 (30 minutes on an otherwise idle 8-core machine).
 | phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 2.00, 0.35, 9.58, 15.6 ns | ff_hot | phasegen |
 | enable to bypass release (own row) | 1024 us to 1030 us | 1026.2 us | tt | seqio |
 | power-down current (stretch) | at most 100 nA | 204 nA, missed | ff_hot | powerdown |
-| step law, start-up, model agreement, logic and flow rows | see the specification | not measured | | pending, parts not built |
+| model against extracted transistors, settled output, codes 0 and 63 | at most 2% | 0.026% and 0.035%, 0.137% and 0.122% | tt, ff_hot | settle, model and extracted core (signoff sim at commit 087dcd7; ss_cold in doc/datasheet.rst) |
+| output step over all 64 codes, least and largest | 0.0504 dB to 0.0904 dB | 0.0685 dB, 0.0726 dB | ff_hot, ss_cold | model (signoff sim at commit 5e3f4cc) |
+| the same on fixed-seed mismatch samples | 0.0504 dB to 0.0904 dB | see doc/datasheet.rst | every corner | model |
+| start-up, enable to 90% of the code-63 output, bypass on | at most 500 us (300 us stretch) | 368.8 us, stretch missed | ff_hot | model (signoff sim at commit 5e3f4cc) |
+| output at READY, code 0 enabled 5 us after code 63 (own row) | within 5% | 3.94%, 7.20% missed, 0.53% | tt, ss_cold, ff_hot | model (signoff sim at commit 5e3f4cc) |
+| sequencer bench around the model, unknown outputs after reset | 0 and 0 | 0 and 0 | tt | logic (signoff sim at commit 087dcd7) |
+| sequencer flow: worst setup and hold slack, slow and fast, 5% derate; route violations | at least 0 ns; none | 799.0 and 0.297 ns, 799.6 and 0.125 ns; 0 | | flow (signoff sim on the files of commit 6cc63dd) |
 
 The extracted core has a higher parasitic ratio than its schematic (0.0065 to 0.0091 against
 0.0049 to 0.0071), about 0.002 or 20 fF more on each 10 pF node, from the plate and wiring
@@ -94,13 +105,16 @@ Every block bench runs at the three corners in CI. The pumping core is drawn (`m
 `layout/mica_pump.py`, below) and has its own configuration, `signoff/mica_pump.toml`, of kind
 analog: zero DRC errors, an LVS match, extraction with capacitance only, and the pump bench on
 the extracted core at every corner and both codes. The pump bench drives the extracted pump and
-the schematic phase generator from a stiff VREG with 0.4 nF of decoupling and settles it to its
-periodic steady state (`mica/pss.py`): pairs of 8-period runs start below and above it, each
-run's end state places the next pair, and the search closes once a pair's low run rises, its
-high run falls and their cycle-averaged outputs differ by at most 0.08%; that difference is the
-figure that shows the result does not depend on its start (rows pump_start_spread and
-pump_loaded_start_spread, at most 0.1%). A second search at 100 nA gives the output resistance.
-The bench prints the parasitic ratio, the input resistance and the charge of one pumping edge
+the schematic phase generator from a stiff VREG with 0.4 nF of decoupling and takes its periodic
+steady state from four 3-period runs (`mica/pumpbench.py`, `mica/blocks.py`): two start 0.3% apart
+along the pump's slow mode, from the table's staircase with every clamp node at its pumping level,
+and two more do the same at 100 nA. The difference of a pair decays as the slow mode alone, which
+gives its factor a period; each run's cycle averages are fitted as a settled level plus that mode,
+and the pair's two levels, each fitted on its own, must agree within 0.1% (rows pump_start_spread
+and pump_loaded_start_spread) to show that the result does not depend on its start. At tt a
+10-period run started at the fitted level moved less than 20 uV. The loaded pair gives the output
+resistance, the slow mode's time constant the equivalent output capacitance, and the bench prints
+the parasitic ratio, the input resistance and the charge of one pumping edge
 (kept in `benches/pump_load.inc` for the loop, regulator and settle benches) and the phase
 generator's supply current. The settle bench lists the leaf blocks only, so that it holds the
 extracted pump (a listed parent would hide its child's layout), and runs the whole macro at codes
@@ -109,6 +123,23 @@ VREG, and a 40-period whole-macro run starts from it, with the regulator, bias a
 their loaded operating point and the bypass released. VBIAS is then
 the operating point of the filter block at the settled VPUMP with the load, and the supply current
 adds the gate current of the regulator, bias and divider measured at the same code.
+
+The real-number model (`model/mica_lift_model.sv`, around the sequencer RTL, in Icarus) takes
+every figure from block simulations made in the same run at the same corner and mismatch draw
+(`mica/blocks.py`, about 130 s of CPU): VREG at all 64 codes from operating points of the bias,
+regulator and divider at codes 0 and 63 and a continuation sweep of the divider through its
+switch tree at every code, the bleed sink and the decoupling, the pump's parasitic ratio, output
+resistance, equivalent output capacitance, input resistance, edge charge and ripple at codes 0
+and 63 from the short-run steady state above, and the filter block's pseudo-resistor current
+against VPUMP - VBIAS from a DC sweep with gate current on. The model bench (`mica/model.py`,
+`tb/mica_model_tb.sv`) prints the step over all codes, the start-up with the bypass on, the ripple,
+the tail after the release and the re-enable at code 0 after code 63; it runs at the three
+corners and on six fixed-seed mismatch samples at each. The settle bench runs the same block
+simulations and the model at its corner and prints the model's settled output against the
+extracted transistors. The sequencer bench (`tb/mica_lift_tb.sv`) checks the sequence around the
+model on the typical corner's block simulations and counts unknown outputs after a procedural
+reset. `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow into build/flow
+and times the routed design at the slow and fast Liberty corners with a 5% derate.
 
 PSP's gate-current branch returns NaN in ngspice's Newton iterations, and the kit's models have
 no Newton limiting, so whole-circuit and pump transients switch gate current, gate-induced drain
@@ -138,6 +169,8 @@ and the passives inside the proof range (`benches/crossed.toml`), and writes
 make all     # sequencer build, the drawn pumping core and the generated bench fragments in build/
 make test    # unit tests and the sequencer's Icarus bench
 make run     # settled output at codes 0 and 63 at tt on the extracted core, and the CPU time a clock period
+make flow    # the sequencer through the stock OpenROAD flow, with its slack and route figures
+make plots   # the datasheet's curves from a sign-off run (PLOT_RUN, default build/signoff/mica_lift)
 ```
 
 `make run` draws the pump if needed and runs the settle bench at tt, which takes about 20 minutes:
@@ -169,9 +202,11 @@ second SIGNOFF PASS.
 |---|---|
 | circuits | one SPICE subcircuit a block; `mica_core` is the analog top, `mica_lift` adds the sequencer |
 | benches | ngspice decks; `benches/long.toml` holds the runs too long for CI |
-| rtl, tb | the sequencer and its Icarus bench |
+| rtl, tb | the sequencer, its unit bench, the model bench and the sequencer bench around the model |
+| model | real-number SystemVerilog model of the macro |
+| flow | the sequencer's OpenROAD flow configuration, constraints and script |
 | layout | gdstk script of the drawn pumping core, the kit's PCells through KLayout, the high-voltage well spacing check |
-| mica | Python: gm/ID tables, divider taps, steady-state search, pump and settle benches, gate-current lists, pre-charge, stress probes, long-run record, CPU-time report |
+| mica | Python: gm/ID tables, divider taps, steady-state search, pump and settle benches, block parameters and the model's driver, gate-current lists, pre-charge, stress probes, long-run record, CPU-time report, datasheet curves |
 | signoff | sign-off configuration, locked limits, shared parts and the pending list |
-| doc | design review table, design notes, the long-run and crossed-corner records, the layout picture |
+| doc | datasheet and its curves, design review table, design notes, the long-run and crossed-corner records |
 | tests | unit tests, with their inputs in tests/cases |

@@ -108,9 +108,12 @@ The regulator entries are listed below. The suffix c is 0 or 63.
 | `tb/mica_model_tb.sv` | `make model-tb` | step law, settled outputs, start-up, ripple, tail and re-enable, with csv files in `build/model` |
 | `tb/mica_lift_tb.sv` | `make logic-tb` | `FAIL` lines, `unknown_after_reset` and `failures` |
 
-`make logic-slips` builds two altered copies of the sequencer in `build/hc` (the release one clock
+`make logic-slips` builds two altered copies of the sequencer in `build/slips` (the release one clock
 early, and `code_q` following CODE while counting) and fails unless the sequencer bench reports
-failures on each. `MODEL_PARAMS` selects the parameter file and defaults to `tests/cases/model/params_tt.txt`.
+failures on each. `MODEL_PARAMS` selects the parameter file and defaults to `tests/cases/model/params_tt.txt`,
+a hand-made test input whose bleed (5 uA) is the regulator's before it was doubled, so `make logic-tb`
+on it lists the re-enable's two checks at READY as failures. A sign-off run's own file
+(`build/signoff/mica_lift/spec/model/tt/params.txt`) holds the design's simulated figures.
 
 The model bench measures the start-up from EN to 90% of the settled code-63 VBIAS with the bypass
 closed. The ripple is taken over 10 periods at 1 ns steps, starting 1 ms after READY, as the
