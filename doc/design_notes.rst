@@ -418,10 +418,11 @@ Whole-macro runs that still stopped with gate current off
    (tt) and 83 us (ff_hot), the wake at 250 us (tt), and the returns from power-down at ff_hot
    11 us to 27 us after enable, while the code 0 and ss_cold runs went through. The same tt
    settle deck with gate-induced drain leakage (swgidl) and impact ionisation (swimpact) also
-   switched off ran past the stop. The transient lists (build/gate/*_tran.inc) therefore switch
+   switched off ran past the stop. The transient lists (``build/gate/*_tran.inc``) therefore switch
    all three PSP branches off. All three are leakage or breakdown currents, far below the pump's
    microamperes, and the pump_gate and pump_fine long runs compare the pump with all three on
    and off at the same 1 ns steps. DC, AC, noise and leakage figures keep all three on.
+
 Benches
 -------
 

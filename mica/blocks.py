@@ -542,17 +542,8 @@ class PumpBench(pump.Bench):
 
         # charge of one pumping edge, as mica.pump takes it
         half = self.vin / 2
-        lines += [f"meas tran pv_rise when v(pv)={half:.6g} rise=1 td={end - 1 / pump.FREQUENCY:.6g}",
-                  f"meas tran nv_rise when v(nv)={half:.6g} rise=1 td={end - 1 / pump.FREQUENCY:.6g}",
-                  "let pv_from = pv_rise - 5n", "let pv_to = pv_rise + 95n",
-                  "let pv_rest_from = pv_rise + 300n", "let pv_rest_to = pv_rise + 400n",
-                  "let nv_from = nv_rise - 5n", "let nv_to = nv_rise + 95n",
-                  "let nv_rest_from = nv_rise + 300n", "let nv_rest_to = nv_rise + 400n",
-                  "meas tran pv_edge integ input from=$&pv_from to=$&pv_to",
-                  "meas tran pv_rest integ input from=$&pv_rest_from to=$&pv_rest_to",
-                  "meas tran nv_edge integ input from=$&nv_from to=$&nv_to",
-                  "meas tran nv_rest integ input from=$&nv_rest_from to=$&nv_rest_to",
-                  "let edge_charge = (pv_edge + nv_edge - pv_rest - nv_rest) / 2",
+        lines += pump.edge_lines(half, end - 1 / pump.FREQUENCY)
+        lines += ["let edge_charge = (pv_edge + nv_edge - pv_rest - nv_rest) / 2",
                   "meas tran vpump_first find v(vpump) at=0",
                   "let first_uv = (vpump_first - {:.7g}) * 1e6".format(start)]
         for name in PUMP_FIGURES:

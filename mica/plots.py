@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -54,8 +53,8 @@ def transistor_outputs(settle_log):
     return {0: figures["vout_code0_v"], 63: figures["vout_code63_v"]}
 
 
-def label(run, commit):
-    return f"{run} at tt, commit {commit}"
+def label(bench, run):
+    return f"{bench} at tt, {run}"
 
 
 def finish(figure, path):
@@ -113,9 +112,13 @@ def ripple_curve(model, out, caption):
     time_us = [value / 1e3 for value in table["time_ns"]]
     upper.plot(time_us, table["vpump_v"])
     upper.set_ylabel("VPUMP (V)")
-    mean = sum(table["vbias_v"]) / len(table["vbias_v"])
-    lower.plot(time_us, [(value - mean) * 1e12 for value in table["vbias_v"]])
-    lower.set_ylabel("VBIAS - mean (pV)")
+    # the tail's slope is taken out, as the model bench takes the ripple about it
+    count = len(time_us)
+    mean_t, mean_v = sum(time_us) / count, sum(table["vbias_v"]) / count
+    spread = sum((t - mean_t) ** 2 for t in time_us)
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(time_us, table["vbias_v"])) / spread if spread else 0.0
+    lower.plot(time_us, [(v - mean_v - slope * (t - mean_t)) * 1e12 for t, v in zip(time_us, table["vbias_v"])])
+    lower.set_ylabel("VBIAS less its slope (pV)")
     lower.set_xlabel("time (us)")
     upper.set_title(caption, fontsize=9)
     finish(figure, out / "datasheet_ripple.png")
@@ -127,19 +130,20 @@ def main(argv=None):
     parser.add_argument("--settle-run", help="signoff's build folder of the settle bench (default: --run)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--name", help="the runs as the captions name them (default: the run folders)")
     args = parser.parse_args(argv)
     run = Path(args.run)
     model = run / "spec" / "model" / args.corner / "icarus" / "model"
     settle = Path(args.settle_run or run) / "spec" / "settle" / args.corner / "command.log"
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    name = args.name or f"runs in {run}" + (f" and {args.settle_run}" if args.settle_run else "")
     try:
         points = transistor_outputs(settle)
-        output_curve(model, points, out, label("model bench and settle bench", commit))
-        startup_curve(model, out, label("model bench, code 63, bypass on", commit))
-        tail_curve(model, out, label("model bench, code 63, after the release", commit))
-        ripple_curve(model, out, label("model bench, code 63, after the release", commit))
+        output_curve(model, points, out, label("model bench and settle bench", name))
+        startup_curve(model, out, label("model bench, code 63, bypass on", name))
+        tail_curve(model, out, label("model bench, code 63, after the release", name))
+        ripple_curve(model, out, label("model bench, code 63, after the release", name))
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -146,6 +146,21 @@ def parse_log(text, nets, periods, start, vin):
     return figures, [averages[k] for k in range(periods)], state
 
 
+def edge_lines(half, edge_from):
+    """Input charge over 100 ns from each pumping line's rise past half of VREG, and over 100 ns
+    of the same period with both lines at rest."""
+    return [f"meas tran pv_rise when v(pv)={half:.6g} rise=1 td={edge_from:.6g}",
+            f"meas tran nv_rise when v(nv)={half:.6g} rise=1 td={edge_from:.6g}",
+            "let pv_from = pv_rise - 5n", "let pv_to = pv_rise + 95n",
+            "let pv_rest_from = pv_rise + 300n", "let pv_rest_to = pv_rise + 400n",
+            "let nv_from = nv_rise - 5n", "let nv_to = nv_rise + 95n",
+            "let nv_rest_from = nv_rise + 300n", "let nv_rest_to = nv_rise + 400n",
+            "meas tran pv_edge integ input from=$&pv_from to=$&pv_to",
+            "meas tran pv_rest integ input from=$&pv_rest_from to=$&pv_rest_to",
+            "meas tran nv_edge integ input from=$&nv_from to=$&nv_to",
+            "meas tran nv_rest integ input from=$&nv_rest_from to=$&nv_rest_to"]
+
+
 class Bench:
     """Writes, runs and reads the pump's runs in one folder."""
 
@@ -235,20 +250,8 @@ class Bench:
 
         # charge of one pumping edge: from the rising pumping line, less the transfer current
         # that flows through the first switch at the same time
-        half = self.vin / 2
-        edge_from = end - 1 / FREQUENCY
-        lines += [f"meas tran pv_rise when v(pv)={half:.6g} rise=1 td={edge_from:.6g}",
-                  f"meas tran nv_rise when v(nv)={half:.6g} rise=1 td={edge_from:.6g}",
-                  "let pv_from = pv_rise - 5n", "let pv_to = pv_rise + 95n",
-                  "let pv_rest_from = pv_rise + 300n", "let pv_rest_to = pv_rise + 400n",
-                  "let nv_from = nv_rise - 5n", "let nv_to = nv_rise + 95n",
-                  "let nv_rest_from = nv_rise + 300n", "let nv_rest_to = nv_rise + 400n",
-                  "meas tran pv_edge integ input from=$&pv_from to=$&pv_to",
-                  "meas tran pv_rest integ input from=$&pv_rest_from to=$&pv_rest_to",
-                  "meas tran nv_edge integ input from=$&nv_from to=$&nv_to",
-                  "meas tran nv_rest integ input from=$&nv_rest_from to=$&nv_rest_to",
-                  "let edge_charge = (pv_edge + nv_edge) / 2",
-                  "let rest_charge = (pv_rest + nv_rest) / 2"]
+        lines += edge_lines(self.vin / 2, end - 1 / FREQUENCY)
+        lines += ["let edge_charge = (pv_edge + nv_edge) / 2", "let rest_charge = (pv_rest + nv_rest) / 2"]
         for name in WINDOW_FIGURES:
             lines.append(f'echo "{name} = $&{name}"')
 

@@ -80,9 +80,9 @@ pump bench's method.
 | phase dead times (own rows) | line to A 0.3 ns, line to line 0.2 ns, A to B 5 ns, B to A 5 ns | 2.00, 0.35, 9.58, 15.6 ns | ff_hot | phasegen |
 | enable to bypass release (own row) | 1024 us to 1030 us | 1026.2 us | tt | seqio |
 | power-down current (stretch) | at most 100 nA | 204 nA, missed | ff_hot | powerdown |
-| model against extracted transistors, settled output, codes 0 and 63 | at most 2% | 0.026% and 0.035%, 0.137% and 0.122% | tt, ff_hot | settle, model and extracted core (signoff sim at commit 087dcd7; ss_cold in doc/datasheet.rst) |
+| model against extracted transistors, settled output, codes 0 and 63 | at most 2% | 0.026% and 0.035%, 0.066% and 0.041%, 0.137% and 0.122% | tt, ss_cold, ff_hot | settle, model and extracted core (signoff sim, runs S1 of doc/datasheet.rst) |
 | output step over all 64 codes, least and largest | 0.0504 dB to 0.0904 dB | 0.0685 dB, 0.0726 dB | ff_hot, ss_cold | model (signoff sim at commit 5e3f4cc) |
-| the same on fixed-seed mismatch samples | 0.0504 dB to 0.0904 dB | see doc/datasheet.rst | every corner | model |
+| the same on six fixed-seed mismatch samples a corner | 0.0504 dB to 0.0904 dB | 0.0659 dB, 0.0761 dB | ff_hot, ss_cold | model (signoff sim at commit aa0d2f2) |
 | start-up, enable to 90% of the code-63 output, bypass on | at most 500 us (300 us stretch) | 368.8 us, stretch missed | ff_hot | model (signoff sim at commit 5e3f4cc) |
 | output at READY, code 0 enabled 5 us after code 63 (own row) | within 5% | 3.94%, 7.20% missed, 0.53% | tt, ss_cold, ff_hot | model (signoff sim at commit 5e3f4cc) |
 | sequencer bench around the model, unknown outputs after reset | 0 and 0 | 0 and 0 | tt | logic (signoff sim at commit 087dcd7) |
@@ -180,8 +180,11 @@ draws the pumping core alone (gdstk, installed from PyPI into build/layout/venv,
 PCells through KLayout's Python) and writes doc/mica_pump_layout.png. The CI run of commit a242923
 took 30 minutes on an otherwise idle 8-core machine and 10,097 s of CPU in 113 runs, under the
 project's 12,000 s goal for a 2-core machine: settle 4,499 s (1,485 s to 1,528 s a corner, 12.0 s to
-13.0 s a clock period), pump 3,750 s (600 s to 688 s a run, about 450 s alone, against the 250 s
-asked), regdc and reenable 500 s each, the rest under 250 s each. `.ci/run` installs what it needs,
+13.0 s a clock period), pump 3,750 s (600 s to 688 s a run), regdc and reenable 500 s each, the rest
+under 250 s each. Since then the pump bench takes 79 s to 86 s of CPU a run from its short-run pairs,
+each of the 21 model runs 130 s to 160 s of block simulations and 10 s to 15 s of Icarus, the settle
+bench the same block simulations once more a corner, the logic bench one set at tt, and the flow
+about 145 s (signoff sim runs named in doc/datasheet.rst). `.ci/run` installs what it needs,
 runs `make all` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints
 the CPU time of every bench run, their total and the pending list.
 
