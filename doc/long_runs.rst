@@ -5,6 +5,19 @@ Whole-circuit transients too long for CI, run by ``make long`` on the schematics
 PSP branches of the transient list off (README, Verification) and recorded here by
 ``python3 -m mica.longruns record``. This file is generated, so edit the script, not the file.
 
+wake: enable to release at code 63 with the sequencer in d_cosim
+----------------------------------------------------------------
+
+Bench ``wake`` at tt, commit d12d0ef+, started 2026-12-21 03:30 UTC, ended 2026-12-21 06:55 UTC, stopped with exit status 1.
+
+Run tt, CPU not printed: gate_off_cards 388.
+
+Note: Rerun on the schematics (--schematic), with the gate-current list of the transient; it ran without a stop for 3 h 25 min and was stopped by hand after 11,500 s of CPU, short of its end, to free the machine for the CI run of the landing. The rerun at commit 9415b85 had been stopped after about 12,400 s of CPU for the same reason; the whole run needs about 16,000 s to 18,000 s.
+
+Failure: row wake_typical, not measured: 1 of 1 runs gave no value: at tt, ngspice: exit code -15; see build/long/wake/sim/spec/wake/tt/run.log
+
+Failure: tt: the run did not finish
+
 agreement: settle from pre-charges 3% high and 3% low
 -----------------------------------------------------
 
@@ -17,21 +30,6 @@ Note: The pump's steady-state searches from 3% above closed at both codes (code 
 Failure: agreement tt: the command of bench agreement exited with 1: raise RunError(f"{run_folder.name}: {error} (see {run_folder / 'run.log'})") from None; see build/long/agreement/sim/spec/agreement/tt/command.log
 
 Failure: row settle_agreement, not measured: 1 of 1 runs gave no value: at tt, the command of bench agreement exited with 1: raise RunError(f"{run_folder.name}: {error} (see {run_folder / 'run.log'})") from None; see build/long/agreement/sim/spec/agreement/tt/command.log
-
-wake: enable to release at code 63 with the sequencer in d_cosim
-----------------------------------------------------------------
-
-Kept from the previous record: this checkout has no run folder for the case.
-
-Bench ``wake`` at tt, commit 9415b85, started 2026-12-20 09:42 UTC, ended 2026-12-20 13:43 UTC, stopped with exit status 1.
-
-Run tt, CPU not printed: gate_off_cards 386.
-
-Note: Stopped by hand after 4 h of run time (about 12,400 s of CPU), before its end, because it could not finish within the session: at the cost of this commit's whole-macro periods it needs about 16,000 s to 18,000 s. It ran the delay cell from before its repair.
-
-Failure: row wake_typical, not measured: 1 of 1 runs gave no value: at tt, ngspice: exit code -15; see build/long/wake/sim/spec/wake/tt/run.log
-
-Failure: tt: the run did not finish
 
 return_ff_hot: 100 ms power-down after code 63, then enable
 -----------------------------------------------------------
