@@ -801,6 +801,8 @@ def pump_figures(runs, hold):
         "req": req,
         "cout": tau / req - hold,
         "rin": vreg / iin,
+        "vreg": vreg,
+        "iin": iin,
         "edge_charge": edge,
         "ripple": loaded["ripple"],
         "cpu_s": sum(run["cpu_s"] for run in runs.values()),

@@ -1,13 +1,14 @@
 """Real-number model of the macro in Icarus, run from block parameters simulated in the same run."""
 
 import argparse
-import math
 import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from mica.settle import RunError, parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ROOT / "rtl" / "mica_seq.sv"
@@ -26,36 +27,12 @@ BLOCK_FIGURES = ("vreg_0", "vreg_63", "vreg_rise_s", "alpha_0", "alpha_63", "req
                  "rin_0", "rin_63", "ripple_0", "ripple_63", "bleed_0", "vreg_cap_0", "vreg_cap_63",
                  "filter_cap_f", "pump_start_spread_pct_0", "pump_start_spread_pct_63", "cpu_s")
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 # the bench's own failure lines, printed before its count
 FAILURE = re.compile(r"^FAIL\b")
 
 
-class ModelError(RuntimeError):
+class ModelError(RunError):
     pass
-
-
-def parse_figures(text, wanted):
-    """name = value lines of a bench's output; every wanted name once, finite, nothing garbled."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise ModelError(f"garbled figure line: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise ModelError(f"figure {name} is {value}")
-        if name in figures:
-            raise ModelError(f"figure {name} printed twice")
-        figures[name] = number
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        raise ModelError(f"the bench printed no {', '.join(missing)}")
-    return figures
 
 
 def compile_bench(bench, folder):

@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from mica.model import ModelError, parse_figures  # noqa: E402
+from mica.settle import RunError, parse_figures  # noqa: E402
 
 SIZE = (6.4, 3.6)
 DPI = 80
@@ -48,7 +48,7 @@ def read_table(path, columns):
 def transistor_outputs(settle_log):
     try:
         figures = parse_figures(Path(settle_log).read_text(), ("vout_code0_v", "vout_code63_v"))
-    except (OSError, ModelError) as error:
+    except (OSError, RunError) as error:
         raise PlotError(f"settle figures: {error}") from None
     return {0: figures["vout_code0_v"], 63: figures["vout_code63_v"]}
 

@@ -22,9 +22,7 @@ def corner_table(vdd, code):
 def bench_figures(runs, vin, rin_table, hold):
     """The bench's printed figures from one code's runs (low, high, loaded, loaded_high)."""
     found = blocks.pump_figures(runs, hold)
-    vreg = blocks.at_level(found["vpump"], (runs["low"]["vpump_window"], runs["low"]["vreg_window"]),
-                           (runs["high"]["vpump_window"], runs["high"]["vreg_window"]))
-    iin = vreg / found["rin"]
+    vreg, iin = found["vreg"], found["iin"]
     idd = blocks.at_level(found["vpump"], (runs["low"]["vpump_window"], runs["low"]["idd_window"]),
                           (runs["high"]["vpump_window"], runs["high"]["idd_window"]))
     edge = found["edge_charge"]

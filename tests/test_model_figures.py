@@ -12,5 +12,5 @@ def test_figures_are_read_with_failure_lines_between():
 @pytest.mark.parametrize("text", ["step_min_db = 0.07x\n", "step_min_db = nan\n",
                                   "step_min_db = 0.07\nstep_min_db = 0.08\n", "step_max_db = 0.07\n", ""])
 def test_garbled_repeated_or_missing_figures_are_refused(text):
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.RunError):
         model.parse_figures(text, ("step_min_db",))
