@@ -1,4 +1,4 @@
-mica-lift regulator loop gain by voltage injection at the divider input, bleed low and high, settled and cold pump
+mica-lift regulator loop gain by voltage injection at the divider input, bleed low and high, settled and cold pump, and through the bleed fade
 .param code=0
 .include ../build/taps/vreg.inc
 .include pump_load.inc
@@ -48,6 +48,10 @@ cpump vreg 0 {cpump}
 rcold vreg 0 1e15
 cvreg vreg 0 0.3p
 cfb fb 0 20f
+
+* bleed gate held at points of its fade, connected only in the fade states
+vbg bg_source 0 0
+rbg bg_source xreg.bg 1e15
 .csparam vddc={vdd} rcold={rcold}
 
 .options method=gear reltol=1e-4
@@ -56,76 +60,133 @@ let rpump_kohm=@rpump[resistance]/1e3
 let rcold_kohm=rcold/1e3
 echo "pump_rin_kohm = $&rpump_kohm"
 echo "pump_cold_kohm = $&rcold_kohm"
-set pm_least=1e3
-set gm_least=1e3
 
-* bleed low and high, each with the settled and the cold pump
-foreach index 1 2 3 4
-  if $index eq 1
+* an operating point that fails its iterations and its gmin and source steps is taken from a
+* transient long enough to settle the loop; each fade point is checked against the settled vreg
+optran 1 1 1 1u 300u 0
+
+* vectors made before the first analysis stay reachable after it
+let grid_points=floor((vddc - 0.2)/0.15) + 1
+let states=4 + grid_points
+let index=1
+let bg_level=0
+let bg_mv=0
+let fade_state=0
+let analyse=1
+let ac_from=1
+let vreg_ref=0
+let vreg_shift=0
+let pm_least=1e3
+let gm_least=1e3
+let pm_fade=1e3
+let bg_worst=-1
+
+* bleed low and high, each with the settled and the cold pump; then bleed low with the settled
+* pump and bg held every 150 mV of its fade from vdd
+while index le states
+  let analyse=1
+  let fade_state=0
+  if index eq 1
     set state=low_settled
     alter vbleed dc=0
     alter rcold r=1e15
   end
-  if $index eq 2
+  if index eq 2
     set state=low_cold
     alter rcold r=$&rcold
   end
-  if $index eq 3
+  if index eq 3
     set state=high_settled
     alter vbleed dc=$&vddc
     alter rcold r=1e15
   end
-  if $index eq 4
+  if index eq 4
     set state=high_cold
     alter rcold r=$&rcold
   end
-  op
-  echo "vreg_{$state}_v = $&v(vreg)"
-  ac dec 40 1 100meg
-  let tloop=-v(vreg)/v(vregd)
-  let tdb=db(tloop)
-  let tph=180/pi*cph(tloop)
+  if index gt 4
+    let fade_state=1
+    alter vbleed dc=0
+    alter rcold r=1e15
+    alter rbg r=1
+  end
+  if index gt 4
+    let bg_level=vddc - (index - 5)*0.15
+    let bg_mv=floor(1e3*bg_level + 0.5)
+    set state=fade{$&bg_mv}
+  end
+  if analyse eq 1
+    if fade_state eq 1
+      alter vbg dc=$&bg_level
+      let ac_from=100
+    end
+    op
+    echo "vreg_{$state}_v = $&v(vreg)"
+    if index eq 1
+      let vreg_ref=v(vreg)
+    end
+    if fade_state eq 1
+      let vreg_shift=abs(v(vreg)/vreg_ref - 1)
+      if vreg_shift gt 3e-3
+        echo "loop error: vreg in state $state is off the settled vreg, a false operating point"
+        quit 1
+      end
+    end
+    ac dec 40 $&ac_from 100meg
+    let tloop=-v(vreg)/v(vregd)
+    let tdb=db(tloop)
+    let tph=180/pi*cph(tloop)
 
-  * a measure that fails keeps its old value, so each starts from a mark
-  let a0=-1e3
-  let ugf=-1
-  let ugf_last=-1
-  let phase_first=1e3
-  let phase_last=1e3
-  let gain_at_180=1e3
-  meas ac a0 find tdb at=1
-  meas ac ugf when tdb=0 fall=1
-  meas ac ugf_last when tdb=0 fall=last
-  meas ac phase_first find tph when tdb=0 fall=1
-  meas ac phase_last find tph when tdb=0 fall=last
-  meas ac gain_at_180 find tdb when tph=-180 fall=1
-  if a0 lt 0 or ugf lt 0 or ugf_last lt 0 or phase_first gt 360 or phase_last gt 360
-    echo "loop error: no unity-gain crossing in state $state"
-    quit 1
-  end
-  let pm=phase_first+180
-  if phase_last+180 lt pm
-    let pm=phase_last+180
-  end
-  let ugf_khz=ugf_last/1e3
-  echo "dc_loop_gain_{$state}_db = $&a0"
-  echo "ugf_{$state}_khz = $&ugf_khz"
-  echo "phase_margin_{$state}_deg = $&pm"
-  if gain_at_180 lt 360
-    let gmdb=-gain_at_180
-    echo "gain_margin_{$state}_db = $&gmdb"
-    if gmdb lt $gm_least
-      set gm_least=$&gmdb
+    * a measure that fails keeps its old value, so each starts from a mark
+    let a0=-1e3
+    let ugf=-1
+    let ugf_last=-1
+    let phase_first=1e3
+    let phase_last=1e3
+    let gain_at_180=1e3
+    meas ac a0 find tdb at=$&ac_from
+    meas ac ugf when tdb=0 fall=1
+    meas ac ugf_last when tdb=0 fall=last
+    meas ac phase_first find tph when tdb=0 fall=1
+    meas ac phase_last find tph when tdb=0 fall=last
+    meas ac gain_at_180 find tdb when tph=-180 fall=1
+    if a0 lt 0 or ugf lt 0 or ugf_last lt 0 or phase_first gt 360 or phase_last gt 360
+      echo "loop error: no unity-gain crossing in state $state"
+      quit 1
+    end
+    let pm=phase_first+180
+    if phase_last+180 lt pm
+      let pm=phase_last+180
+    end
+    let ugf_khz=ugf_last/1e3
+    if fade_state eq 0
+      echo "dc_loop_gain_{$state}_db = $&a0"
+    end
+    echo "ugf_{$state}_khz = $&ugf_khz"
+    echo "phase_margin_{$state}_deg = $&pm"
+    if gain_at_180 lt 360
+      let gmdb=-gain_at_180
+      echo "gain_margin_{$state}_db = $&gmdb"
+      if gmdb lt gm_least
+        let gm_least=gmdb
+      end
+    end
+    if pm lt pm_least
+      let pm_least=pm
+    end
+    if fade_state eq 1 and pm lt pm_fade
+      let pm_fade=pm
+      let bg_worst=bg_level
     end
   end
-  if pm lt $pm_least
-    set pm_least=$&pm
-  end
+  let index=index + 1
 end
 
-echo "phase_margin_deg = $pm_least"
-if $gm_least lt 1e3
-  echo "gain_margin_db = $gm_least"
+echo "phase_margin_fade_deg = $&pm_fade"
+echo "bg_at_least_fade_margin_v = $&bg_worst"
+echo "phase_margin_deg = $&pm_least"
+if gm_least lt 1e3
+  echo "gain_margin_db = $&gm_least"
 end
 rusage totalcputime
 .endc
