@@ -34,7 +34,7 @@ BENCH_FILES := $(wildcard benches/*.sp benches/*.inc)
 NETLIST_TOOLS := mica/stress.py mica/gatecurrent.py
 GATE_OFF := settle_gate regdc
 GATE_ON := settle_gate regdc
-GATE_TRAN := pump settle wake stress retn phasegen
+GATE_TRAN := pump settle wake stress retn phasegen regstart
 PRECHARGE := pump settle retn
 GENERATED := build/taps/vreg.inc \
 	$(GATE_OFF:%=build/gate/%_off.inc) $(GATE_ON:%=build/gate/%_on.inc) $(GATE_TRAN:%=build/gate/%_tran.inc) \

@@ -67,10 +67,15 @@ optran 1 1 1 1u 300u 0
 
 * vectors made before the first analysis stay reachable after it
 let grid_points=floor((vddc - 0.2)/0.15) + 1
-let states=4 + grid_points
+let states=6 + grid_points
 let index=1
 let bg_level=0
 let bg_mv=0
+let boost_edge=-1
+let short_edge=-1
+let bg_boost=-1
+let bg_short=-1
+let edge_node_level=0
 let fade_state=0
 let analyse=1
 let ac_from=1
@@ -81,8 +86,20 @@ let gm_least=1e3
 let pm_fade=1e3
 let bg_worst=-1
 
+* where the boost and the short end in the fade, from a sweep of bg in 5 mV steps
+alter vbleed dc=0
+alter rbg r=1
+dc vbg $&vddc 0.2 -5m
+let half=vddc/2
+meas dc bg_boost when v(xreg.boostb)=half rise=1
+meas dc bg_short when v(xreg.shortedb)=half rise=1
+let boost_edge=bg_boost
+let short_edge=bg_short
+alter rbg r=1e15
+
 * bleed low and high, each with the settled and the cold pump; then bleed low with the settled
-* pump and bg held every 150 mV of its fade from vdd
+* pump and bg held every 150 mV of its fade from vdd, and 5 mV above the ends of the boost and the
+* short
 while index le states
   let analyse=1
   let fade_state=0
@@ -110,11 +127,30 @@ while index le states
     alter rcold r=1e15
     alter rbg r=1
   end
-  if index gt 4
+  if index gt 4 and index le 4 + grid_points
     let bg_level=vddc - (index - 5)*0.15
     let bg_mv=floor(1e3*bg_level + 0.5)
     set state=fade{$&bg_mv}
   end
+  if index gt 4 + grid_points
+    if index eq 5 + grid_points
+      set edge=boost
+      set edge_node=boostb
+      let bg_level=boost_edge + 5m
+    else
+      set edge=short
+      set edge_node=shortedb
+      let bg_level=short_edge + 5m
+    end
+    set state={$edge}_edge
+    if bg_level lt 0.1
+      echo "loop note: the $edge does not end within the fade"
+      let analyse=0
+    else
+      echo "bg_{$state}_v = $&bg_level"
+    end
+  end
+
   if analyse eq 1
     if fade_state eq 1
       alter vbg dc=$&bg_level
@@ -126,10 +162,19 @@ while index le states
       let vreg_ref=v(vreg)
     end
     if fade_state eq 1
+      echo "boostb_{$state}_v = $&v(xreg.boostb)"
+      echo "shortedb_{$state}_v = $&v(xreg.shortedb)"
       let vreg_shift=abs(v(vreg)/vreg_ref - 1)
       if vreg_shift gt 3e-3
         echo "loop error: vreg in state $state is off the settled vreg, a false operating point"
         quit 1
+      end
+      if index gt 4 + grid_points
+        let edge_node_level=v(xreg.$edge_node)
+        if edge_node_level gt vddc/2
+          echo "loop error: the state $state is past the end of the $edge"
+          quit 1
+        end
       end
     end
     ac dec 40 $&ac_from 100meg

@@ -73,6 +73,9 @@ xstart sink run 0 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 .options method=gear reltol=1e-4
 .save v(vreg) v(en) v(bleed) v(run) i(vddb)
 .control
+* psp's gate-current, gidl and impact-ionisation branches return nan in newton iterations when
+* the boost ends, so the transient runs with them off, as the whole-circuit runs do
+.include ../build/gate/regstart_tran.inc
 tran 500n 1070u
 
 * enable and bleed edges

@@ -12,8 +12,8 @@ xnbi bleedb bleed vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u p
 xpb ibias ibias vdd vdd sg13_lv_pmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail is half the bias current
 xpt tail ibias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 75 na at tt, weak inversion
 
-xpt2 boost ibias vdd vdd sg13_lv_pmos w=1u l=4u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four times the tail while bleed is high
-xpsw tail bgb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while bg is high, so the boost outlasts the bleed sink
+xpt2 boost ibias vdd vdd sg13_lv_pmos w=1u l=4u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four times the tail while the sink is strong, for the start-up slew at ss_cold
+xpsw tail boostb boost vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while the sink is strong
 
 * input pair
 xp1 n1 vref tail vdd sg13_lv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u $ weak inversion for gm per current, 128 um2 gives 0.19 mv vt sigma
@@ -38,10 +38,10 @@ xpp vreg gate vdd vdd sg13_lv_pmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.7u pd=20
 * the pass device starts off and the first stage releases it at its slew rate
 xc1 gate x cap_cmim w=45u l=45u $ top plate on the high-impedance gate
 xc2 gate x cap_cmim w=45u l=45u $ second half
-xrz1 x z vss rhigh w=0.5u l=160u $ about 0.47 mohm while bleed is high, twice the first cut, whose zero sat above the boosted crossover
-xrz2 z vreg vss rhigh w=0.5u l=240u $ with xrz1 about 1.1 mohm, which places the zero near the light-load output pole
-xzn z bg vreg vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrz2 while bg is high
-xzp z bgb vreg vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the switch at code 63 where the nmos is weak
+xrz1 x z vss rhigh w=0.5u l=140u $ about 0.41 mohm while the sink is strong; a longer one leaves the boosted loop gain flat near 0 db up to the output pole at cold corners with a high supply
+xrz2 z vreg vss rhigh w=0.5u l=260u $ with xrz1 about 1.1 mohm, which places the zero near the light-load output pole
+xzn z shorted vreg vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrz2 while the sink is strong
+xzp z shortedb vreg vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the switch at code 63 where the nmos is weak
 cbx x vss 0.3p $ estimate: cap_cmim bottom plates, 5 percent
 
 * power-down
@@ -51,15 +51,34 @@ xo3 x enb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xo4 vreg enb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ thick oxide, a thin gate held at vdd leaks 5 na per um2 at ff_hot
 
 * bleed sink
-* bg falls slowly after bleed so that the loop follows the lost load, and the tail boost and the
-* short nulling resistor go with it, because the unboosted loop let vreg rise 1.6% as a 5 ua sink faded
+* bg falls slowly after bleed so that the loop follows the lost load
 xbu bg bleedb vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges bg within a microsecond when bleed rises, long to cut its off-state leakage into xbr
 xbr bg vss vss rhigh w=0.5u l=2940u $ about 8 mohm, with xbc a time constant near 90 us at ss_cold
 xbc vss bg vss vss sg13_hv_nmos w=10u l=10u m=24 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide, on vss so that supply steps do not reach bg
-xb1 vreg bg nb vss sg13_lv_nmos w=1.8u l=20u as=0.61p ad=0.61p ps=4.28u pd=4.28u $ about 10 ua, so a re-enable at a lower code drains the pump's reverse charge before the release (5 ua left the output 9% high in the model); also holds the output pole above the boosted crossover
-xgp bgb bg vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weak thick-oxide pull-up, so the boost holds until bg nears the nmos threshold
-xgn bgb bg vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick oxide, no gate current on bg
+xb1 vreg bg nb vss sg13_lv_nmos w=1.8u l=20u as=0.61p ad=0.61p ps=4.28u pd=4.28u $ about 10 ua, so a re-enable at a lower code drains the pump's reverse charge before the release (5 ua left the output 9% high in the model)
 xb2 nb en vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ blocks the bleed while en is low
+
+* tail boost and short nulling resistor while the sink is strong
+* replicas of the sink against bias units: the boost ends first, near 60 units of sink, and the short
+* near 24, because the boosted crossover needs the sink's current in the pass device, and the boosted
+* tail must never meet the whole nulling resistor
+xsr sense bg nr vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one twelfth of xb1
+xsp sense ibias vdd vdd sg13_lv_pmos w=1u l=4u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units, so the boost ends near 6 ua of sink at ff_hot, 4 ua at tt and 2 ua at ss_cold, following the boosted crossover
+xtr sense2 bg nr vss sg13_lv_nmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ second replica
+xtp sense2 ibias vdd vdd sg13_lv_pmos w=1u l=4u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, so the short outlasts the boost in either direction
+xrf nr en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick-oxide foot of the replicas, an off lv one leaks 4 na at ff_hot
+
+* thick-oxide logic, whose gates draw no current in power-down
+xsu sense en vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds sense high in power-down
+xtu sense2 en vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds sense2 high in power-down
+xhp boosted sense vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xhn boosted sense vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xkp boostb boosted vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xkn boostb boosted vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xqp shorted sense2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xqn shorted sense2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xjp shortedb shorted vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xjn shortedb shorted vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * decoupling
 xd vss vreg vss vss sg13_hv_nmos w=10u l=10u m=1150 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide without gate current, 115,000 um2 under the pump mim; 0.39 to 0.45 nf at code 63, 0.12 to 0.28 nf at code 0 where the gate is near threshold
