@@ -8,8 +8,226 @@ corners. The corners are defined in ``benches/crossed.toml``; the runs are start
 ``python3 -m mica.longruns record --suite crossed``. This file is generated, so edit the
 script, not the file.
 
+loop: regulator loop gain with the pump load
+--------------------------------------------
+
+Bench ``loop`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_hot_hv, ff_cold_lv, tt_cold_lv, tt_cold_hv, tt_hot_lv, tt_hot_hv, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 889a9ca, started 2026-12-21 19:45 UTC, ended 2026-12-21 19:50 UTC, finished.
+
+==============================  =====================  ============  ======
+row                             where                  value         unit
+==============================  =====================  ============  ======
+phase_margin                    ss_cold_hv code=0.0    75.0276       deg
+phase_margin                    ss_cold_hv code=63.0   83.9512       deg
+phase_margin                    ss_hot code=0.0        78.6919       deg
+phase_margin                    ss_hot code=63.0       73.3249       deg
+phase_margin                    ff_hot_lv code=0.0     59.4334       deg
+phase_margin                    ff_hot_lv code=63.0    59.7209       deg
+phase_margin                    ff_cold code=0.0       66.9205       deg
+phase_margin                    ff_cold code=63.0      64.5041       deg
+phase_margin                    ss_hot_hv code=0.0     79.9833       deg
+phase_margin                    ss_hot_hv code=63.0    76.36         deg
+phase_margin                    ff_cold_lv code=0.0    70.5734       deg
+phase_margin                    ff_cold_lv code=63.0   63.4182       deg
+phase_margin                    tt_cold_lv code=0.0    79.6111       deg
+phase_margin                    tt_cold_lv code=63.0   72.5328       deg
+phase_margin                    tt_cold_hv code=0.0    70.0353       deg
+phase_margin                    tt_cold_hv code=63.0   74.3133       deg
+phase_margin                    tt_hot_lv code=0.0     70.2211       deg
+phase_margin                    tt_hot_lv code=63.0    66.8376       deg
+phase_margin                    tt_hot_hv code=0.0     71.0542       deg
+phase_margin                    tt_hot_hv code=63.0    68.5234       deg
+phase_margin                    ss_cold_bcs code=0.0   66.0439       deg
+phase_margin                    ss_cold_bcs code=63.0  61.0454       deg
+phase_margin                    ff_hot_wcs code=0.0    71.388        deg
+phase_margin                    ff_hot_wcs code=63.0   72.6413       deg
+phase_margin                    sf_cold code=0.0       78.7047       deg
+phase_margin                    sf_cold code=63.0      72.7612       deg
+phase_margin                    fs_hot code=0.0        69.0159       deg
+phase_margin                    fs_hot code=63.0       67.7124       deg
+==============================  =====================  ============  ======
+
+Run ff_cold_code_0.0, CPU 68 s: bg_at_least_fade_margin_v 0.72, bg_boost_edge_v 0.6575, bg_short_edge_v 0.4775, boostb_boost_edge_v 1.15719e-07, boostb_fade1020_v 1.15672e-07, boostb_fade1170_v 1.15669e-07, boostb_fade1320_v 1.15667e-07, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.15682e-07, boostb_fade870_v 1.15676e-07, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 67.7551, dc_loop_gain_high_settled_db 73.9889, dc_loop_gain_low_cold_db 66.5209, dc_loop_gain_low_settled_db 76.06, gain_margin_boost_edge_db 9.2422, gain_margin_db 4.5844, gain_margin_fade1020_db 6.70344, gain_margin_fade1170_db 6.38191, gain_margin_fade1320_db 6.20439, gain_margin_fade270_db 14.5812, gain_margin_fade420_db 11.2499, gain_margin_fade570_db 19.5771, gain_margin_fade720_db 8.45538, gain_margin_fade870_db 7.2808, gain_margin_high_cold_db 5.76703, gain_margin_high_settled_db 6.2103, gain_margin_low_cold_db 4.5844, gain_margin_low_settled_db 15.6077, gain_margin_short_edge_db 21.181, phase_margin_boost_edge_deg 66.9793, phase_margin_deg 66.9205, phase_margin_fade1020_deg 68.8864, phase_margin_fade1170_deg 70.0776, phase_margin_fade1320_deg 71.1929, phase_margin_fade270_deg 85.2731, phase_margin_fade420_deg 86.5851, phase_margin_fade570_deg 85.5429, phase_margin_fade720_deg 66.9205, phase_margin_fade870_deg 67.6559, phase_margin_fade_deg 66.9205, phase_margin_high_cold_deg 94.7331, phase_margin_high_settled_deg 71.1706, phase_margin_low_cold_deg 119.426, phase_margin_low_settled_deg 83.8385, phase_margin_short_edge_deg 81.0191, pump_cold_kohm 8.16544, pump_rin_kohm 487, shortedb_boost_edge_v 2.71623e-08, shortedb_fade1020_v 2.71532e-08, shortedb_fade1170_v 2.71511e-08, shortedb_fade1320_v 2.71496e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 2.71481e-08, shortedb_fade720_v 2.71603e-08, shortedb_fade870_v 2.71561e-08, shortedb_short_edge_v 2.71513e-08, ugf_boost_edge_khz 135.99, ugf_fade1020_khz 185.17, ugf_fade1170_khz 192.82, ugf_fade1320_khz 197.21, ugf_fade270_khz 44.7229, ugf_fade420_khz 63.2701, ugf_fade570_khz 31.9651, ugf_fade720_khz 149.017, ugf_fade870_khz 172.043, ugf_high_cold_khz 193.715, ugf_high_settled_khz 197.072, ugf_low_cold_khz 95.2685, ugf_low_settled_khz 40.7864, ugf_short_edge_khz 30.9089, vreg_boost_edge_v 0.445922, vreg_fade1020_v 0.445854, vreg_fade1170_v 0.445839, vreg_fade1320_v 0.445828, vreg_fade270_v 0.445883, vreg_fade420_v 0.445854, vreg_fade570_v 0.445817, vreg_fade720_v 0.445907, vreg_fade870_v 0.445876, vreg_high_cold_v 0.445621, vreg_high_settled_v 0.445828, vreg_low_cold_v 0.445528, vreg_low_settled_v 0.445891, vreg_short_edge_v 0.44584.
+
+Run ff_cold_code_63.0, CPU 80 s: bg_at_least_fade_margin_v 0.6575, bg_boost_edge_v 0.6575, bg_short_edge_v 0.4775, boostb_boost_edge_v 1.15716e-07, boostb_fade1020_v 1.15667e-07, boostb_fade1170_v 1.15663e-07, boostb_fade1320_v 1.15659e-07, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.15679e-07, boostb_fade870_v 1.15673e-07, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 65.6766, dc_loop_gain_high_settled_db 76.5158, dc_loop_gain_low_cold_db 62.9577, dc_loop_gain_low_settled_db 75.7074, gain_margin_boost_edge_db 18.3555, gain_margin_db 8.35938, gain_margin_fade1020_db 14.4836, gain_margin_fade1170_db 13.5942, gain_margin_fade1320_db 13.0487, gain_margin_fade270_db 23.0458, gain_margin_fade420_db 20.6075, gain_margin_fade570_db 27.7629, gain_margin_fade720_db 17.4764, gain_margin_fade870_db 15.7587, gain_margin_high_cold_db 9.70011, gain_margin_high_settled_db 13.0618, gain_margin_low_cold_db 8.35938, gain_margin_low_settled_db 23.7235, gain_margin_short_edge_db 29.3393, phase_margin_boost_edge_deg 64.5041, phase_margin_deg 64.5041, phase_margin_fade1020_deg 76.7341, phase_margin_fade1170_deg 80.3903, phase_margin_fade1320_deg 83.3534, phase_margin_fade270_deg 78.4339, phase_margin_fade420_deg 85.4256, phase_margin_fade570_deg 74.1514, phase_margin_fade720_deg 67.1141, phase_margin_fade870_deg 72.4663, phase_margin_fade_deg 64.5041, phase_margin_high_cold_deg 101.851, phase_margin_high_settled_deg 83.2814, phase_margin_low_cold_deg 116.696, phase_margin_low_settled_deg 76.5206, phase_margin_short_edge_deg 70.0387, pump_cold_kohm 8.16544, pump_rin_kohm 492, shortedb_boost_edge_v 1.41051e-07, shortedb_fade1020_v 1.40968e-07, shortedb_fade1170_v 1.40941e-07, shortedb_fade1320_v 1.4092e-07, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.40928e-07, shortedb_fade720_v 1.41035e-07, shortedb_fade870_v 1.41e-07, shortedb_short_edge_v 1.4095e-07, ugf_boost_edge_khz 48.9052, ugf_fade1020_khz 60.9658, ugf_fade1170_khz 63.5228, ugf_fade1320_khz 64.4143, ugf_fade270_khz 17.9377, ugf_fade420_khz 19.9958, ugf_fade570_khz 17.6745, ugf_fade720_khz 51.4442, ugf_fade870_khz 56.7654, ugf_high_cold_khz 62.4676, ugf_high_settled_khz 64.3983, ugf_low_cold_khz 20.8604, ugf_low_settled_khz 17.3903, ugf_short_edge_khz 17.0532, vreg_boost_edge_v 0.736465, vreg_fade1020_v 0.73634, vreg_fade1170_v 0.736299, vreg_fade1320_v 0.736268, vreg_fade270_v 0.736368, vreg_fade420_v 0.736331, vreg_fade570_v 0.736281, vreg_fade720_v 0.736441, vreg_fade870_v 0.736388, vreg_high_cold_v 0.735825, vreg_high_settled_v 0.736268, vreg_low_cold_v 0.735639, vreg_low_settled_v 0.736377, vreg_short_edge_v 0.736313.
+
+Run ff_cold_lv_code_0.0, CPU 60 s: bg_at_least_fade_margin_v 0.6225, bg_boost_edge_v 0.6225, bg_short_edge_v 0.4575, boostb_boost_edge_v 1.42906e-07, boostb_fade1080_v 1.4287e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.42892e-07, boostb_fade780_v 1.42881e-07, boostb_fade930_v 1.42875e-07, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 67.334, dc_loop_gain_high_settled_db 75.5042, dc_loop_gain_low_cold_db 65.6418, dc_loop_gain_low_settled_db 76.5945, gain_margin_boost_edge_db 10.3794, gain_margin_db 6.24398, gain_margin_fade1080_db 7.41416, gain_margin_fade330_db 14.5624, gain_margin_fade480_db 22.0269, gain_margin_fade630_db 10.2685, gain_margin_fade780_db 8.59595, gain_margin_fade930_db 7.80825, gain_margin_high_cold_db 6.96059, gain_margin_high_settled_db 7.42333, gain_margin_low_cold_db 6.24398, gain_margin_low_settled_db 16.8445, gain_margin_short_edge_db 22.466, phase_margin_boost_edge_deg 70.5734, phase_margin_deg 70.5734, phase_margin_fade1080_deg 79.7169, phase_margin_fade330_deg 91.1184, phase_margin_fade480_deg 81.3889, phase_margin_fade630_deg 70.7361, phase_margin_fade780_deg 73.648, phase_margin_fade930_deg 77.033, phase_margin_fade_deg 70.5734, phase_margin_high_cold_deg 103.627, phase_margin_high_settled_deg 79.6652, phase_margin_low_cold_deg 127.013, phase_margin_low_settled_deg 86.0935, phase_margin_short_edge_deg 80.2043, pump_cold_kohm 8.16544, pump_rin_kohm 522, shortedb_boost_edge_v 4.0637e-08, shortedb_fade1080_v 4.06171e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 4.06147e-08, shortedb_fade630_v 4.06365e-08, shortedb_fade780_v 4.06279e-08, shortedb_fade930_v 4.06216e-08, shortedb_short_edge_v 4.06161e-08, ugf_boost_edge_khz 107.484, ugf_fade1080_khz 144.398, ugf_fade330_khz 38.2582, ugf_fade480_khz 26.3212, ugf_fade630_khz 108.687, ugf_fade780_khz 129.306, ugf_fade930_khz 139.65, ugf_high_cold_khz 128.857, ugf_high_settled_khz 144.293, ugf_low_cold_khz 41.3227, ugf_low_settled_khz 32.2564, ugf_short_edge_khz 26.0919, vreg_boost_edge_v 0.445918, vreg_fade1080_v 0.44583, vreg_fade330_v 0.445856, vreg_fade480_v 0.445819, vreg_fade630_v 0.445916, vreg_fade780_v 0.445878, vreg_fade930_v 0.445849, vreg_high_cold_v 0.44559, vreg_high_settled_v 0.44583, vreg_low_cold_v 0.445473, vreg_low_settled_v 0.445876, vreg_short_edge_v 0.445825.
+
+Run ff_cold_lv_code_63.0, CPU 65 s: bg_at_least_fade_margin_v 0.6225, bg_boost_edge_v 0.6225, bg_short_edge_v 0.4575, boostb_boost_edge_v 1.42901e-07, boostb_fade1080_v 1.42862e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.42887e-07, boostb_fade780_v 1.42877e-07, boostb_fade930_v 1.42869e-07, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 63.5838, dc_loop_gain_high_settled_db 79.7155, dc_loop_gain_low_cold_db 61.0725, dc_loop_gain_low_settled_db 73.0753, gain_margin_boost_edge_db 19.5611, gain_margin_db 9.96489, gain_margin_fade1080_db 14.8985, gain_margin_fade330_db 23.4136, gain_margin_fade480_db 30.2102, gain_margin_fade630_db 19.4452, gain_margin_fade780_db 17.4474, gain_margin_fade930_db 15.9725, gain_margin_high_cold_db 10.9471, gain_margin_high_settled_db 14.9192, gain_margin_low_cold_db 9.96489, gain_margin_low_settled_db 24.9411, gain_margin_short_edge_db 30.6157, phase_margin_boost_edge_deg 63.4182, phase_margin_deg 63.4182, phase_margin_fade1080_deg 79.0598, phase_margin_fade330_deg 80.9296, phase_margin_fade480_deg 71.4758, phase_margin_fade630_deg 63.768, phase_margin_fade780_deg 70.0544, phase_margin_fade930_deg 75.0444, phase_margin_fade_deg 63.4182, phase_margin_high_cold_deg 99.9283, phase_margin_high_settled_deg 78.974, phase_margin_low_cold_deg 112.078, phase_margin_low_settled_deg 76.6685, phase_margin_short_edge_deg 70.456, pump_cold_kohm 8.16544, pump_rin_kohm 516, shortedb_boost_edge_v 2.09849e-07, shortedb_fade1080_v 2.09687e-07, shortedb_fade330_v 1.08, shortedb_fade480_v 2.09675e-07, shortedb_fade630_v 2.09845e-07, shortedb_fade780_v 2.09787e-07, shortedb_fade930_v 2.09734e-07, shortedb_short_edge_v 2.09684e-07, ugf_boost_edge_khz 42.0369, ugf_fade1080_khz 52.9459, ugf_fade330_khz 15.7134, ugf_fade480_khz 14.7876, ugf_fade630_khz 42.2963, ugf_fade780_khz 46.9418, ugf_fade930_khz 50.506, ugf_high_cold_khz 50.5575, ugf_high_settled_khz 52.9062, ugf_low_cold_khz 16.1605, ugf_low_settled_khz 14.8185, ugf_short_edge_khz 14.6583, vreg_boost_edge_v 0.736454, vreg_fade1080_v 0.736287, vreg_fade330_v 0.736325, vreg_fade480_v 0.736275, vreg_fade630_v 0.736451, vreg_fade780_v 0.736391, vreg_fade930_v 0.736336, vreg_high_cold_v 0.735757, vreg_high_settled_v 0.736288, vreg_low_cold_v 0.735507, vreg_low_settled_v 0.736348, vreg_short_edge_v 0.736284.
+
+Run ff_hot_lv_code_0.0, CPU 56 s: bg_at_least_fade_margin_v 0.972525, bg_boost_edge_v 0.972525, bg_short_edge_v 0.6175, boostb_boost_edge_v 0.000292081, boostb_fade1080_v 5.2045e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 1.08, boostb_fade930_v 1.08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 62.4427, dc_loop_gain_high_settled_db 68.5489, dc_loop_gain_low_cold_db 59.724, dc_loop_gain_low_settled_db 67.1442, gain_margin_boost_edge_db 14.3841, gain_margin_db 7.46658, gain_margin_fade1080_db 13.8614, gain_margin_fade330_db 21.8532, gain_margin_fade480_db 18.7962, gain_margin_fade630_db 25.5006, gain_margin_fade780_db 23.8862, gain_margin_fade930_db 22.9145, gain_margin_high_cold_db 8.48373, gain_margin_high_settled_db 13.8875, gain_margin_low_cold_db 7.46658, gain_margin_low_settled_db 24.786, gain_margin_short_edge_db 25.6747, phase_margin_boost_edge_deg 59.4334, phase_margin_deg 59.4334, phase_margin_fade1080_deg 61.2959, phase_margin_fade330_deg 67.8797, phase_margin_fade480_deg 75.4024, phase_margin_fade630_deg 64.0653, phase_margin_fade780_deg 70.1796, phase_margin_fade930_deg 74.3033, phase_margin_fade_deg 59.4334, phase_margin_high_cold_deg 91.1858, phase_margin_high_settled_deg 61.2075, phase_margin_low_cold_deg 118.795, phase_margin_low_settled_deg 61.0685, phase_margin_short_edge_deg 63.5015, pump_cold_kohm 8.16544, pump_rin_kohm 522, shortedb_boost_edge_v 3.02281e-07, shortedb_fade1080_v 3.02253e-07, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 3.06491e-07, shortedb_fade780_v 3.01822e-07, shortedb_fade930_v 3.01716e-07, shortedb_short_edge_v 3.22976e-07, ugf_boost_edge_khz 81.3008, ugf_fade1080_khz 84.4319, ugf_fade330_khz 26.455, ugf_fade480_khz 32.0353, ugf_fade630_khz 27.9624, ugf_fade780_khz 29.1573, ugf_fade930_khz 29.529, ugf_high_cold_khz 117.544, ugf_high_settled_khz 84.2688, ugf_low_cold_khz 42.7635, ugf_low_settled_khz 22.2994, ugf_short_edge_khz 27.7984, vreg_boost_edge_v 0.445854, vreg_fade1080_v 0.445829, vreg_fade330_v 0.445272, vreg_fade480_v 0.445193, vreg_fade630_v 0.445118, vreg_fade780_v 0.445057, vreg_fade930_v 0.445012, vreg_high_cold_v 0.445311, vreg_high_settled_v 0.44583, vreg_low_cold_v 0.444419, vreg_low_settled_v 0.445346, vreg_short_edge_v 0.445124.
+
+Run ff_hot_lv_code_63.0, CPU 56 s: bg_at_least_fade_margin_v 0.972525, bg_boost_edge_v 0.972525, bg_short_edge_v 0.6175, boostb_boost_edge_v 0.000292085, boostb_fade1080_v 5.20412e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 1.08, boostb_fade930_v 1.08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 56.3962, dc_loop_gain_high_settled_db 72.4369, dc_loop_gain_low_cold_db 54.3185, dc_loop_gain_low_settled_db 67.1464, gain_margin_boost_edge_db 19.4629, gain_margin_db 11.4303, gain_margin_fade1080_db 18.7019, gain_margin_fade330_db 26.4159, gain_margin_fade480_db 24.2458, gain_margin_fade630_db 30.8163, gain_margin_fade780_db 29.1357, gain_margin_fade930_db 27.8171, gain_margin_high_cold_db 12.4484, gain_margin_high_settled_db 18.7375, gain_margin_low_cold_db 11.4303, gain_margin_low_settled_db 28.2467, gain_margin_short_edge_db 30.9739, phase_margin_boost_edge_deg 59.7209, phase_margin_deg 59.7209, phase_margin_fade1080_deg 62.4534, phase_margin_fade330_deg 69.6497, phase_margin_fade480_deg 75.4886, phase_margin_fade630_deg 65.6806, phase_margin_fade780_deg 70.178, phase_margin_fade930_deg 73.7983, phase_margin_fade_deg 59.7209, phase_margin_high_cold_deg 93.4812, phase_margin_high_settled_deg 62.3134, phase_margin_low_cold_deg 108.585, phase_margin_low_settled_deg 64.9805, phase_margin_short_edge_deg 65.2682, pump_cold_kohm 8.16544, pump_rin_kohm 516, shortedb_boost_edge_v 7.07797e-07, shortedb_fade1080_v 7.07653e-07, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 7.10577e-07, shortedb_fade780_v 7.04939e-07, shortedb_fade930_v 7.04641e-07, shortedb_short_edge_v 7.29755e-07, ugf_boost_edge_khz 48.216, ugf_fade1080_khz 50.0933, ugf_fade330_khz 16.5318, ugf_fade480_khz 18.0682, ugf_fade630_khz 17.2912, ugf_fade780_khz 18.0406, ugf_fade930_khz 18.5306, ugf_high_cold_khz 55.6496, ugf_high_settled_khz 50.01, ugf_low_cold_khz 18.7034, ugf_low_settled_khz 15.2845, ugf_short_edge_khz 17.2163, vreg_boost_edge_v 0.736272, vreg_fade1080_v 0.736213, vreg_fade330_v 0.735266, vreg_fade480_v 0.735173, vreg_fade630_v 0.735071, vreg_fade780_v 0.734971, vreg_fade930_v 0.734879, vreg_high_cold_v 0.735113, vreg_high_settled_v 0.736216, vreg_low_cold_v 0.733512, vreg_low_settled_v 0.735341, vreg_short_edge_v 0.735079.
+
+Run ff_hot_wcs_code_0.0, CPU 79 s: bg_at_least_fade_margin_v 0.7675, bg_boost_edge_v 0.7675, bg_short_edge_v 0.5175, boostb_boost_edge_v 6.10791e-07, boostb_fade1020_v 3.64463e-07, boostb_fade1170_v 3.64326e-07, boostb_fade1320_v 3.64284e-07, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 3.65662e-07, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 62.5762, dc_loop_gain_high_settled_db 68.2309, dc_loop_gain_low_cold_db 58.418, dc_loop_gain_low_settled_db 64.8842, gain_margin_boost_edge_db 13.5391, gain_margin_db 5.22036, gain_margin_fade1020_db 11.6389, gain_margin_fade1170_db 10.987, gain_margin_fade1320_db 10.5297, gain_margin_fade270_db 19.9652, gain_margin_fade420_db 16.9388, gain_margin_fade570_db 25.1154, gain_margin_fade720_db 22.9743, gain_margin_fade870_db 12.5988, gain_margin_high_cold_db 6.14102, gain_margin_high_settled_db 10.5469, gain_margin_low_cold_db 5.22036, gain_margin_low_settled_db 21.8652, gain_margin_short_edge_db 26.0693, phase_margin_boost_edge_deg 71.388, phase_margin_deg 71.388, phase_margin_fade1020_deg 75.4895, phase_margin_fade1170_deg 76.8077, phase_margin_fade1320_deg 77.7402, phase_margin_fade270_deg 83.5364, phase_margin_fade420_deg 89.6251, phase_margin_fade570_deg 78.3951, phase_margin_fade720_deg 84.4985, phase_margin_fade870_deg 73.4584, phase_margin_fade_deg 71.388, phase_margin_high_cold_deg 94.675, phase_margin_high_settled_deg 77.7106, phase_margin_low_cold_deg 129.391, phase_margin_low_settled_deg 79.2227, phase_margin_short_edge_deg 75.8614, pump_cold_kohm 8.16544, pump_rin_kohm 487, shortedb_boost_edge_v 2.17926e-07, shortedb_fade1020_v 2.17889e-07, shortedb_fade1170_v 2.17876e-07, shortedb_fade1320_v 2.17867e-07, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 2.17585e-07, shortedb_fade720_v 2.17485e-07, shortedb_fade870_v 2.17908e-07, shortedb_short_edge_v 2.19373e-07, ugf_boost_edge_khz 66.8327, ugf_fade1020_khz 79.4196, ugf_fade1170_khz 84.5707, ugf_fade1320_khz 88.4526, ugf_fade270_khz 20.7057, ugf_fade420_khz 26.4283, ugf_fade570_khz 18.1363, ugf_fade720_khz 18.7869, ugf_fade870_khz 72.6616, ugf_high_cold_khz 136.164, ugf_high_settled_khz 88.3027, ugf_low_cold_khz 48.2865, ugf_low_settled_khz 18.0452, ugf_short_edge_khz 17.6811, vreg_boost_edge_v 0.446233, vreg_fade1020_v 0.446163, vreg_fade1170_v 0.446136, vreg_fade1320_v 0.446116, vreg_fade270_v 0.445482, vreg_fade420_v 0.445406, vreg_fade570_v 0.445325, vreg_fade720_v 0.445253, vreg_fade870_v 0.4462, vreg_high_cold_v 0.445671, vreg_high_settled_v 0.446117, vreg_low_cold_v 0.444544, vreg_low_settled_v 0.44553, vreg_short_edge_v 0.445353.
+
+Run ff_hot_wcs_code_63.0, CPU 65 s: bg_at_least_fade_margin_v 0.7675, bg_boost_edge_v 0.7675, bg_short_edge_v 0.5175, boostb_boost_edge_v 6.10771e-07, boostb_fade1020_v 3.6444e-07, boostb_fade1170_v 3.64298e-07, boostb_fade1320_v 3.64254e-07, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 3.65643e-07, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 60.0017, dc_loop_gain_high_settled_db 70.3801, dc_loop_gain_low_cold_db 54.8539, dc_loop_gain_low_settled_db 65.687, gain_margin_boost_edge_db 18.8852, gain_margin_db 8.53375, gain_margin_fade1020_db 16.3994, gain_margin_fade1170_db 15.447, gain_margin_fade1320_db 14.8041, gain_margin_fade270_db 24.0435, gain_margin_fade420_db 21.947, gain_margin_fade570_db 30.2304, gain_margin_fade720_db 28.2328, gain_margin_fade870_db 17.7481, gain_margin_high_cold_db 9.58926, gain_margin_high_settled_db 14.8259, gain_margin_low_cold_db 8.53375, gain_margin_low_settled_db 25.2404, gain_margin_short_edge_db 31.0155, phase_margin_boost_edge_deg 72.6413, phase_margin_deg 72.6413, phase_margin_fade1020_deg 80.4247, phase_margin_fade1170_deg 84.1869, phase_margin_fade1320_deg 86.9998, phase_margin_fade270_deg 85.6677, phase_margin_fade420_deg 91.4883, phase_margin_fade570_deg 77.4589, phase_margin_fade720_deg 81.7031, phase_margin_fade870_deg 76.0394, phase_margin_fade_deg 72.6413, phase_margin_high_cold_deg 108.723, phase_margin_high_settled_deg 86.907, phase_margin_low_cold_deg 118.685, phase_margin_low_settled_deg 82.3672, phase_margin_short_edge_deg 75.7284, pump_cold_kohm 8.16544, pump_rin_kohm 492, shortedb_boost_edge_v 4.97666e-07, shortedb_fade1020_v 4.97437e-07, shortedb_fade1170_v 4.97335e-07, shortedb_fade1320_v 4.97259e-07, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 4.95291e-07, shortedb_fade720_v 4.95049e-07, shortedb_fade870_v 4.97564e-07, shortedb_short_edge_v 4.97319e-07, ugf_boost_edge_khz 34.3794, ugf_fade1020_khz 39.2266, ugf_fade1170_khz 40.7721, ugf_fade1320_khz 41.566, ugf_fade270_khz 11.6404, ugf_fade420_khz 12.6643, ugf_fade570_khz 10.9196, ugf_fade720_khz 11.2568, ugf_fade870_khz 36.5845, ugf_high_cold_khz 40.3196, ugf_high_settled_khz 41.54, ugf_low_cold_khz 12.2297, ugf_low_settled_khz 11.0632, ugf_short_edge_khz 10.7624, vreg_boost_edge_v 0.73417, vreg_fade1020_v 0.734029, vreg_fade1170_v 0.733966, vreg_fade1320_v 0.733919, vreg_fade270_v 0.73282, vreg_fade420_v 0.732733, vreg_fade570_v 0.732629, vreg_fade720_v 0.732523, vreg_fade870_v 0.734108, vreg_high_cold_v 0.733013, vreg_high_settled_v 0.73392, vreg_low_cold_v 0.730956, vreg_low_settled_v 0.732868, vreg_short_edge_v 0.732666.
+
+Run fs_hot_code_0.0, CPU 60 s: bg_at_least_fade_margin_v 0.877395, bg_boost_edge_v 0.877395, bg_short_edge_v 0.5875, boostb_boost_edge_v 1.06403e-07, boostb_fade1020_v 7.35708e-08, boostb_fade1170_v 7.34654e-08, boostb_fade1320_v 7.3449e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 1.26684, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 65.6116, dc_loop_gain_high_settled_db 72.0439, dc_loop_gain_low_cold_db 65.1985, dc_loop_gain_low_settled_db 73.9841, gain_margin_boost_edge_db 13.3303, gain_margin_db 5.83462, gain_margin_fade1020_db 12.4205, gain_margin_fade1170_db 11.7627, gain_margin_fade1320_db 11.3016, gain_margin_fade270_db 20.4158, gain_margin_fade420_db 17.6134, gain_margin_fade570_db 14.6865, gain_margin_fade720_db 23.3344, gain_margin_fade870_db 22.0324, gain_margin_high_cold_db 6.94806, gain_margin_high_settled_db 11.3176, gain_margin_low_cold_db 5.83462, gain_margin_low_settled_db 21.9796, gain_margin_short_edge_db 25.1579, phase_margin_boost_edge_deg 69.0159, phase_margin_deg 69.0159, phase_margin_fade1020_deg 71.6222, phase_margin_fade1170_deg 73.5661, phase_margin_fade1320_deg 74.9974, phase_margin_fade270_deg 77.6652, phase_margin_fade420_deg 83.9381, phase_margin_fade570_deg 89.3824, phase_margin_fade720_deg 78.6504, phase_margin_fade870_deg 83.14, phase_margin_fade_deg 69.0159, phase_margin_high_cold_deg 98.6568, phase_margin_high_settled_deg 74.9513, phase_margin_low_cold_deg 127.23, phase_margin_low_settled_deg 74.0012, phase_margin_short_edge_deg 73.035, pump_cold_kohm 8.16544, pump_rin_kohm 487, shortedb_boost_edge_v 2.33693e-08, shortedb_fade1020_v 2.33676e-08, shortedb_fade1170_v 2.33665e-08, shortedb_fade1320_v 2.33656e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.32, shortedb_fade720_v 2.33596e-08, shortedb_fade870_v 2.33566e-08, shortedb_short_edge_v 2.37253e-08, ugf_boost_edge_khz 79.2088, ugf_fade1020_khz 85.3982, ugf_fade1170_khz 90.272, ugf_fade1320_khz 93.8975, ugf_fade270_khz 24.2607, ugf_fade420_khz 29.7798, ugf_fade570_khz 38.0456, ugf_fade720_khz 23.9985, ugf_fade870_khz 24.1723, ugf_high_cold_khz 127.864, ugf_high_settled_khz 93.7699, ugf_low_cold_khz 47.3021, ugf_low_settled_khz 21.8373, ugf_short_edge_khz 23.062, vreg_boost_edge_v 0.446368, vreg_fade1020_v 0.446343, vreg_fade1170_v 0.446324, vreg_fade1320_v 0.446309, vreg_fade270_v 0.446286, vreg_fade420_v 0.44625, vreg_fade570_v 0.446208, vreg_fade720_v 0.446168, vreg_fade870_v 0.446138, vreg_high_cold_v 0.445973, vreg_high_settled_v 0.446309, vreg_low_cold_v 0.445788, vreg_low_settled_v 0.446306, vreg_short_edge_v 0.446203.
+
+Run fs_hot_code_63.0, CPU 54 s: bg_at_least_fade_margin_v 0.877395, bg_boost_edge_v 0.877395, bg_short_edge_v 0.5875, boostb_boost_edge_v 1.06399e-07, boostb_fade1020_v 7.35671e-08, boostb_fade1170_v 7.34608e-08, boostb_fade1320_v 7.34437e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 1.26684, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 63.7266, dc_loop_gain_high_settled_db 74.1786, dc_loop_gain_low_cold_db 62.5228, dc_loop_gain_low_settled_db 73.7046, gain_margin_boost_edge_db 19.1254, gain_margin_db 9.44368, gain_margin_fade1020_db 17.8413, gain_margin_fade1170_db 16.8605, gain_margin_fade1320_db 16.1919, gain_margin_fade270_db 25.1721, gain_margin_fade420_db 23.254, gain_margin_fade570_db 20.9898, gain_margin_fade720_db 29.1096, gain_margin_fade870_db 27.5155, gain_margin_high_cold_db 10.674, gain_margin_high_settled_db 16.2132, gain_margin_low_cold_db 9.44368, gain_margin_low_settled_db 26.154, gain_margin_short_edge_db 30.8202, phase_margin_boost_edge_deg 67.7124, phase_margin_deg 67.7124, phase_margin_fade1020_deg 71.8159, phase_margin_fade1170_deg 75.6332, phase_margin_fade1320_deg 78.5843, phase_margin_fade270_deg 77.7504, phase_margin_fade420_deg 83.0727, phase_margin_fade570_deg 89.4582, phase_margin_fade720_deg 75.6948, phase_margin_fade870_deg 79.3813, phase_margin_fade_deg 67.7124, phase_margin_high_cold_deg 102.922, phase_margin_high_settled_deg 78.4915, phase_margin_low_cold_deg 115.27, phase_margin_low_settled_deg 75.0769, phase_margin_short_edge_deg 71.5994, pump_cold_kohm 8.16544, pump_rin_kohm 492, shortedb_boost_edge_v 7.114e-08, shortedb_fade1020_v 7.11238e-08, shortedb_fade1170_v 7.11097e-08, shortedb_fade1320_v 7.10989e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.32, shortedb_fade720_v 7.1048e-08, shortedb_fade870_v 7.10303e-08, shortedb_short_edge_v 7.15064e-08, ugf_boost_edge_khz 41.2195, ugf_fade1020_khz 44.0629, ugf_fade1170_khz 46.0117, ugf_fade1320_khz 47.0989, ugf_fade270_khz 13.9646, ugf_fade420_khz 15.1421, ugf_fade570_khz 16.5468, ugf_fade720_khz 14.3514, ugf_fade870_khz 14.7352, ugf_high_cold_khz 47.9656, ugf_high_settled_khz 47.0659, ugf_low_cold_khz 15.6108, ugf_low_settled_khz 13.3773, ugf_short_edge_khz 13.8603, vreg_boost_edge_v 0.73546, vreg_fade1020_v 0.735406, vreg_fade1170_v 0.735358, vreg_fade1320_v 0.735322, vreg_fade270_v 0.735297, vreg_fade420_v 0.735254, vreg_fade570_v 0.735198, vreg_fade720_v 0.73514, vreg_fade870_v 0.735085, vreg_high_cold_v 0.734642, vreg_high_settled_v 0.735323, vreg_low_cold_v 0.734319, vreg_low_settled_v 0.735318, vreg_short_edge_v 0.735191.
+
+Run sf_cold_code_0.0, CPU 73 s: bg_at_least_fade_margin_v 0.6175, bg_boost_edge_v 0.6175, bg_short_edge_v 0.4725, boostb_boost_edge_v 1.21149e-07, boostb_fade1080_v 1.2113e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.21148e-07, boostb_fade780_v 1.21141e-07, boostb_fade930_v 1.21135e-07, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 67.5854, dc_loop_gain_high_settled_db 76.8783, dc_loop_gain_low_cold_db 65.623, dc_loop_gain_low_settled_db 76.9304, gain_margin_boost_edge_db 9.5037, gain_margin_db 7.03742, gain_margin_fade1080_db 7.03742, gain_margin_fade330_db 13.3878, gain_margin_fade480_db 21.569, gain_margin_fade630_db 9.33179, gain_margin_fade780_db 7.82765, gain_margin_fade930_db 7.23109, gain_margin_high_cold_db 8.69433, gain_margin_high_settled_db 7.04122, gain_margin_low_cold_db 8.0665, gain_margin_low_settled_db 14.6807, gain_margin_short_edge_db 21.7045, phase_margin_boost_edge_deg 78.7047, phase_margin_deg 78.7047, phase_margin_fade1080_deg 90.7109, phase_margin_fade330_deg 103.784, phase_margin_fade480_deg 87.8945, phase_margin_fade630_deg 79.0042, phase_margin_fade780_deg 82.1015, phase_margin_fade930_deg 86.7665, phase_margin_fade_deg 78.7047, phase_margin_high_cold_deg 110.119, phase_margin_high_settled_deg 90.6564, phase_margin_low_cold_deg 126.24, phase_margin_low_settled_deg 100.543, phase_margin_short_edge_deg 87.6135, pump_cold_kohm 8.16544, pump_rin_kohm 522, shortedb_boost_edge_v 2.80027e-08, shortedb_fade1080_v 2.79896e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 2.79928e-08, shortedb_fade630_v 2.80022e-08, shortedb_fade780_v 2.79968e-08, shortedb_fade930_v 2.79926e-08, shortedb_short_edge_v 2.7993e-08, ugf_boost_edge_khz 81.2218, ugf_fade1080_khz 101.427, ugf_fade330_khz 25.0295, ugf_fade480_khz 16.2202, ugf_fade630_khz 82.6964, ugf_fade780_khz 97.5625, ugf_fade930_khz 101.981, ugf_high_cold_khz 75.5451, ugf_high_settled_khz 101.435, ugf_low_cold_khz 20.5438, ugf_low_settled_khz 23.1251, ugf_short_edge_khz 16.1914, vreg_boost_edge_v 0.446212, vreg_fade1080_v 0.446122, vreg_fade330_v 0.446175, vreg_fade480_v 0.446144, vreg_fade630_v 0.446208, vreg_fade780_v 0.446172, vreg_fade930_v 0.446143, vreg_high_cold_v 0.445884, vreg_high_settled_v 0.446123, vreg_low_cold_v 0.445795, vreg_low_settled_v 0.446185, vreg_short_edge_v 0.446146.
+
+Run sf_cold_code_63.0, CPU 74 s: bg_at_least_fade_margin_v 0.6175, bg_boost_edge_v 0.6175, bg_short_edge_v 0.4725, boostb_boost_edge_v 1.21145e-07, boostb_fade1080_v 1.21125e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.21145e-07, boostb_fade780_v 1.21137e-07, boostb_fade930_v 1.21131e-07, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 64.5553, dc_loop_gain_high_settled_db 81.0693, dc_loop_gain_low_cold_db 61.2536, dc_loop_gain_low_settled_db 73.9038, gain_margin_boost_edge_db 18.4319, gain_margin_db 10.4103, gain_margin_fade1080_db 13.8537, gain_margin_fade330_db 22.1056, gain_margin_fade480_db 29.7225, gain_margin_fade630_db 18.2404, gain_margin_fade780_db 16.28, gain_margin_fade930_db 14.8638, gain_margin_high_cold_db 11.4291, gain_margin_high_settled_db 13.867, gain_margin_low_cold_db 10.4103, gain_margin_low_settled_db 22.9854, gain_margin_short_edge_db 29.8508, phase_margin_boost_edge_deg 72.7612, phase_margin_deg 72.7612, phase_margin_fade1080_deg 88.773, phase_margin_fade330_deg 91.068, phase_margin_fade480_deg 79.2647, phase_margin_fade630_deg 73.3899, phase_margin_fade780_deg 80.0471, phase_margin_fade930_deg 85.0519, phase_margin_fade_deg 72.7612, phase_margin_high_cold_deg 103.231, phase_margin_high_settled_deg 88.7212, phase_margin_low_cold_deg 111.308, phase_margin_low_settled_deg 88.84, phase_margin_short_edge_deg 79.0043, pump_cold_kohm 8.16544, pump_rin_kohm 516, shortedb_boost_edge_v 1.58604e-07, shortedb_fade1080_v 1.58482e-07, shortedb_fade330_v 1.08, shortedb_fade480_v 1.58509e-07, shortedb_fade630_v 1.586e-07, shortedb_fade780_v 1.58557e-07, shortedb_fade930_v 1.58518e-07, shortedb_short_edge_v 1.5851e-07, ugf_boost_edge_khz 30.4834, ugf_fade1080_khz 36.5068, ugf_fade330_khz 10.3066, ugf_fade480_khz 9.38222, ugf_fade630_khz 30.7563, ugf_fade780_khz 33.4985, ugf_fade930_khz 35.3675, ugf_high_cold_khz 31.8275, ugf_high_settled_khz 36.495, ugf_low_cold_khz 9.45684, ugf_low_settled_khz 10.0775, ugf_short_edge_khz 9.36678, vreg_boost_edge_v 0.735219, vreg_fade1080_v 0.735059, vreg_fade330_v 0.735134, vreg_fade480_v 0.735094, vreg_fade630_v 0.735214, vreg_fade780_v 0.735158, vreg_fade930_v 0.735106, vreg_high_cold_v 0.734534, vreg_high_settled_v 0.73506, vreg_low_cold_v 0.734324, vreg_low_settled_v 0.735146, vreg_short_edge_v 0.735097.
+
+Run ss_cold_bcs_code_0.0, CPU 77 s: bg_at_least_fade_margin_v 0.6875, bg_boost_edge_v 0.6875, bg_short_edge_v 0.5275, boostb_boost_edge_v 3.84931e-08, boostb_fade1080_v 3.84887e-08, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 3.84916e-08, boostb_fade930_v 3.84899e-08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 63.9169, dc_loop_gain_high_settled_db 78.3825, dc_loop_gain_low_cold_db 66.66, dc_loop_gain_low_settled_db 80.0842, gain_margin_boost_edge_db 10.0108, gain_margin_db 9.29446, gain_margin_fade1080_db 9.33165, gain_margin_fade330_db 13.9969, gain_margin_fade480_db 11.3536, gain_margin_fade630_db 19.4064, gain_margin_fade780_db 9.52069, gain_margin_fade930_db 9.29446, gain_margin_high_cold_db 11.9505, gain_margin_high_settled_db 9.33156, gain_margin_low_cold_db 10.296, gain_margin_low_settled_db 14.8886, gain_margin_short_edge_db 20.3679, phase_margin_boost_edge_deg 66.0439, phase_margin_deg 66.0439, phase_margin_fade1080_deg 78.2321, phase_margin_fade330_deg 91.399, phase_margin_fade480_deg 99.0983, phase_margin_fade630_deg 83.9784, phase_margin_fade780_deg 69.349, phase_margin_fade930_deg 74.6029, phase_margin_fade_deg 66.0439, phase_margin_high_cold_deg 93.8317, phase_margin_high_settled_deg 78.1633, phase_margin_low_cold_deg 117.01, phase_margin_low_settled_deg 88.8671, phase_margin_short_edge_deg 80.6446, pump_cold_kohm 8.16544, pump_rin_kohm 522, shortedb_boost_edge_v 3.99827e-09, shortedb_fade1080_v 3.99708e-09, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 3.99672e-09, shortedb_fade780_v 3.99791e-09, shortedb_fade930_v 3.99743e-09, shortedb_short_edge_v 3.9971e-09, ugf_boost_edge_khz 82.1399, ugf_fade1080_khz 88.7053, ugf_fade330_khz 27.6586, ugf_fade480_khz 31.9288, ugf_fade630_khz 21.9954, ugf_fade780_khz 86.9794, ugf_fade930_khz 89.2156, ugf_high_cold_khz 74.9729, ugf_high_settled_khz 88.7174, ugf_low_cold_khz 24.8153, ugf_low_settled_khz 26.325, ugf_short_edge_khz 21.5853, vreg_boost_edge_v 0.445878, vreg_fade1080_v 0.445812, vreg_fade330_v 0.445848, vreg_fade480_v 0.445823, vreg_fade630_v 0.445792, vreg_fade780_v 0.445858, vreg_fade930_v 0.445831, vreg_high_cold_v 0.445577, vreg_high_settled_v 0.445812, vreg_low_cold_v 0.445537, vreg_low_settled_v 0.445855, vreg_short_edge_v 0.445813.
+
+Run ss_cold_bcs_code_63.0, CPU 79 s: bg_at_least_fade_margin_v 0.6875, bg_boost_edge_v 0.6875, bg_short_edge_v 0.5275, boostb_boost_edge_v 3.84922e-08, boostb_fade1080_v 3.84873e-08, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 3.84908e-08, boostb_fade930_v 3.8489e-08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 50.3632, dc_loop_gain_high_settled_db 83.8249, dc_loop_gain_low_cold_db 53.0462, dc_loop_gain_low_settled_db 77.7776, gain_margin_boost_edge_db 17.1421, gain_margin_db 12.4766, gain_margin_fade1080_db 14.7043, gain_margin_fade330_db 22.2388, gain_margin_fade480_db 20.1307, gain_margin_fade630_db 26.1951, gain_margin_fade780_db 16.3434, gain_margin_fade930_db 15.371, gain_margin_high_cold_db 14.2966, gain_margin_high_settled_db 14.7165, gain_margin_low_cold_db 12.4766, gain_margin_low_settled_db 22.8596, gain_margin_short_edge_db 27.3553, phase_margin_boost_edge_deg 61.0454, phase_margin_deg 61.0454, phase_margin_fade1080_deg 73.2778, phase_margin_fade330_deg 81.4635, phase_margin_fade480_deg 87.1453, phase_margin_fade630_deg 76.9802, phase_margin_fade780_deg 64.6696, phase_margin_fade930_deg 69.5165, phase_margin_fade_deg 61.0454, phase_margin_high_cold_deg 91.4716, phase_margin_high_settled_deg 73.2026, phase_margin_low_cold_deg 106.148, phase_margin_low_settled_deg 79.7653, phase_margin_short_edge_deg 73.6034, pump_cold_kohm 8.16544, pump_rin_kohm 516, shortedb_boost_edge_v 2.95123e-08, shortedb_fade1080_v 2.9493e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 2.94895e-08, shortedb_fade780_v 2.95073e-08, shortedb_fade930_v 2.94998e-08, shortedb_short_edge_v 2.94943e-08, ugf_boost_edge_khz 37.1207, ugf_fade1080_khz 42.774, ugf_fade330_khz 13.003, ugf_fade480_khz 13.7504, ugf_fade630_khz 12.738, ugf_fade780_khz 39.0163, ugf_fade930_khz 41.3055, ugf_high_cold_khz 38.9795, ugf_high_settled_khz 42.7493, ugf_low_cold_khz 12.4304, ugf_low_settled_khz 12.7636, ugf_short_edge_khz 12.4665, vreg_boost_edge_v 0.7364, vreg_fade1080_v 0.736279, vreg_fade330_v 0.736332, vreg_fade480_v 0.736301, vreg_fade630_v 0.736257, vreg_fade780_v 0.736369, vreg_fade930_v 0.736322, vreg_high_cold_v 0.735382, vreg_high_settled_v 0.73628, vreg_low_cold_v 0.735482, vreg_low_settled_v 0.73634, vreg_short_edge_v 0.736288.
+
+Run ss_cold_hv_code_0.0, CPU 88 s: bg_at_least_fade_margin_v 0.87, bg_boost_edge_v 0.622498, bg_short_edge_v 0.4825, boostb_boost_edge_v 2.43466e-08, boostb_fade1020_v 2.43439e-08, boostb_fade1170_v 2.43433e-08, boostb_fade1320_v 2.43429e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 2.43458e-08, boostb_fade870_v 2.43447e-08, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 69.5952, dc_loop_gain_high_settled_db 76.9289, dc_loop_gain_low_cold_db 69.4954, dc_loop_gain_low_settled_db 78.9079, gain_margin_boost_edge_db 8.81278, gain_margin_db 5.22896, gain_margin_fade1020_db 5.55799, gain_margin_fade1170_db 5.32485, gain_margin_fade1320_db 5.22896, gain_margin_fade270_db 13.0169, gain_margin_fade420_db 10.5151, gain_margin_fade570_db 19.8105, gain_margin_fade720_db 7.39547, gain_margin_fade870_db 6.08527, gain_margin_high_cold_db 6.5766, gain_margin_high_settled_db 5.23165, gain_margin_low_cold_db 6.44432, gain_margin_low_settled_db 13.3449, gain_margin_short_edge_db 21.3895, phase_margin_boost_edge_deg 80.6047, phase_margin_deg 75.0276, phase_margin_fade1020_deg 76.9374, phase_margin_fade1170_deg 79.6451, phase_margin_fade1320_deg 82.3498, phase_margin_fade270_deg 106.791, phase_margin_fade420_deg 107.225, phase_margin_fade570_deg 96.3166, phase_margin_fade720_deg 77.6067, phase_margin_fade870_deg 75.0276, phase_margin_fade_deg 75.0276, phase_margin_high_cold_deg 115.531, phase_margin_high_settled_deg 82.3209, phase_margin_low_cold_deg 136.899, phase_margin_low_settled_deg 106.442, phase_margin_short_edge_deg 93.7547, pump_cold_kohm 8.16544, pump_rin_kohm 487, shortedb_boost_edge_v 2.32675e-09, shortedb_fade1020_v 2.32608e-09, shortedb_fade1170_v 2.32594e-09, shortedb_fade1320_v 2.32583e-09, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 2.32599e-09, shortedb_fade720_v 2.32655e-09, shortedb_fade870_v 2.32628e-09, shortedb_short_edge_v 2.32614e-09, ugf_boost_edge_khz 98.5981, ugf_fade1020_khz 153.799, ugf_fade1170_khz 157.072, ugf_fade1320_khz 157.158, ugf_fade270_khz 28.7992, ugf_fade420_khz 38.6467, ugf_fade570_khz 14.2506, ugf_fade720_khz 119.466, ugf_fade870_khz 143.879, ugf_high_cold_khz 105.836, ugf_high_settled_khz 157.139, ugf_low_cold_khz 24.3588, ugf_low_settled_khz 27.8572, ugf_short_edge_khz 14.0336, vreg_boost_edge_v 0.446413, vreg_fade1020_v 0.446347, vreg_fade1170_v 0.446333, vreg_fade1320_v 0.446323, vreg_fade270_v 0.446379, vreg_fade420_v 0.446364, vreg_fade570_v 0.446338, vreg_fade720_v 0.446394, vreg_fade870_v 0.446367, vreg_high_cold_v 0.446146, vreg_high_settled_v 0.446323, vreg_low_cold_v 0.446108, vreg_low_settled_v 0.446381, vreg_short_edge_v 0.446353.
+
+Run ss_cold_hv_code_63.0, CPU 98 s: bg_at_least_fade_margin_v 0.622498, bg_boost_edge_v 0.622498, bg_short_edge_v 0.4825, boostb_boost_edge_v 2.43461e-08, boostb_fade1020_v 2.43433e-08, boostb_fade1170_v 2.43425e-08, boostb_fade1320_v 2.43418e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 2.43454e-08, boostb_fade870_v 2.43443e-08, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 67.8397, dc_loop_gain_high_settled_db 79.9918, dc_loop_gain_low_cold_db 66.6158, dc_loop_gain_low_settled_db 76.2891, gain_margin_boost_edge_db 17.5835, gain_margin_db 8.38168, gain_margin_fade1020_db 12.831, gain_margin_fade1170_db 11.8596, gain_margin_fade1320_db 11.2717, gain_margin_fade270_db 21.0863, gain_margin_fade420_db 19.2984, gain_margin_fade570_db 27.6594, gain_margin_fade720_db 16.0493, gain_margin_fade870_db 14.1937, gain_margin_high_cold_db 8.96101, gain_margin_high_settled_db 11.2783, gain_margin_low_cold_db 8.38168, gain_margin_low_settled_db 21.3088, gain_margin_short_edge_db 29.1964, phase_margin_boost_edge_deg 83.9512, phase_margin_deg 83.9512, phase_margin_fade1020_deg 98.833, phase_margin_fade1170_deg 102.03, phase_margin_fade1320_deg 104.384, phase_margin_fade270_deg 99.0801, phase_margin_fade420_deg 103.311, phase_margin_fade570_deg 87.0435, phase_margin_fade720_deg 88.7283, phase_margin_fade870_deg 94.5452, phase_margin_fade_deg 83.9512, phase_margin_high_cold_deg 113.239, phase_margin_high_settled_deg 104.357, phase_margin_low_cold_deg 117.804, phase_margin_low_settled_deg 98.5312, phase_margin_short_edge_deg 84.548, pump_cold_kohm 8.16544, pump_rin_kohm 492, shortedb_boost_edge_v 1.63268e-08, shortedb_fade1020_v 1.63162e-08, shortedb_fade1170_v 1.63129e-08, shortedb_fade1320_v 1.63102e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.6315e-08, shortedb_fade720_v 1.6324e-08, shortedb_fade870_v 1.63199e-08, shortedb_short_edge_v 1.63171e-08, ugf_boost_edge_khz 29.4208, ugf_fade1020_khz 35.7087, ugf_fade1170_khz 36.4978, ugf_fade1320_khz 36.1113, ugf_fade270_khz 9.47786, ugf_fade420_khz 9.88267, ugf_fade570_khz 8.22918, ugf_fade720_khz 31.5238, ugf_fade870_khz 34.0394, ugf_high_cold_khz 30.2669, ugf_high_settled_khz 36.1201, ugf_low_cold_khz 8.63401, ugf_low_settled_khz 9.42426, ugf_short_edge_khz 8.11586, vreg_boost_edge_v 0.734527, vreg_fade1020_v 0.734415, vreg_fade1170_v 0.734381, vreg_fade1320_v 0.734352, vreg_fade270_v 0.734457, vreg_fade420_v 0.734438, vreg_fade570_v 0.734403, vreg_fade720_v 0.734498, vreg_fade870_v 0.734455, vreg_high_cold_v 0.733973, vreg_high_settled_v 0.734352, vreg_low_cold_v 0.733906, vreg_low_settled_v 0.734459, vreg_short_edge_v 0.734424.
+
+Run ss_hot_code_0.0, CPU 50 s: bg_at_least_fade_margin_v 0.7975, bg_boost_edge_v 0.7975, bg_short_edge_v 0.5675, boostb_boost_edge_v 6.99085e-08, boostb_fade1080_v 6.82845e-08, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 1.08, boostb_fade930_v 6.82889e-08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 58.1311, dc_loop_gain_high_settled_db 73.8967, dc_loop_gain_low_cold_db 59.5473, dc_loop_gain_low_settled_db 74.1197, gain_margin_boost_edge_db 11.8057, gain_margin_db 7.92583, gain_margin_fade1080_db 10.2462, gain_margin_fade330_db 17.2255, gain_margin_fade480_db 14.5144, gain_margin_fade630_db 22.9572, gain_margin_fade780_db 21.3697, gain_margin_fade930_db 10.8954, gain_margin_high_cold_db 8.59009, gain_margin_high_settled_db 10.2597, gain_margin_low_cold_db 7.92583, gain_margin_low_settled_db 19.0326, gain_margin_short_edge_db 23.8643, phase_margin_boost_edge_deg 78.6919, phase_margin_deg 78.6919, phase_margin_fade1080_deg 85.4902, phase_margin_fade330_deg 95.2054, phase_margin_fade480_deg 102.137, phase_margin_fade630_deg 85.6132, phase_margin_fade780_deg 89.3135, phase_margin_fade930_deg 82.42, phase_margin_fade_deg 78.6919, phase_margin_high_cold_deg 110.595, phase_margin_high_settled_deg 85.4301, phase_margin_low_cold_deg 124.987, phase_margin_low_settled_deg 90.5236, phase_margin_short_edge_deg 83.6003, pump_cold_kohm 8.16544, pump_rin_kohm 522, shortedb_boost_edge_v 2.20227e-08, shortedb_fade1080_v 2.20195e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 2.20136e-08, shortedb_fade780_v 2.20113e-08, shortedb_fade930_v 2.2021e-08, shortedb_short_edge_v 2.2022e-08, ugf_boost_edge_khz 60.5804, ugf_fade1080_khz 67.6694, ugf_fade330_khz 18.7448, ugf_fade480_khz 22.1023, ugf_fade630_khz 14.7403, ugf_fade780_khz 14.8089, ugf_fade930_khz 64.7577, ugf_high_cold_khz 60.7648, ugf_high_settled_khz 67.6102, ugf_low_cold_khz 17.3969, ugf_low_settled_khz 16.869, ugf_short_edge_khz 14.547, vreg_boost_edge_v 0.446534, vreg_fade1080_v 0.44648, vreg_fade330_v 0.446455, vreg_fade480_v 0.446417, vreg_fade630_v 0.446374, vreg_fade780_v 0.446335, vreg_fade930_v 0.446505, vreg_high_cold_v 0.446015, vreg_high_settled_v 0.44648, vreg_low_cold_v 0.445876, vreg_low_settled_v 0.446478, vreg_short_edge_v 0.446392.
+
+Run ss_hot_code_63.0, CPU 54 s: bg_at_least_fade_margin_v 0.7975, bg_boost_edge_v 0.7975, bg_short_edge_v 0.5675, boostb_boost_edge_v 6.99059e-08, boostb_fade1080_v 6.82807e-08, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 1.08, boostb_fade930_v 6.8286e-08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 46.2733, dc_loop_gain_high_settled_db 78.6422, dc_loop_gain_low_cold_db 47.0703, dc_loop_gain_low_settled_db 72.5799, gain_margin_boost_edge_db 19.3667, gain_margin_db 11.155, gain_margin_fade1080_db 16.8968, gain_margin_fade330_db 24.0886, gain_margin_fade480_db 22.1389, gain_margin_fade630_db 30.1636, gain_margin_fade780_db 28.4142, gain_margin_fade930_db 18.0566, gain_margin_high_cold_db 12.1168, gain_margin_high_settled_db 16.9192, gain_margin_low_cold_db 11.155, gain_margin_low_settled_db 25.251, gain_margin_short_edge_db 30.9937, phase_margin_boost_edge_deg 73.3249, phase_margin_deg 73.3249, phase_margin_fade1080_deg 81.7014, phase_margin_fade330_deg 87.9392, phase_margin_fade480_deg 92.7702, phase_margin_fade630_deg 79.8836, phase_margin_fade780_deg 83.1361, phase_margin_fade930_deg 77.5915, phase_margin_fade_deg 73.3249, phase_margin_high_cold_deg 103.323, phase_margin_high_settled_deg 81.6158, phase_margin_low_cold_deg 110.953, phase_margin_low_settled_deg 84.9798, phase_margin_short_edge_deg 78.2596, pump_cold_kohm 8.16544, pump_rin_kohm 516, shortedb_boost_edge_v 7.46941e-08, shortedb_fade1080_v 7.46582e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 7.46087e-08, shortedb_fade780_v 7.45894e-08, shortedb_fade930_v 7.46764e-08, shortedb_short_edge_v 7.46278e-08, ugf_boost_edge_khz 27.2214, ugf_fade1080_khz 30.0469, ugf_fade330_khz 9.10595, ugf_fade480_khz 9.57287, ugf_fade630_khz 8.64667, ugf_fade780_khz 8.81222, ugf_fade930_khz 28.8033, ugf_high_cold_khz 27.1328, ugf_high_settled_khz 30.0266, ugf_low_cold_khz 8.33363, ugf_low_settled_khz 8.80288, ugf_short_edge_khz 8.55068, vreg_boost_edge_v 0.734704, vreg_fade1080_v 0.734593, vreg_fade330_v 0.734542, vreg_fade480_v 0.734496, vreg_fade630_v 0.734438, vreg_fade780_v 0.734379, vreg_fade930_v 0.734649, vreg_high_cold_v 0.732957, vreg_high_settled_v 0.734594, vreg_low_cold_v 0.732858, vreg_low_settled_v 0.734568, vreg_short_edge_v 0.734463.
+
+Run ss_hot_hv_code_0.0, CPU 66 s: bg_at_least_fade_margin_v 0.8475, bg_boost_edge_v 0.8475, bg_short_edge_v 0.5975, boostb_boost_edge_v 5.09586e-08, boostb_fade1020_v 5.05446e-08, boostb_fade1170_v 5.05426e-08, boostb_fade1320_v 5.05413e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 5.05803e-08, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 65.7679, dc_loop_gain_high_settled_db 73.0898, dc_loop_gain_low_cold_db 65.6327, dc_loop_gain_low_settled_db 74.8244, gain_margin_boost_edge_db 11.3612, gain_margin_db 6.14855, gain_margin_fade1020_db 10.2231, gain_margin_fade1170_db 9.59678, gain_margin_fade1320_db 9.17117, gain_margin_fade270_db 17.6262, gain_margin_fade420_db 15.2337, gain_margin_fade570_db 12.4201, gain_margin_fade720_db 21.8264, gain_margin_fade870_db 11.1759, gain_margin_high_cold_db 6.75429, gain_margin_high_settled_db 9.18089, gain_margin_low_cold_db 6.14855, gain_margin_low_settled_db 18.568, gain_margin_short_edge_db 23.4951, phase_margin_boost_edge_deg 79.9833, phase_margin_deg 79.9833, phase_margin_fade1020_deg 82.8882, phase_margin_fade1170_deg 84.6074, phase_margin_fade1320_deg 85.9226, phase_margin_fade270_deg 92.8059, phase_margin_fade420_deg 97.5047, phase_margin_fade570_deg 101.103, phase_margin_fade720_deg 89.203, phase_margin_fade870_deg 80.4521, phase_margin_fade_deg 79.9833, phase_margin_high_cold_deg 112.222, phase_margin_high_settled_deg 85.8974, phase_margin_low_cold_deg 132.819, phase_margin_low_settled_deg 90.734, phase_margin_short_edge_deg 85.3343, pump_cold_kohm 8.16544, pump_rin_kohm 487, shortedb_boost_edge_v 1.40274e-08, shortedb_fade1020_v 1.40264e-08, shortedb_fade1170_v 1.40257e-08, shortedb_fade1320_v 1.40253e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.32, shortedb_fade720_v 1.4022e-08, shortedb_fade870_v 1.40272e-08, shortedb_short_edge_v 1.40282e-08, ugf_boost_edge_khz 78.5975, ugf_fade1020_khz 87.2616, ugf_fade1170_khz 92.4796, ugf_fade1320_khz 96.1651, ugf_fade270_khz 23.0679, ugf_fade420_khz 28.0342, ugf_fade570_khz 36.7398, ugf_fade720_khz 17.7184, ugf_fade870_khz 79.919, ugf_high_cold_khz 95.71, ugf_high_settled_khz 96.08, ugf_low_cold_khz 28.1253, ugf_low_settled_khz 21.5034, ugf_short_edge_khz 17.3805, vreg_boost_edge_v 0.446533, vreg_fade1020_v 0.446503, vreg_fade1170_v 0.446483, vreg_fade1320_v 0.446468, vreg_fade270_v 0.446468, vreg_fade420_v 0.44644, vreg_fade570_v 0.446404, vreg_fade720_v 0.446367, vreg_fade870_v 0.446529, vreg_high_cold_v 0.446139, vreg_high_settled_v 0.446468, vreg_low_cold_v 0.445998, vreg_low_settled_v 0.446479, vreg_short_edge_v 0.446397.
+
+Run ss_hot_hv_code_63.0, CPU 71 s: bg_at_least_fade_margin_v 0.8475, bg_boost_edge_v 0.8475, bg_short_edge_v 0.5975, boostb_boost_edge_v 5.0957e-08, boostb_fade1020_v 5.05424e-08, boostb_fade1170_v 5.05397e-08, boostb_fade1320_v 5.0538e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 5.05786e-08, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 63.8334, dc_loop_gain_high_settled_db 75.4617, dc_loop_gain_low_cold_db 62.9185, dc_loop_gain_low_settled_db 73.9869, gain_margin_boost_edge_db 18.8213, gain_margin_db 9.26604, gain_margin_fade1020_db 17.1428, gain_margin_fade1170_db 16.0768, gain_margin_fade1320_db 15.3528, gain_margin_fade270_db 24.1359, gain_margin_fade420_db 22.499, gain_margin_fade570_db 20.3135, gain_margin_fade720_db 28.9218, gain_margin_fade870_db 18.5764, gain_margin_high_cold_db 10.2751, gain_margin_high_settled_db 15.3673, gain_margin_low_cold_db 9.26604, gain_margin_low_settled_db 24.74, gain_margin_short_edge_db 30.5325, phase_margin_boost_edge_deg 76.36, phase_margin_deg 76.36, phase_margin_fade1020_deg 81.7104, phase_margin_fade1170_deg 85.6484, phase_margin_fade1320_deg 88.7177, phase_margin_fade270_deg 87.3218, phase_margin_fade420_deg 91.7206, phase_margin_fade570_deg 97.4597, phase_margin_fade720_deg 81.8885, phase_margin_fade870_deg 77.1164, phase_margin_fade_deg 76.36, phase_margin_high_cold_deg 108.037, phase_margin_high_settled_deg 88.6568, phase_margin_low_cold_deg 116.065, phase_margin_low_settled_deg 85.6889, phase_margin_short_edge_deg 78.6672, pump_cold_kohm 8.16544, pump_rin_kohm 492, shortedb_boost_edge_v 4.58747e-08, shortedb_fade1020_v 4.5862e-08, shortedb_fade1170_v 4.58526e-08, shortedb_fade1320_v 4.58451e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.32, shortedb_fade720_v 4.58202e-08, shortedb_fade870_v 4.5873e-08, shortedb_short_edge_v 4.58356e-08, ugf_boost_edge_khz 32.5235, ugf_fade1020_khz 35.1602, ugf_fade1170_khz 36.5401, ugf_fade1320_khz 37.0913, ugf_fade270_khz 10.7915, ugf_fade420_khz 11.421, ugf_fade570_khz 12.2101, ugf_fade720_khz 10.3249, ugf_fade870_khz 32.9092, ugf_high_cold_khz 34.2082, ugf_high_settled_khz 37.0823, ugf_low_cold_khz 10.6746, ugf_low_settled_khz 10.554, ugf_short_edge_khz 10.096, vreg_boost_edge_v 0.734707, vreg_fade1020_v 0.734645, vreg_fade1170_v 0.734598, vreg_fade1320_v 0.734561, vreg_fade270_v 0.734569, vreg_fade420_v 0.734537, vreg_fade570_v 0.73449, vreg_fade720_v 0.734438, vreg_fade870_v 0.734699, vreg_high_cold_v 0.733885, vreg_high_settled_v 0.734562, vreg_low_cold_v 0.733644, vreg_low_settled_v 0.734581, vreg_short_edge_v 0.73448.
+
+Run tt_cold_hv_code_0.0, CPU 85 s: bg_at_least_fade_margin_v 0.87, bg_boost_edge_v 0.6275, bg_short_edge_v 0.4725, boostb_boost_edge_v 5.35034e-08, boostb_fade1020_v 5.34966e-08, boostb_fade1170_v 5.34953e-08, boostb_fade1320_v 5.34943e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 5.3501e-08, boostb_fade870_v 5.34984e-08, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 68.8627, dc_loop_gain_high_settled_db 75.7814, dc_loop_gain_low_cold_db 68.3014, dc_loop_gain_low_settled_db 78.645, gain_margin_boost_edge_db 8.75854, gain_margin_db 5.3706, gain_margin_fade1020_db 5.75818, gain_margin_fade1170_db 5.49545, gain_margin_fade1320_db 5.3706, gain_margin_fade270_db 13.3709, gain_margin_fade420_db 10.4057, gain_margin_fade570_db 19.3863, gain_margin_fade720_db 7.49247, gain_margin_fade870_db 6.28493, gain_margin_high_cold_db 6.02125, gain_margin_high_settled_db 5.37423, gain_margin_low_cold_db 5.39442, gain_margin_low_settled_db 13.9899, gain_margin_short_edge_db 21.1238, phase_margin_boost_edge_deg 73.5337, phase_margin_deg 70.0353, phase_margin_fade1020_deg 71.1838, phase_margin_fade1170_deg 72.8391, phase_margin_fade1320_deg 74.5552, phase_margin_fade270_deg 96.3071, phase_margin_fade420_deg 95.1666, phase_margin_fade570_deg 93.053, phase_margin_fade720_deg 71.4542, phase_margin_fade870_deg 70.0353, phase_margin_fade_deg 70.0353, phase_margin_high_cold_deg 105.017, phase_margin_high_settled_deg 74.5334, phase_margin_low_cold_deg 133.378, phase_margin_low_settled_deg 95.7933, phase_margin_short_edge_deg 89.3747, pump_cold_kohm 8.16544, pump_rin_kohm 487, shortedb_boost_edge_v 7.80663e-09, shortedb_fade1020_v 7.80421e-09, shortedb_fade1170_v 7.8037e-09, shortedb_fade1320_v 7.80333e-09, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 7.80356e-09, shortedb_fade720_v 7.80592e-09, shortedb_fade870_v 7.80493e-09, shortedb_short_edge_v 7.8043e-09, ugf_boost_edge_khz 118.496, ugf_fade1020_khz 177.086, ugf_fade1170_khz 183.058, ugf_fade1320_khz 185.644, ugf_fade270_khz 37.8624, ugf_fade420_khz 53.7652, ugf_fade570_khz 21.0108, ugf_fade720_khz 139.622, ugf_fade870_khz 164.728, ugf_high_cold_khz 149.611, ugf_high_settled_khz 185.576, ugf_low_cold_khz 48.2792, ugf_low_settled_khz 35.5392, ugf_short_edge_khz 20.5479, vreg_boost_edge_v 0.446232, vreg_fade1020_v 0.446163, vreg_fade1170_v 0.446149, vreg_fade1320_v 0.446138, vreg_fade270_v 0.446197, vreg_fade420_v 0.446175, vreg_fade570_v 0.446145, vreg_fade720_v 0.446212, vreg_fade870_v 0.446184, vreg_high_cold_v 0.44595, vreg_high_settled_v 0.446139, vreg_low_cold_v 0.445892, vreg_low_settled_v 0.446201, vreg_short_edge_v 0.446165.
+
+Run tt_cold_hv_code_63.0, CPU 90 s: bg_at_least_fade_margin_v 0.6275, bg_boost_edge_v 0.6275, bg_short_edge_v 0.4725, boostb_boost_edge_v 5.35021e-08, boostb_fade1020_v 5.3495e-08, boostb_fade1170_v 5.34929e-08, boostb_fade1320_v 5.34913e-08, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 5.34999e-08, boostb_fade870_v 5.34973e-08, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 66.975, dc_loop_gain_high_settled_db 78.6345, dc_loop_gain_low_cold_db 65.2223, dc_loop_gain_low_settled_db 77.1982, gain_margin_boost_edge_db 18.0361, gain_margin_db 8.11575, gain_margin_fade1020_db 13.5054, gain_margin_fade1170_db 12.5672, gain_margin_fade1320_db 11.9952, gain_margin_fade270_db 22.005, gain_margin_fade420_db 19.8445, gain_margin_fade570_db 27.7082, gain_margin_fade720_db 16.6318, gain_margin_fade870_db 14.8337, gain_margin_high_cold_db 9.11059, gain_margin_high_settled_db 12.0039, gain_margin_low_cold_db 8.11575, gain_margin_low_settled_db 22.4216, gain_margin_short_edge_db 29.4319, phase_margin_boost_edge_deg 74.3133, phase_margin_deg 74.3133, phase_margin_fade1020_deg 88.8476, phase_margin_fade1170_deg 92.4121, phase_margin_fade1320_deg 95.2565, phase_margin_fade270_deg 89.9229, phase_margin_fade420_deg 95.8945, phase_margin_fade570_deg 81.9319, phase_margin_fade720_deg 78.6516, phase_margin_fade870_deg 84.4108, phase_margin_fade_deg 74.3133, phase_margin_high_cold_deg 109.103, phase_margin_high_settled_deg 95.2119, phase_margin_low_cold_deg 118.228, phase_margin_low_settled_deg 88.7535, phase_margin_short_edge_deg 78.2698, pump_cold_kohm 8.16544, pump_rin_kohm 492, shortedb_boost_edge_v 4.75954e-08, shortedb_fade1020_v 4.75656e-08, shortedb_fade1170_v 4.75563e-08, shortedb_fade1320_v 4.7549e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 4.75591e-08, shortedb_fade720_v 4.75878e-08, shortedb_fade870_v 4.75761e-08, shortedb_short_edge_v 4.75663e-08, ugf_boost_edge_khz 37.4527, ugf_fade1020_khz 47.1319, ugf_fade1170_khz 48.7405, ugf_fade1320_khz 48.8047, ugf_fade270_khz 13.0982, ugf_fade420_khz 14.1192, ugf_fade570_khz 11.8812, ugf_fade720_khz 40.3517, ugf_fade870_khz 44.2454, ugf_high_cold_khz 43.2124, ugf_high_settled_khz 48.8087, ugf_low_cold_khz 13.1168, ugf_low_settled_khz 12.8972, ugf_short_edge_khz 11.5972, vreg_boost_edge_v 0.73526, vreg_fade1020_v 0.73514, vreg_fade1170_v 0.735103, vreg_fade1320_v 0.735074, vreg_fade270_v 0.735182, vreg_fade420_v 0.735156, vreg_fade570_v 0.735114, vreg_fade720_v 0.73523, vreg_fade870_v 0.735183, vreg_high_cold_v 0.734671, vreg_high_settled_v 0.735074, vreg_low_cold_v 0.734559, vreg_low_settled_v 0.735187, vreg_short_edge_v 0.735142.
+
+Run tt_cold_lv_code_0.0, CPU 66 s: bg_at_least_fade_margin_v 0.592505, bg_boost_edge_v 0.592505, bg_short_edge_v 0.4525, boostb_boost_edge_v 7.04574e-08, boostb_fade1080_v 7.04422e-08, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 7.04521e-08, boostb_fade780_v 7.04479e-08, boostb_fade930_v 7.04446e-08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 67.8534, dc_loop_gain_high_settled_db 77.2514, dc_loop_gain_low_cold_db 67.088, dc_loop_gain_low_settled_db 78.2411, gain_margin_boost_edge_db 9.88227, gain_margin_db 6.70757, gain_margin_fade1080_db 6.70757, gain_margin_fade330_db 13.4795, gain_margin_fade480_db 21.7196, gain_margin_fade630_db 9.31505, gain_margin_fade780_db 7.68168, gain_margin_fade930_db 6.98928, gain_margin_high_cold_db 7.71164, gain_margin_high_settled_db 6.71331, gain_margin_low_cold_db 7.40867, gain_margin_low_settled_db 15.1016, gain_margin_short_edge_db 22.253, phase_margin_boost_edge_deg 79.6111, phase_margin_deg 79.6111, phase_margin_fade1080_deg 90.0863, phase_margin_fade330_deg 103.944, phase_margin_fade480_deg 88.791, phase_margin_fade630_deg 80.2882, phase_margin_fade780_deg 82.3274, phase_margin_fade930_deg 86.3819, phase_margin_fade_deg 79.6111, phase_margin_high_cold_deg 112.593, phase_margin_high_settled_deg 90.0323, phase_margin_low_cold_deg 128.478, phase_margin_low_settled_deg 100.147, phase_margin_short_edge_deg 87.7117, pump_cold_kohm 8.16544, pump_rin_kohm 522, shortedb_boost_edge_v 1.23236e-08, shortedb_fade1080_v 1.23182e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 1.23189e-08, shortedb_fade630_v 1.2323e-08, shortedb_fade780_v 1.23209e-08, shortedb_fade930_v 1.23193e-08, shortedb_short_edge_v 1.23193e-08, ugf_boost_edge_khz 85.1069, ugf_fade1080_khz 115.963, ugf_fade330_khz 27.4883, ugf_fade480_khz 16.9382, ugf_fade630_khz 90.4568, ugf_fade780_khz 108.75, ugf_fade930_khz 115.303, ugf_high_cold_khz 84.9541, ugf_high_settled_khz 115.95, ugf_low_cold_khz 22.581, ugf_low_settled_khz 24.5982, ugf_short_edge_khz 16.8211, vreg_boost_edge_v 0.446228, vreg_fade1080_v 0.446138, vreg_fade330_v 0.44618, vreg_fade480_v 0.44615, vreg_fade630_v 0.446219, vreg_fade780_v 0.446184, vreg_fade930_v 0.446157, vreg_high_cold_v 0.445917, vreg_high_settled_v 0.446139, vreg_low_cold_v 0.445844, vreg_low_settled_v 0.446193, vreg_short_edge_v 0.446157.
+
+Run tt_cold_lv_code_63.0, CPU 81 s: bg_at_least_fade_margin_v 0.592505, bg_boost_edge_v 0.592505, bg_short_edge_v 0.4525, boostb_boost_edge_v 7.04554e-08, boostb_fade1080_v 7.04392e-08, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 7.04502e-08, boostb_fade780_v 7.04462e-08, boostb_fade930_v 7.04425e-08, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 58.4429, dc_loop_gain_high_settled_db 82.1505, dc_loop_gain_low_cold_db 59.7597, dc_loop_gain_low_settled_db 75.5666, gain_margin_boost_edge_db 19.2165, gain_margin_db 10.045, gain_margin_fade1080_db 13.9834, gain_margin_fade330_db 22.4461, gain_margin_fade480_db 30.1111, gain_margin_fade630_db 18.6051, gain_margin_fade780_db 16.5595, gain_margin_fade930_db 15.0635, gain_margin_high_cold_db 10.7991, gain_margin_high_settled_db 13.9987, gain_margin_low_cold_db 10.045, gain_margin_low_settled_db 23.5452, gain_margin_short_edge_db 30.6075, phase_margin_boost_edge_deg 72.5328, phase_margin_deg 72.5328, phase_margin_fade1080_deg 90.0155, phase_margin_fade330_deg 91.0382, phase_margin_fade480_deg 79.2905, phase_margin_fade630_deg 74.4697, phase_margin_fade780_deg 81.1505, phase_margin_fade930_deg 86.2047, phase_margin_fade_deg 72.5328, phase_margin_high_cold_deg 105.086, phase_margin_high_settled_deg 89.9592, phase_margin_low_cold_deg 112.512, phase_margin_low_settled_deg 88.1864, phase_margin_short_edge_deg 78.2791, pump_cold_kohm 8.16544, pump_rin_kohm 516, shortedb_boost_edge_v 7.6506e-08, shortedb_fade1080_v 7.64444e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 7.64545e-08, shortedb_fade630_v 7.65007e-08, shortedb_fade780_v 7.64801e-08, shortedb_fade930_v 7.64613e-08, shortedb_short_edge_v 7.64577e-08, ugf_boost_edge_khz 30.933, ugf_fade1080_khz 38.1308, ugf_fade330_khz 10.7454, ugf_fade480_khz 9.74365, ugf_fade630_khz 31.817, ugf_fade780_khz 34.803, ugf_fade930_khz 36.8718, ugf_high_cold_khz 33.3739, ugf_high_settled_khz 38.1169, ugf_low_cold_khz 9.93985, ugf_low_settled_khz 10.4277, ugf_short_edge_khz 9.67822, vreg_boost_edge_v 0.73525, vreg_fade1080_v 0.735089, vreg_fade330_v 0.735154, vreg_fade480_v 0.735115, vreg_fade630_v 0.735236, vreg_fade780_v 0.735182, vreg_fade930_v 0.735133, vreg_high_cold_v 0.734529, vreg_high_settled_v 0.735089, vreg_low_cold_v 0.734418, vreg_low_settled_v 0.735168, vreg_short_edge_v 0.735123.
+
+Run tt_hot_hv_code_0.0, CPU 72 s: bg_at_least_fade_margin_v 0.8975, bg_boost_edge_v 0.8975, bg_short_edge_v 0.6125, boostb_boost_edge_v 1.77837e-07, boostb_fade1020_v 1.36001e-07, boostb_fade1170_v 1.3587e-07, boostb_fade1320_v 1.35852e-07, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 1.32, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 65.0564, dc_loop_gain_high_settled_db 71.3718, dc_loop_gain_low_cold_db 64.0662, dc_loop_gain_low_settled_db 72.413, gain_margin_boost_edge_db 12.5669, gain_margin_db 5.8279, gain_margin_fade1020_db 11.8065, gain_margin_fade1170_db 11.1526, gain_margin_fade1320_db 10.6976, gain_margin_fade270_db 19.6502, gain_margin_fade420_db 16.9858, gain_margin_fade570_db 14.0922, gain_margin_fade720_db 22.8226, gain_margin_fade870_db 21.5338, gain_margin_high_cold_db 6.86425, gain_margin_high_settled_db 10.7112, gain_margin_low_cold_db 5.8279, gain_margin_low_settled_db 20.9785, gain_margin_short_edge_db 24.2528, phase_margin_boost_edge_deg 71.0542, phase_margin_deg 71.0542, phase_margin_fade1020_deg 73.2485, phase_margin_fade1170_deg 75.2001, phase_margin_fade1320_deg 76.6251, phase_margin_fade270_deg 80.0559, phase_margin_fade420_deg 85.8829, phase_margin_fade570_deg 91.0112, phase_margin_fade720_deg 80.3926, phase_margin_fade870_deg 84.7313, phase_margin_fade_deg 71.0542, phase_margin_high_cold_deg 101.238, phase_margin_high_settled_deg 76.586, phase_margin_low_cold_deg 128.141, phase_margin_low_settled_deg 76.9723, phase_margin_short_edge_deg 76.0741, pump_cold_kohm 8.16544, pump_rin_kohm 487, shortedb_boost_edge_v 5.30642e-08, shortedb_fade1020_v 5.3061e-08, shortedb_fade1170_v 5.30582e-08, shortedb_fade1320_v 5.30561e-08, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.32, shortedb_fade720_v 5.30336e-08, shortedb_fade870_v 5.30277e-08, shortedb_short_edge_v 5.32382e-08, ugf_boost_edge_khz 83.8596, ugf_fade1020_khz 89.4188, ugf_fade1170_khz 94.5972, ugf_fade1320_khz 98.4493, ugf_fade270_khz 25.3514, ugf_fade420_khz 30.9179, ugf_fade570_khz 39.5709, ugf_fade720_khz 24.0474, ugf_fade870_khz 24.1205, ugf_high_cold_khz 124.414, ugf_high_settled_khz 98.3345, ugf_low_cold_khz 44.5096, ugf_low_settled_khz 23.1507, ugf_short_edge_khz 23.401, vreg_boost_edge_v 0.446344, vreg_fade1020_v 0.44632, vreg_fade1170_v 0.446298, vreg_fade1320_v 0.446282, vreg_fade270_v 0.446212, vreg_fade420_v 0.446173, vreg_fade570_v 0.446127, vreg_fade720_v 0.446084, vreg_fade870_v 0.44605, vreg_high_cold_v 0.445924, vreg_high_settled_v 0.446282, vreg_low_cold_v 0.445662, vreg_low_settled_v 0.44623, vreg_short_edge_v 0.446114.
+
+Run tt_hot_hv_code_63.0, CPU 71 s: bg_at_least_fade_margin_v 0.8975, bg_boost_edge_v 0.8975, bg_short_edge_v 0.6125, boostb_boost_edge_v 1.77831e-07, boostb_fade1020_v 1.35994e-07, boostb_fade1170_v 1.35861e-07, boostb_fade1320_v 1.35842e-07, boostb_fade270_v 1.32, boostb_fade420_v 1.32, boostb_fade570_v 1.32, boostb_fade720_v 1.32, boostb_fade870_v 1.32, boostb_short_edge_v 1.32, dc_loop_gain_high_cold_db 63.0675, dc_loop_gain_high_settled_db 73.7246, dc_loop_gain_low_cold_db 61.093, dc_loop_gain_low_settled_db 72.4431, gain_margin_boost_edge_db 18.9486, gain_margin_db 9.46195, gain_margin_fade1020_db 17.8434, gain_margin_fade1170_db 16.8326, gain_margin_fade1320_db 16.1433, gain_margin_fade270_db 25.0883, gain_margin_fade420_db 23.2698, gain_margin_fade570_db 21.0334, gain_margin_fade720_db 29.1276, gain_margin_fade870_db 27.5259, gain_margin_high_cold_db 10.6935, gain_margin_high_settled_db 16.162, gain_margin_low_cold_db 9.46195, gain_margin_low_settled_db 25.9262, gain_margin_short_edge_db 30.5007, phase_margin_boost_edge_deg 68.5234, phase_margin_deg 68.5234, phase_margin_fade1020_deg 72.0596, phase_margin_fade1170_deg 75.9358, phase_margin_fade1320_deg 78.9642, phase_margin_fade270_deg 78.1613, phase_margin_fade420_deg 83.1925, phase_margin_fade570_deg 89.4602, phase_margin_fade720_deg 75.795, phase_margin_fade870_deg 79.4908, phase_margin_fade_deg 68.5234, phase_margin_high_cold_deg 102.957, phase_margin_high_settled_deg 78.8828, phase_margin_low_cold_deg 114.995, phase_margin_low_settled_deg 75.8816, phase_margin_short_edge_deg 72.5303, pump_cold_kohm 8.16544, pump_rin_kohm 492, shortedb_boost_edge_v 1.47882e-07, shortedb_fade1020_v 1.47853e-07, shortedb_fade1170_v 1.47824e-07, shortedb_fade1320_v 1.47801e-07, shortedb_fade270_v 1.32, shortedb_fade420_v 1.32, shortedb_fade570_v 1.32, shortedb_fade720_v 1.47647e-07, shortedb_fade870_v 1.47611e-07, shortedb_short_edge_v 1.47912e-07, ugf_boost_edge_khz 41.149, ugf_fade1020_khz 43.5517, ugf_fade1170_khz 45.5236, ugf_fade1320_khz 46.6138, ugf_fade270_khz 13.8648, ugf_fade420_khz 14.947, ugf_fade570_khz 16.2953, ugf_fade720_khz 14.1802, ugf_fade870_khz 14.5537, ugf_high_cold_khz 46.9506, ugf_high_settled_khz 46.5862, ugf_low_cold_khz 15.3455, ugf_low_settled_khz 13.3723, ugf_short_edge_khz 13.8037, vreg_boost_edge_v 0.735413, vreg_fade1020_v 0.735362, vreg_fade1170_v 0.73531, vreg_fade1320_v 0.73527, vreg_fade270_v 0.735158, vreg_fade420_v 0.735113, vreg_fade570_v 0.735054, vreg_fade720_v 0.734992, vreg_fade870_v 0.734932, vreg_high_cold_v 0.734545, vreg_high_settled_v 0.735271, vreg_low_cold_v 0.734076, vreg_low_settled_v 0.735177, vreg_short_edge_v 0.735036.
+
+Run tt_hot_lv_code_0.0, CPU 55 s: bg_at_least_fade_margin_v 0.852499, bg_boost_edge_v 0.852499, bg_short_edge_v 0.5825, boostb_boost_edge_v 2.12474e-07, boostb_fade1080_v 1.7396e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 1.08, boostb_fade930_v 1.74391e-07, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 62.2343, dc_loop_gain_high_settled_db 72.3385, dc_loop_gain_low_cold_db 61.9181, dc_loop_gain_low_settled_db 72.3452, gain_margin_boost_edge_db 13.0902, gain_margin_db 7.15912, gain_margin_fade1080_db 11.8034, gain_margin_fade330_db 19.4486, gain_margin_fade480_db 16.5089, gain_margin_fade630_db 24.3356, gain_margin_fade780_db 22.6636, gain_margin_fade930_db 12.5558, gain_margin_high_cold_db 7.92631, gain_margin_high_settled_db 11.8221, gain_margin_low_cold_db 7.15912, gain_margin_low_settled_db 21.8247, gain_margin_short_edge_db 25.0496, phase_margin_boost_edge_deg 70.2211, phase_margin_deg 70.2211, phase_margin_fade1080_deg 75.0436, phase_margin_fade330_deg 82.6146, phase_margin_fade480_deg 90.0729, phase_margin_fade630_deg 77.1403, phase_margin_fade780_deg 82.2919, phase_margin_fade930_deg 72.1557, phase_margin_fade_deg 70.2211, phase_margin_high_cold_deg 103.793, phase_margin_high_settled_deg 74.9746, phase_margin_low_cold_deg 124.204, phase_margin_low_settled_deg 76.5959, phase_margin_short_edge_deg 75.1736, pump_cold_kohm 8.16544, pump_rin_kohm 522, shortedb_boost_edge_v 7.80765e-08, shortedb_fade1080_v 7.80668e-08, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 7.8033e-08, shortedb_fade780_v 7.8014e-08, shortedb_fade930_v 7.80726e-08, shortedb_short_edge_v 7.82644e-08, ugf_boost_edge_khz 70.2161, ugf_fade1080_khz 77.2682, ugf_fade330_khz 22.5834, ugf_fade480_khz 27.3199, ugf_fade630_khz 20.4325, ugf_fade780_khz 20.7769, ugf_fade930_khz 73.0782, ugf_high_cold_khz 87.6037, ugf_high_settled_khz 77.1631, ugf_low_cold_khz 27.0109, ugf_low_settled_khz 19.5701, ugf_short_edge_khz 20.1066, vreg_boost_edge_v 0.446336, vreg_fade1080_v 0.446291, vreg_fade330_v 0.446174, vreg_fade480_v 0.446126, vreg_fade630_v 0.446075, vreg_fade780_v 0.446031, vreg_fade930_v 0.446319, vreg_high_cold_v 0.445858, vreg_high_settled_v 0.446292, vreg_low_cold_v 0.445556, vreg_low_settled_v 0.44621, vreg_short_edge_v 0.446091.
+
+Run tt_hot_lv_code_63.0, CPU 51 s: bg_at_least_fade_margin_v 0.852499, bg_boost_edge_v 0.852499, bg_short_edge_v 0.5825, boostb_boost_edge_v 2.12466e-07, boostb_fade1080_v 1.7395e-07, boostb_fade330_v 1.08, boostb_fade480_v 1.08, boostb_fade630_v 1.08, boostb_fade780_v 1.08, boostb_fade930_v 1.74383e-07, boostb_short_edge_v 1.08, dc_loop_gain_high_cold_db 51.6901, dc_loop_gain_high_settled_db 76.8119, dc_loop_gain_low_cold_db 52.5164, dc_loop_gain_low_settled_db 70.8175, gain_margin_boost_edge_db 19.6947, gain_margin_db 11.0003, gain_margin_fade1080_db 17.7819, gain_margin_fade330_db 25.2842, gain_margin_fade480_db 23.187, gain_margin_fade630_db 30.756, gain_margin_fade780_db 28.9911, gain_margin_fade930_db 18.9509, gain_margin_high_cold_db 11.9368, gain_margin_high_settled_db 17.8093, gain_margin_low_cold_db 11.0003, gain_margin_low_settled_db 26.787, gain_margin_short_edge_db 31.3914, phase_margin_boost_edge_deg 66.8376, phase_margin_deg 66.8376, phase_margin_fade1080_deg 73.34, phase_margin_fade330_deg 79.8198, phase_margin_fade480_deg 85.4732, phase_margin_fade630_deg 74.0247, phase_margin_fade780_deg 78.0112, phase_margin_fade930_deg 69.1945, phase_margin_fade_deg 66.8376, phase_margin_high_cold_deg 100.21, phase_margin_high_settled_deg 73.2316, phase_margin_low_cold_deg 110.687, phase_margin_low_settled_deg 75.8136, phase_margin_short_edge_deg 72.5616, pump_cold_kohm 8.16544, pump_rin_kohm 516, shortedb_boost_edge_v 2.2238e-07, shortedb_fade1080_v 2.22297e-07, shortedb_fade330_v 1.08, shortedb_fade480_v 1.08, shortedb_fade630_v 2.2203e-07, shortedb_fade780_v 2.21959e-07, shortedb_fade930_v 2.22349e-07, shortedb_short_edge_v 2.22347e-07, ugf_boost_edge_khz 35.6742, ugf_fade1080_khz 38.9667, ugf_fade330_khz 12.2441, ugf_fade480_khz 13.1432, ugf_fade630_khz 12.103, ugf_fade780_khz 12.4529, ugf_fade930_khz 36.9985, ugf_high_cold_khz 38.5483, ugf_high_settled_khz 38.9257, ugf_low_cold_khz 12.2303, ugf_low_settled_khz 11.5838, ugf_short_edge_khz 11.9558, vreg_boost_edge_v 0.735399, vreg_fade1080_v 0.735301, vreg_fade330_v 0.735096, vreg_fade480_v 0.735037, vreg_fade630_v 0.734968, vreg_fade780_v 0.734899, vreg_fade930_v 0.735364, vreg_high_cold_v 0.734163, vreg_high_settled_v 0.735303, vreg_low_cold_v 0.73369, vreg_low_settled_v 0.735135, vreg_short_edge_v 0.73499.
+
+regstart: regulator start-up with the sequencer edges
+-----------------------------------------------------
+
+Bench ``regstart`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_hot_hv, ff_cold_lv, tt_cold_lv, tt_cold_hv, tt_hot_lv, tt_hot_hv, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 889a9ca, started 2026-12-21 19:50 UTC, ended 2026-12-21 19:54 UTC, finished.
+
+==============================  =====================  ============  ======
+row                             where                  value         unit
+==============================  =====================  ============  ======
+regulator_startup               ss_cold_hv code=0.0    57.6821       us
+regulator_startup               ss_cold_hv code=63.0   74.5384       us
+regulator_startup               ss_hot code=0.0        42.4907       us
+regulator_startup               ss_hot code=63.0       55.8999       us
+regulator_startup               ff_hot_lv code=0.0     19.6995       us
+regulator_startup               ff_hot_lv code=63.0    25.6937       us
+regulator_startup               ff_cold code=0.0       25.0528       us
+regulator_startup               ff_cold code=63.0      32.4396       us
+regulator_startup               ss_hot_hv code=0.0     37.901        us
+regulator_startup               ss_hot_hv code=63.0    49.0682       us
+regulator_startup               ff_cold_lv code=0.0    28.151        us
+regulator_startup               ff_cold_lv code=63.0   36.8541       us
+regulator_startup               tt_cold_lv code=0.0    44.829        us
+regulator_startup               tt_cold_lv code=63.0   58.6977       us
+regulator_startup               tt_cold_hv code=0.0    38.9956       us
+regulator_startup               tt_cold_hv code=63.0   50.5804       us
+regulator_startup               tt_hot_lv code=0.0     29.5294       us
+regulator_startup               tt_hot_lv code=63.0    38.7209       us
+regulator_startup               tt_hot_hv code=0.0     26.7162       us
+regulator_startup               tt_hot_hv code=63.0    34.5776       us
+regulator_startup               ss_cold_bcs code=0.0   34.4467       us
+regulator_startup               ss_cold_bcs code=63.0  45.453        us
+regulator_startup               ff_hot_wcs code=0.0    33.1721       us
+regulator_startup               ff_hot_wcs code=63.0   43.2456       us
+regulator_startup               sf_cold code=0.0       45.2172       us
+regulator_startup               sf_cold code=63.0      59.5839       us
+regulator_startup               fs_hot code=0.0        26.7325       us
+regulator_startup               fs_hot code=63.0       34.4607       us
+regulator_peak                  ss_cold_hv code=0.0    1.44223       %
+regulator_peak                  ss_cold_hv code=63.0   1.00755       %
+regulator_peak                  ss_hot code=0.0        1.66192       %
+regulator_peak                  ss_hot code=63.0       1.21239       %
+regulator_peak                  ff_hot_lv code=0.0     0.989803      %
+regulator_peak                  ff_hot_lv code=63.0    1.05345       %
+regulator_peak                  ff_cold code=0.0       1.10915       %
+regulator_peak                  ff_cold code=63.0      1.1135        %
+regulator_peak                  ss_hot_hv code=0.0     1.51989       %
+regulator_peak                  ss_hot_hv code=63.0    1.1252        %
+regulator_peak                  ff_cold_lv code=0.0    1.192         %
+regulator_peak                  ff_cold_lv code=63.0   1.1559        %
+regulator_peak                  tt_cold_lv code=0.0    1.36693       %
+regulator_peak                  tt_cold_lv code=63.0   1.06654       %
+regulator_peak                  tt_cold_hv code=0.0    1.27621       %
+regulator_peak                  tt_cold_hv code=63.0   1.0083        %
+regulator_peak                  tt_hot_lv code=0.0     1.40662       %
+regulator_peak                  tt_hot_lv code=63.0    1.16077       %
+regulator_peak                  tt_hot_hv code=0.0     1.27876       %
+regulator_peak                  tt_hot_hv code=63.0    1.07639       %
+regulator_peak                  ss_cold_bcs code=0.0   1.56702       %
+regulator_peak                  ss_cold_bcs code=63.0  1.44038       %
+regulator_peak                  ff_hot_wcs code=0.0    1.01246       %
+regulator_peak                  ff_hot_wcs code=63.0   0.674441      %
+regulator_peak                  sf_cold code=0.0       1.45194       %
+regulator_peak                  sf_cold code=63.0      1.1319        %
+regulator_peak                  fs_hot code=0.0        1.24156       %
+regulator_peak                  fs_hot code=63.0       1.05067       %
+==============================  =====================  ============  ======
+
+Run ff_cold_code_0.0, CPU 43 s: bias_supply_off_na 0.00590852, bias_supply_on_na 380.925, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19966, settle_us 25.0528, vreg_final_v 0.447942, vreg_peak_bleed_pct 1.10915, vreg_peak_pct 1.10915, vreg_peak_start_pct 0.0798763, vreg_release_pct 0.968623, vreg_start_v 0.445835.
+
+Run ff_cold_code_63.0, CPU 37 s: bias_supply_off_na 0.00590854, bias_supply_on_na 380.925, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19966, settle_us 32.4396, vreg_final_v 0.739482, vreg_peak_bleed_pct 1.1135, vreg_peak_pct 1.1135, vreg_peak_start_pct 0.393569, vreg_release_pct 1.04036, vreg_start_v 0.736298.
+
+Run ff_cold_lv_code_0.0, CPU 37 s: bias_supply_off_na 0.00468969, bias_supply_on_na 279.829, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19975, settle_us 28.151, vreg_final_v 0.447254, vreg_peak_bleed_pct 1.192, vreg_peak_pct 1.192, vreg_peak_start_pct 0.107622, vreg_release_pct 0.596203, vreg_start_v 0.44584.
+
+Run ff_cold_lv_code_63.0, CPU 33 s: bias_supply_off_na 0.00468931, bias_supply_on_na 279.829, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19975, settle_us 36.8541, vreg_final_v 0.738566, vreg_peak_bleed_pct 1.1559, vreg_peak_pct 1.1559, vreg_peak_start_pct 0.432418, vreg_release_pct 0.78507, vreg_start_v 0.736323.
+
+Run ff_hot_lv_code_0.0, CPU 36 s: bias_supply_off_na 0.528642, bias_supply_on_na 477.873, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19974, settle_us 19.6995, vreg_final_v 0.446362, vreg_peak_bleed_pct 0.989803, vreg_peak_pct 0.989803, vreg_peak_start_pct 0.0684014, vreg_release_pct 0.327237, vreg_start_v 0.445825.
+
+Run ff_hot_lv_code_63.0, CPU 30 s: bias_supply_off_na 0.528642, bias_supply_on_na 477.873, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19974, settle_us 25.6937, vreg_final_v 0.737038, vreg_peak_bleed_pct 1.05345, vreg_peak_pct 1.05345, vreg_peak_start_pct 0.37924, vreg_release_pct 0.538462, vreg_start_v 0.736234.
+
+Run ff_hot_wcs_code_0.0, CPU 48 s: bias_supply_off_na 0.625365, bias_supply_on_na 367.823, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19965, settle_us 33.1721, vreg_final_v 0.450313, vreg_peak_bleed_pct 1.01246, vreg_peak_pct 1.01246, vreg_peak_start_pct 0.269101, vreg_release_pct 0.862592, vreg_start_v 0.446118.
+
+Run ff_hot_wcs_code_63.0, CPU 50 s: bias_supply_off_na 0.625365, bias_supply_on_na 367.823, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19965, settle_us 43.2456, vreg_final_v 0.739491, vreg_peak_bleed_pct 0.674441, vreg_peak_pct 0.674441, vreg_peak_start_pct 0.224401, vreg_release_pct 0.594824, vreg_start_v 0.733963.
+
+Run fs_hot_code_0.0, CPU 46 s: bias_supply_off_na 0.0245838, bias_supply_on_na 410.368, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19968, settle_us 26.7325, vreg_final_v 0.450429, vreg_peak_bleed_pct 1.24156, vreg_peak_pct 1.24156, vreg_peak_start_pct 0.267218, vreg_release_pct 1.23674, vreg_start_v 0.446314.
+
+Run fs_hot_code_63.0, CPU 39 s: bias_supply_off_na 0.0245838, bias_supply_on_na 410.368, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19968, settle_us 34.4607, vreg_final_v 0.741059, vreg_peak_bleed_pct 1.05067, vreg_peak_pct 1.05067, vreg_peak_start_pct 0.35804, vreg_release_pct 1.04926, vreg_start_v 0.735343.
+
+Run sf_cold_code_0.0, CPU 49 s: bias_supply_off_na 0.000737839, bias_supply_on_na 201.678, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19985, settle_us 45.2172, vreg_final_v 0.449551, vreg_peak_bleed_pct 1.45194, vreg_peak_pct 1.45194, vreg_peak_start_pct 0.289428, vreg_release_pct 1.18922, vreg_start_v 0.446152.
+
+Run sf_cold_code_63.0, CPU 60 s: bias_supply_off_na 0.000739046, bias_supply_on_na 201.678, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19985, settle_us 59.5839, vreg_final_v 0.740005, vreg_peak_bleed_pct 1.1319, vreg_peak_pct 1.1319, vreg_peak_start_pct 0.402387, vreg_release_pct 0.99204, vreg_start_v 0.735129.
+
+Run ss_cold_bcs_code_0.0, CPU 45 s: bias_supply_off_na 2.41218e-05, bias_supply_on_na 232.204, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19993, settle_us 34.4467, vreg_final_v 0.447087, vreg_peak_bleed_pct 1.56702, vreg_peak_pct 1.56702, vreg_peak_start_pct 0.15666, vreg_release_pct 0.459423, vreg_start_v 0.445837.
+
+Run ss_cold_bcs_code_63.0, CPU 46 s: bias_supply_off_na 2.38526e-05, bias_supply_on_na 232.204, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19993, settle_us 45.453, vreg_final_v 0.738485, vreg_peak_bleed_pct 1.44038, vreg_peak_pct 1.44038, vreg_peak_start_pct 0.479065, vreg_release_pct 0.711222, vreg_start_v 0.736332.
+
+Run ss_cold_hv_code_0.0, CPU 36 s: bias_supply_off_na 1.32224e-05, bias_supply_on_na 220.984, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19976, settle_us 57.6821, vreg_final_v 0.452398, vreg_peak_bleed_pct 1.44223, vreg_peak_pct 1.44223, vreg_peak_start_pct 0.367691, vreg_release_pct -0.339362, vreg_start_v 0.446337.
+
+Run ss_cold_hv_code_63.0, CPU 50 s: bias_supply_off_na 2.88935e-05, bias_supply_on_na 220.984, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19976, settle_us 74.5384, vreg_final_v 0.742034, vreg_peak_bleed_pct 1.00755, vreg_peak_pct 1.00755, vreg_peak_start_pct 0.336023, vreg_release_pct 0.0984093, vreg_start_v 0.73439.
+
+Run ss_hot_code_0.0, CPU 21 s: bias_supply_off_na 0.0086067, bias_supply_on_na 253.447, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19989, settle_us 42.4907, vreg_final_v 0.451586, vreg_peak_bleed_pct 1.66192, vreg_peak_pct 1.66192, vreg_peak_start_pct 0.471862, vreg_release_pct 1.57971, vreg_start_v 0.446506.
+
+Run ss_hot_code_63.0, CPU 31 s: bias_supply_off_na 0.00860756, bias_supply_on_na 253.447, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19989, settle_us 55.8999, vreg_final_v 0.74164, vreg_peak_bleed_pct 1.21239, vreg_peak_pct 1.21239, vreg_peak_start_pct 0.438188, vreg_release_pct 1.16653, vreg_start_v 0.734657.
+
+Run ss_hot_hv_code_0.0, CPU 32 s: bias_supply_off_na 0.0098227, bias_supply_on_na 320.803, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19975, settle_us 37.901, vreg_final_v 0.45237, vreg_peak_bleed_pct 1.51989, vreg_peak_pct 1.51989, vreg_peak_start_pct 0.412672, vreg_release_pct 1.43195, vreg_start_v 0.446483.
+
+Run ss_hot_hv_code_63.0, CPU 38 s: bias_supply_off_na 0.00982251, bias_supply_on_na 320.803, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19975, settle_us 49.0682, vreg_final_v 0.742505, vreg_peak_bleed_pct 1.1252, vreg_peak_pct 1.1252, vreg_peak_start_pct 0.380778, vreg_release_pct 1.06854, vreg_start_v 0.734599.
+
+Run tt_cold_hv_code_0.0, CPU 72 s: bias_supply_off_na 0.000167898, bias_supply_on_na 284.755, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.1997, settle_us 38.9956, vreg_final_v 0.451095, vreg_peak_bleed_pct 1.27621, vreg_peak_pct 1.27621, vreg_peak_start_pct 0.232457, vreg_release_pct 1.12593, vreg_start_v 0.446148.
+
+Run tt_cold_hv_code_63.0, CPU 58 s: bias_supply_off_na 0.000167642, bias_supply_on_na 284.755, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.1997, settle_us 50.5804, vreg_final_v 0.741573, vreg_peak_bleed_pct 1.0083, vreg_peak_pct 1.0083, vreg_peak_start_pct 0.327886, vreg_release_pct 0.874512, vreg_start_v 0.735103.
+
+Run tt_cold_lv_code_0.0, CPU 47 s: bias_supply_off_na 0.000138197, bias_supply_on_na 198.048, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19984, settle_us 44.829, vreg_final_v 0.449739, vreg_peak_bleed_pct 1.36693, vreg_peak_pct 1.36693, vreg_peak_start_pct 0.281696, vreg_release_pct 1.23748, vreg_start_v 0.446155.
+
+Run tt_cold_lv_code_63.0, CPU 46 s: bias_supply_off_na 0.000138181, bias_supply_on_na 198.048, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19984, settle_us 58.6977, vreg_final_v 0.74014, vreg_peak_bleed_pct 1.06654, vreg_peak_pct 1.06654, vreg_peak_start_pct 0.392331, vreg_release_pct 1.00588, vreg_start_v 0.735132.
+
+Run tt_hot_hv_code_0.0, CPU 37 s: bias_supply_off_na 0.0528673, bias_supply_on_na 415.605, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19969, settle_us 26.7162, vreg_final_v 0.450015, vreg_peak_bleed_pct 1.27876, vreg_peak_pct 1.27876, vreg_peak_start_pct 0.261391, vreg_release_pct 1.26534, vreg_start_v 0.446287.
+
+Run tt_hot_hv_code_63.0, CPU 44 s: bias_supply_off_na 0.0528672, bias_supply_on_na 415.605, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19969, settle_us 34.5776, vreg_final_v 0.740559, vreg_peak_bleed_pct 1.07639, vreg_peak_pct 1.07639, vreg_peak_start_pct 0.352543, vreg_release_pct 1.06559, vreg_start_v 0.735294.
+
+Run tt_hot_lv_code_0.0, CPU 30 s: bias_supply_off_na 0.0458526, bias_supply_on_na 337.929, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19981, settle_us 29.5294, vreg_final_v 0.449267, vreg_peak_bleed_pct 1.40662, vreg_peak_pct 1.40662, vreg_peak_start_pct 0.298034, vreg_release_pct 1.10034, vreg_start_v 0.446304.
+
+Run tt_hot_lv_code_63.0, CPU 36 s: bias_supply_off_na 0.0458527, bias_supply_on_na 337.929, bleed_off_us 926.2, gate_off_cards 233, run_delay_us 2.19981, settle_us 38.7209, vreg_final_v 0.739644, vreg_peak_bleed_pct 1.16077, vreg_peak_pct 1.16077, vreg_peak_start_pct 0.394304, vreg_release_pct 0.954034, vreg_start_v 0.735341.
+
 pump: pump and phase generator from a stiff input
 -------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
 
 Bench ``pump`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 319b558, started 2026-12-20 23:35 UTC, ended 2026-12-20 23:56 UTC, finished.
 
@@ -102,6 +320,8 @@ Note: Run before build/taps/vreg.inc was regenerated for the taps of eadaa3f, so
 
 regdc: bias, regulator and divider operating points
 ---------------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
 
 Bench ``regdc`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit a2cca54+, started 2026-12-21 00:36 UTC, ended 2026-12-21 00:54 UTC, finished.
 
@@ -622,140 +842,10 @@ Run ss_hot_sample_8, CPU 15 s: decap_code0_pf 170.004, decap_code63_pf 398.07, d
 
 Run ss_hot_sample_9, CPU 13 s: decap_code0_pf 168.991, decap_code63_pf 397.695, decap_leak_code0_na 0, decap_leak_code63_na 0, idd_reg_ua 0.907159, mismatch_sample 1, vgate_code0_light_v 0.837216, vgate_code0_v 0.772573, vgate_code63_light_v 0.817645, vgate_code63_v 0.750499, vreg_code0_light_v 0.445994, vreg_code0_v 0.445829, vreg_code63_light_v 0.739444, vreg_code63_v 0.739173, vreg_err_pct 0.619642.
 
-loop: regulator loop gain with the pump load
---------------------------------------------
-
-Bench ``loop`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit a2cca54+, started 2026-12-21 00:54 UTC, ended 2026-12-21 00:56 UTC, finished.
-
-==============================  =====================  ============  ======
-row                             where                  value         unit
-==============================  =====================  ============  ======
-phase_margin                    ss_cold_hv code=0.0    57.9099       deg
-phase_margin                    ss_cold_hv code=63.0   98.5315       deg
-phase_margin                    ss_hot code=0.0        78.1326       deg
-phase_margin                    ss_hot code=63.0       76.6678       deg
-phase_margin                    ff_hot_lv code=0.0     56.5932       deg
-phase_margin                    ff_hot_lv code=63.0    57.5187       deg
-phase_margin                    ff_cold code=0.0       59.7141       deg
-phase_margin                    ff_cold code=63.0      76.52         deg
-phase_margin                    ss_cold_bcs code=0.0   70.1226       deg
-phase_margin                    ss_cold_bcs code=63.0  68.66         deg
-phase_margin                    ff_hot_wcs code=0.0    68.9685       deg
-phase_margin                    ff_hot_wcs code=63.0   81.0817       deg
-phase_margin                    sf_cold code=0.0       75.1677       deg
-phase_margin                    sf_cold code=63.0      84.3265       deg
-phase_margin                    fs_hot code=0.0        69.4537       deg
-phase_margin                    fs_hot code=63.0       72.8205       deg
-==============================  =====================  ============  ======
-
-Run ff_cold_code_0.0, CPU 17 s: dc_loop_gain_high_cold_db 67.9607, dc_loop_gain_high_settled_db 75.1958, dc_loop_gain_low_cold_db 66.5213, dc_loop_gain_low_settled_db 76.0604, gain_margin_db 4.14665, gain_margin_high_cold_db 4.14665, gain_margin_high_settled_db 6.25615, gain_margin_low_cold_db 4.58041, gain_margin_low_settled_db 15.6097, phase_margin_deg 59.7141, phase_margin_high_cold_deg 71.42, phase_margin_high_settled_deg 59.7141, phase_margin_low_cold_deg 119.418, phase_margin_low_settled_deg 83.8409, pump_cold_kohm 8.16544, pump_rin_kohm 487, ugf_high_cold_khz 283.266, ugf_high_settled_khz 195.138, ugf_low_cold_khz 95.3301, ugf_low_settled_khz 40.7903, vreg_high_cold_v 0.445638, vreg_high_settled_v 0.445882, vreg_low_cold_v 0.445528, vreg_low_settled_v 0.445891.
-
-Run ff_cold_code_63.0, CPU 18 s: dc_loop_gain_high_cold_db 65.6703, dc_loop_gain_high_settled_db 77.6258, dc_loop_gain_low_cold_db 62.9583, dc_loop_gain_low_settled_db 75.7077, gain_margin_db 8.35717, gain_margin_high_cold_db 8.38076, gain_margin_high_settled_db 13.9512, gain_margin_low_cold_db 8.35717, gain_margin_low_settled_db 23.7255, phase_margin_deg 76.52, phase_margin_high_cold_deg 104.652, phase_margin_high_settled_deg 77.5114, phase_margin_low_cold_deg 116.7, phase_margin_low_settled_deg 76.52, pump_cold_kohm 8.16544, pump_rin_kohm 492, ugf_high_cold_khz 70.4405, ugf_high_settled_khz 62.2273, ugf_low_cold_khz 20.8642, ugf_low_settled_khz 17.3921, vreg_high_cold_v 0.735857, vreg_high_settled_v 0.736365, vreg_low_cold_v 0.735639, vreg_low_settled_v 0.736377.
-
-Run ff_hot_lv_code_0.0, CPU 15 s: dc_loop_gain_high_cold_db 62.5351, dc_loop_gain_high_settled_db 67.5165, dc_loop_gain_low_cold_db 59.7248, dc_loop_gain_low_settled_db 67.1381, gain_margin_db 7.1752, gain_margin_high_cold_db 7.1752, gain_margin_high_settled_db 15.3739, gain_margin_low_cold_db 7.46469, gain_margin_low_settled_db 24.7945, phase_margin_deg 56.5932, phase_margin_high_cold_deg 87.4037, phase_margin_high_settled_deg 56.5932, phase_margin_low_cold_deg 118.799, phase_margin_low_settled_deg 61.0538, pump_cold_kohm 8.16544, pump_rin_kohm 522, ugf_high_cold_khz 144.248, ugf_high_settled_khz 73.3903, ugf_low_cold_khz 42.7808, ugf_low_settled_khz 22.2943, vreg_high_cold_v 0.445327, vreg_high_settled_v 0.445947, vreg_low_cold_v 0.44442, vreg_low_settled_v 0.445347.
-
-Run ff_hot_lv_code_63.0, CPU 14 s: dc_loop_gain_high_cold_db 56.8633, dc_loop_gain_high_settled_db 71.0722, dc_loop_gain_low_cold_db 54.3194, dc_loop_gain_low_settled_db 67.1448, gain_margin_db 11.2037, gain_margin_high_cold_db 11.2037, gain_margin_high_settled_db 20.1917, gain_margin_low_cold_db 11.4287, gain_margin_low_settled_db 28.2524, phase_margin_deg 57.5187, phase_margin_high_cold_deg 96.4788, phase_margin_high_settled_deg 57.5187, phase_margin_low_cold_deg 108.589, phase_margin_low_settled_deg 64.969, pump_cold_kohm 8.16544, pump_rin_kohm 516, ugf_high_cold_khz 58.8847, ugf_high_settled_khz 44.9385, ugf_low_cold_khz 18.7077, ugf_low_settled_khz 15.284, vreg_high_cold_v 0.735151, vreg_high_settled_v 0.73639, vreg_low_cold_v 0.733513, vreg_low_settled_v 0.735341.
-
-Run ff_hot_wcs_code_0.0, CPU 15 s: dc_loop_gain_high_cold_db 62.7028, dc_loop_gain_high_settled_db 68.1232, dc_loop_gain_low_cold_db 58.4192, dc_loop_gain_low_settled_db 64.8794, gain_margin_db 4.67671, gain_margin_high_cold_db 4.67671, gain_margin_high_settled_db 11.7526, gain_margin_low_cold_db 5.21639, gain_margin_low_settled_db 21.8733, phase_margin_deg 68.9685, phase_margin_high_cold_deg 68.9685, phase_margin_high_settled_deg 72.3944, phase_margin_low_cold_deg 129.376, phase_margin_low_settled_deg 79.2074, pump_cold_kohm 8.16544, pump_rin_kohm 487, ugf_high_cold_khz 197.65, ugf_high_settled_khz 77.9829, ugf_low_cold_khz 48.3589, ugf_low_settled_khz 18.04, vreg_high_cold_v 0.445691, vreg_high_settled_v 0.446215, vreg_low_cold_v 0.444544, vreg_low_settled_v 0.44553.
-
-Run ff_hot_wcs_code_63.0, CPU 16 s: dc_loop_gain_high_cold_db 60.0668, dc_loop_gain_high_settled_db 70.3887, dc_loop_gain_low_cold_db 54.8553, dc_loop_gain_low_settled_db 65.6851, gain_margin_db 8.1969, gain_margin_high_cold_db 8.1969, gain_margin_high_settled_db 16.0169, gain_margin_low_cold_db 8.53044, gain_margin_low_settled_db 25.2457, phase_margin_deg 81.0817, phase_margin_high_cold_deg 112.595, phase_margin_high_settled_deg 81.0817, phase_margin_low_cold_deg 118.691, phase_margin_low_settled_deg 82.3546, pump_cold_kohm 8.16544, pump_rin_kohm 492, ugf_high_cold_khz 46.1199, ugf_high_settled_khz 39.5911, ugf_low_cold_khz 12.2335, ugf_low_settled_khz 11.0633, vreg_high_cold_v 0.733049, vreg_high_settled_v 0.734079, vreg_low_cold_v 0.730957, vreg_low_settled_v 0.732869.
-
-Run fs_hot_code_0.0, CPU 15 s: dc_loop_gain_high_cold_db 65.7062, dc_loop_gain_high_settled_db 72.5504, dc_loop_gain_low_cold_db 65.1986, dc_loop_gain_low_settled_db 73.9808, gain_margin_db 5.51721, gain_margin_high_cold_db 5.51721, gain_margin_high_settled_db 12.5105, gain_margin_low_cold_db 5.83269, gain_margin_low_settled_db 21.987, phase_margin_deg 69.4537, phase_margin_high_cold_deg 81.8693, phase_margin_high_settled_deg 69.4537, phase_margin_low_cold_deg 127.235, phase_margin_low_settled_deg 73.9921, pump_cold_kohm 8.16544, pump_rin_kohm 487, ugf_high_cold_khz 184.573, ugf_high_settled_khz 83.5194, ugf_low_cold_khz 47.3037, ugf_low_settled_khz 21.8314, vreg_high_cold_v 0.445987, vreg_high_settled_v 0.446378, vreg_low_cold_v 0.445788, vreg_low_settled_v 0.446306.
-
-Run fs_hot_code_63.0, CPU 15 s: dc_loop_gain_high_cold_db 63.736, dc_loop_gain_high_settled_db 74.5936, dc_loop_gain_low_cold_db 62.523, dc_loop_gain_low_settled_db 73.7028, gain_margin_db 9.33796, gain_margin_high_cold_db 9.33796, gain_margin_high_settled_db 17.4717, gain_margin_low_cold_db 9.44267, gain_margin_low_settled_db 26.1594, phase_margin_deg 72.8205, phase_margin_high_cold_deg 106.432, phase_margin_high_settled_deg 72.8205, phase_margin_low_cold_deg 115.272, phase_margin_low_settled_deg 75.0691, pump_cold_kohm 8.16544, pump_rin_kohm 492, ugf_high_cold_khz 52.8605, ugf_high_settled_khz 43.8113, ugf_low_cold_khz 15.6117, ugf_low_settled_khz 13.3761, vreg_high_cold_v 0.734667, vreg_high_settled_v 0.735439, vreg_low_cold_v 0.734319, vreg_low_settled_v 0.735318.
-
-Run sf_cold_code_0.0, CPU 18 s: dc_loop_gain_high_cold_db 67.6482, dc_loop_gain_high_settled_db 78.034, dc_loop_gain_low_cold_db 65.6233, dc_loop_gain_low_settled_db 76.9308, gain_margin_db 6.6048, gain_margin_high_cold_db 7.05215, gain_margin_high_settled_db 6.6048, gain_margin_low_cold_db 8.06321, gain_margin_low_settled_db 14.6823, phase_margin_deg 75.1677, phase_margin_high_cold_deg 106.507, phase_margin_high_settled_deg 75.1677, phase_margin_low_cold_deg 126.245, phase_margin_low_settled_deg 100.544, pump_cold_kohm 8.16544, pump_rin_kohm 522, ugf_high_cold_khz 103.581, ugf_high_settled_khz 117.477, ugf_low_cold_khz 20.5482, ugf_low_settled_khz 23.1282, vreg_high_cold_v 0.445898, vreg_high_settled_v 0.446171, vreg_low_cold_v 0.445796, vreg_low_settled_v 0.446185.
-
-Run sf_cold_code_63.0, CPU 23 s: dc_loop_gain_high_cold_db 64.5473, dc_loop_gain_high_settled_db 80.879, dc_loop_gain_low_cold_db 61.2542, dc_loop_gain_low_settled_db 73.9043, gain_margin_db 9.98566, gain_margin_high_cold_db 9.98566, gain_margin_high_settled_db 14.5803, gain_margin_low_cold_db 10.4081, gain_margin_low_settled_db 22.9872, phase_margin_deg 84.3265, phase_margin_high_cold_deg 106.992, phase_margin_high_settled_deg 84.3265, phase_margin_low_cold_deg 111.31, phase_margin_low_settled_deg 88.8396, pump_cold_kohm 8.16544, pump_rin_kohm 516, ugf_high_cold_khz 33.9119, ugf_high_settled_khz 36.307, ugf_low_cold_khz 9.45832, ugf_low_settled_khz 10.0787, vreg_high_cold_v 0.734555, vreg_high_settled_v 0.735143, vreg_low_cold_v 0.734324, vreg_low_settled_v 0.735146.
-
-Run ss_cold_bcs_code_0.0, CPU 19 s: dc_loop_gain_high_cold_db 65.1767, dc_loop_gain_high_settled_db 79.6059, dc_loop_gain_low_cold_db 66.66, dc_loop_gain_low_settled_db 80.0842, gain_margin_db 8.52139, gain_margin_high_cold_db 10.4323, gain_margin_high_settled_db 8.52139, gain_margin_low_cold_db 10.2964, gain_margin_low_settled_db 14.8912, phase_margin_deg 70.1226, phase_margin_high_cold_deg 94.9901, phase_margin_high_settled_deg 70.1226, phase_margin_low_cold_deg 117.011, phase_margin_low_settled_deg 88.8688, pump_cold_kohm 8.16544, pump_rin_kohm 522, ugf_high_cold_khz 85.7667, ugf_high_settled_khz 95.3086, ugf_low_cold_khz 24.8158, ugf_low_settled_khz 26.3248, vreg_high_cold_v 0.445596, vreg_high_settled_v 0.445856, vreg_low_cold_v 0.445537, vreg_low_settled_v 0.445855.
-
-Run ss_cold_bcs_code_63.0, CPU 22 s: dc_loop_gain_high_cold_db 51.3621, dc_loop_gain_high_settled_db 83.4614, dc_loop_gain_low_cold_db 53.0462, dc_loop_gain_low_settled_db 77.7777, gain_margin_db 12.4769, gain_margin_high_cold_db 12.971, gain_margin_high_settled_db 15.1257, gain_margin_low_cold_db 12.4769, gain_margin_low_settled_db 22.8623, phase_margin_deg 68.66, phase_margin_high_cold_deg 94.3913, phase_margin_high_settled_deg 68.66, phase_margin_low_cold_deg 106.148, phase_margin_low_settled_deg 79.7649, pump_cold_kohm 8.16544, pump_rin_kohm 516, ugf_high_cold_khz 40.5846, ugf_high_settled_khz 41.3028, ugf_low_cold_khz 12.4309, ugf_low_settled_khz 12.7639, vreg_high_cold_v 0.735488, vreg_high_settled_v 0.736354, vreg_low_cold_v 0.735483, vreg_low_settled_v 0.73634.
-
-Run ss_cold_hv_code_0.0, CPU 21 s: dc_loop_gain_high_cold_db 69.7656, dc_loop_gain_high_settled_db 78.3838, dc_loop_gain_low_cold_db 69.4955, dc_loop_gain_low_settled_db 78.908, gain_margin_db 4.74166, gain_margin_high_cold_db 4.82773, gain_margin_high_settled_db 4.74166, gain_margin_low_cold_db 6.43927, gain_margin_low_settled_db 13.3467, phase_margin_deg 57.9099, phase_margin_high_cold_deg 92.5388, phase_margin_high_settled_deg 57.9099, phase_margin_low_cold_deg 136.903, phase_margin_low_settled_deg 106.449, pump_cold_kohm 8.16544, pump_rin_kohm 487, ugf_high_cold_khz 179.871, ugf_high_settled_khz 178.127, ugf_low_cold_khz 24.3594, ugf_low_settled_khz 27.856, vreg_high_cold_v 0.44616, vreg_high_settled_v 0.446365, vreg_low_cold_v 0.446108, vreg_low_settled_v 0.446381.
-
-Run ss_cold_hv_code_63.0, CPU 22 s: dc_loop_gain_high_cold_db 67.7723, dc_loop_gain_high_settled_db 81.1739, dc_loop_gain_low_cold_db 66.6159, dc_loop_gain_low_settled_db 76.2895, gain_margin_db 7.47492, gain_margin_high_cold_db 7.47492, gain_margin_high_settled_db 11.9013, gain_margin_low_cold_db 8.37809, gain_margin_low_settled_db 21.311, phase_margin_deg 98.5315, phase_margin_high_cold_deg 117.92, phase_margin_high_settled_deg 100.354, phase_margin_low_cold_deg 117.805, phase_margin_low_settled_deg 98.5315, pump_cold_kohm 8.16544, pump_rin_kohm 492, ugf_high_cold_khz 34.0798, ugf_high_settled_khz 39.4049, ugf_low_cold_khz 8.63442, ugf_low_settled_khz 9.42455, vreg_high_cold_v 0.733997, vreg_high_settled_v 0.734428, vreg_low_cold_v 0.733906, vreg_low_settled_v 0.734459.
-
-Run ss_hot_code_0.0, CPU 15 s: dc_loop_gain_high_cold_db 58.8783, dc_loop_gain_high_settled_db 74.3958, dc_loop_gain_low_cold_db 59.5474, dc_loop_gain_low_settled_db 74.1185, gain_margin_db 7.05985, gain_margin_high_cold_db 7.05985, gain_margin_high_settled_db 10.9698, gain_margin_low_cold_db 7.92391, gain_margin_low_settled_db 19.0369, phase_margin_deg 78.1326, phase_margin_high_cold_deg 109.806, phase_margin_high_settled_deg 78.1326, phase_margin_low_cold_deg 124.989, phase_margin_low_settled_deg 90.5207, pump_cold_kohm 8.16544, pump_rin_kohm 522, ugf_high_cold_khz 80.6803, ugf_high_settled_khz 65.4419, ugf_low_cold_khz 17.3974, ugf_low_settled_khz 16.8675, vreg_high_cold_v 0.446039, vreg_high_settled_v 0.446544, vreg_low_cold_v 0.445876, vreg_low_settled_v 0.446478.
-
-Run ss_hot_code_63.0, CPU 15 s: dc_loop_gain_high_cold_db 46.7738, dc_loop_gain_high_settled_db 77.9294, dc_loop_gain_low_cold_db 47.0704, dc_loop_gain_low_settled_db 72.5794, gain_margin_db 10.7082, gain_margin_high_cold_db 10.7082, gain_margin_high_settled_db 18.0348, gain_margin_low_cold_db 11.1541, gain_margin_low_settled_db 25.2547, phase_margin_deg 76.6678, phase_margin_high_cold_deg 107.023, phase_margin_high_settled_deg 76.6678, phase_margin_low_cold_deg 110.954, phase_margin_low_settled_deg 84.9769, pump_cold_kohm 8.16544, pump_rin_kohm 516, ugf_high_cold_khz 28.6854, ugf_high_settled_khz 28.5425, ugf_low_cold_khz 8.33398, ugf_low_settled_khz 8.80285, vreg_high_cold_v 0.733066, vreg_high_settled_v 0.734698, vreg_low_cold_v 0.732858, vreg_low_settled_v 0.734568.
-
-regstart: regulator start-up with the sequencer edges
------------------------------------------------------
-
-Bench ``regstart`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit a2cca54+, started 2026-12-21 00:56 UTC, ended 2026-12-21 01:02 UTC, finished.
-
-==============================  =====================  ============  ======
-row                             where                  value         unit
-==============================  =====================  ============  ======
-regulator_startup               ss_cold_hv code=0.0    58.1657       us
-regulator_startup               ss_cold_hv code=63.0   75.1982       us
-regulator_startup               ss_hot code=0.0        43.0759       us
-regulator_startup               ss_hot code=63.0       56.472        us
-regulator_startup               ff_hot_lv code=0.0     19.7067       us
-regulator_startup               ff_hot_lv code=63.0    25.7503       us
-regulator_startup               ff_cold code=0.0       25.4929       us
-regulator_startup               ff_cold code=63.0      32.9152       us
-regulator_startup               ss_cold_bcs code=0.0   34.9052       us
-regulator_startup               ss_cold_bcs code=63.0  45.8391       us
-regulator_startup               ff_hot_wcs code=0.0    34.0351       us
-regulator_startup               ff_hot_wcs code=63.0   44.1379       us
-regulator_startup               sf_cold code=0.0       45.7684       us
-regulator_startup               sf_cold code=63.0      60.1985       us
-regulator_startup               fs_hot code=0.0        27.2191       us
-regulator_startup               fs_hot code=63.0       34.9628       us
-regulator_peak                  ss_cold_hv code=0.0    1.05554       %
-regulator_peak                  ss_cold_hv code=63.0   0.570888      %
-regulator_peak                  ss_hot code=0.0        0.658262      %
-regulator_peak                  ss_hot code=63.0       0.455007      %
-regulator_peak                  ff_hot_lv code=0.0     0.329344      %
-regulator_peak                  ff_hot_lv code=63.0    0.582645      %
-regulator_peak                  ff_cold code=0.0       0.519801      %
-regulator_peak                  ff_cold code=63.0      0.576889      %
-regulator_peak                  ss_cold_bcs code=0.0   0.683879      %
-regulator_peak                  ss_cold_bcs code=63.0  0.74803       %
-regulator_peak                  ff_hot_wcs code=0.0    0.404447      %
-regulator_peak                  ff_hot_wcs code=63.0   0.297296      %
-regulator_peak                  sf_cold code=0.0       0.768888      %
-regulator_peak                  sf_cold code=63.0      0.558465      %
-regulator_peak                  fs_hot code=0.0        0.468141      %
-regulator_peak                  fs_hot code=63.0       0.475241      %
-==============================  =====================  ============  ======
-
-Run ff_cold_code_0.0, CPU 34 s: bias_supply_off_na 0.219101, bias_supply_on_na 380.91, bleed_off_us 926.2, run_delay_us 2.19966, settle_us 25.4929, vreg_final_v 0.446773, vreg_peak_bleed_pct 0.519801, vreg_peak_pct 0.519801, vreg_peak_start_pct 0.0915753, vreg_release_pct 0.392546, vreg_start_v 0.445888.
-
-Run ff_cold_code_63.0, CPU 40 s: bias_supply_off_na 0.219101, bias_supply_on_na 380.91, bleed_off_us 926.2, run_delay_us 2.19966, settle_us 32.9152, vreg_final_v 0.737557, vreg_peak_bleed_pct 0.576889, vreg_peak_pct 0.576889, vreg_peak_start_pct 0.402047, vreg_release_pct 0.529821, vreg_start_v 0.73638.
-
-Run ff_hot_lv_code_0.0, CPU 20 s: bias_supply_off_na 0.665006, bias_supply_on_na 477.82, bleed_off_us 926.2, run_delay_us 2.19974, settle_us 19.7067, vreg_final_v 0.445691, vreg_peak_bleed_pct 0.329344, vreg_peak_pct 0.329344, vreg_peak_start_pct 0.0754835, vreg_release_pct -0.015285, vreg_start_v 0.445955.
-
-Run ff_hot_lv_code_63.0, CPU 21 s: bias_supply_off_na 0.665007, bias_supply_on_na 477.82, bleed_off_us 926.2, run_delay_us 2.19974, settle_us 25.7503, vreg_final_v 0.735765, vreg_peak_bleed_pct 0.582645, vreg_peak_pct 0.582645, vreg_peak_start_pct 0.378478, vreg_release_pct 0.183497, vreg_start_v 0.736411.
-
-Run ff_hot_wcs_code_0.0, CPU 39 s: bias_supply_off_na 1.02071, bias_supply_on_na 367.815, bleed_off_us 926.2, run_delay_us 2.19965, settle_us 34.0351, vreg_final_v 0.447739, vreg_peak_bleed_pct 0.404447, vreg_peak_pct 0.404447, vreg_peak_start_pct 0.283153, vreg_release_pct 0.353639, vreg_start_v 0.446232.
-
-Run ff_hot_wcs_code_63.0, CPU 37 s: bias_supply_off_na 1.02071, bias_supply_on_na 367.815, bleed_off_us 926.2, run_delay_us 2.19965, settle_us 44.1379, vreg_final_v 0.735466, vreg_peak_bleed_pct 0.297296, vreg_peak_pct 0.297296, vreg_peak_start_pct 0.230946, vreg_release_pct 0.220142, vreg_start_v 0.734118.
-
-Run fs_hot_code_0.0, CPU 45 s: bias_supply_off_na 0.179392, bias_supply_on_na 410.355, bleed_off_us 926.2, run_delay_us 2.19969, settle_us 27.2191, vreg_final_v 0.44784, vreg_peak_bleed_pct 0.468141, vreg_peak_pct 0.468141, vreg_peak_start_pct 0.281965, vreg_release_pct 0.454806, vreg_start_v 0.446392.
-
-Run fs_hot_code_63.0, CPU 48 s: bias_supply_off_na 0.179392, bias_supply_on_na 410.355, bleed_off_us 926.2, run_delay_us 2.19969, settle_us 34.9628, vreg_final_v 0.736978, vreg_peak_bleed_pct 0.475241, vreg_peak_pct 0.475241, vreg_peak_start_pct 0.371253, vreg_release_pct 0.302304, vreg_start_v 0.735471.
-
-Run sf_cold_code_0.0, CPU 55 s: bias_supply_off_na 0.0305599, bias_supply_on_na 201.669, bleed_off_us 926.2, run_delay_us 2.19984, settle_us 45.7684, vreg_final_v 0.447825, vreg_peak_bleed_pct 0.768888, vreg_peak_pct 0.768888, vreg_peak_start_pct 0.301127, vreg_release_pct 0.563123, vreg_start_v 0.446189.
-
-Run sf_cold_code_63.0, CPU 54 s: bias_supply_off_na 0.0305599, bias_supply_on_na 201.669, bleed_off_us 926.2, run_delay_us 2.19984, settle_us 60.1985, vreg_final_v 0.737285, vreg_peak_bleed_pct 0.558465, vreg_peak_pct 0.558465, vreg_peak_start_pct 0.408592, vreg_release_pct 0.45019, vreg_start_v 0.735186.
-
-Run ss_cold_bcs_code_0.0, CPU 55 s: bias_supply_off_na 0.00753638, bias_supply_on_na 232.198, bleed_off_us 926.2, run_delay_us 2.19993, settle_us 34.9052, vreg_final_v 0.446388, vreg_peak_bleed_pct 0.683879, vreg_peak_pct 0.683879, vreg_peak_start_pct 0.167462, vreg_release_pct 0.153432, vreg_start_v 0.445869.
-
-Run ss_cold_bcs_code_63.0, CPU 47 s: bias_supply_off_na 0.00753683, bias_supply_on_na 232.198, bleed_off_us 926.2, run_delay_us 2.19993, settle_us 45.8391, vreg_final_v 0.737056, vreg_peak_bleed_pct 0.74803, vreg_peak_pct 0.74803, vreg_peak_start_pct 0.492291, vreg_release_pct 0.366028, vreg_start_v 0.736386.
-
-Run ss_cold_hv_code_0.0, CPU 45 s: bias_supply_off_na 0.0206533, bias_supply_on_na 220.981, bleed_off_us 926.2, run_delay_us 2.19976, settle_us 58.1657, vreg_final_v 0.450632, vreg_peak_bleed_pct 1.05554, vreg_peak_pct 1.05554, vreg_peak_start_pct 0.393151, vreg_release_pct -0.0261772, vreg_start_v 0.446384.
-
-Run ss_cold_hv_code_63.0, CPU 36 s: bias_supply_off_na 0.0206379, bias_supply_on_na 220.981, bleed_off_us 926.2, run_delay_us 2.19976, settle_us 75.1982, vreg_final_v 0.738978, vreg_peak_bleed_pct 0.570888, vreg_peak_pct 0.570888, vreg_peak_start_pct 0.361905, vreg_release_pct -0.332839, vreg_start_v 0.734474.
-
-Run ss_hot_code_0.0, CPU 23 s: bias_supply_off_na 0.0206708, bias_supply_on_na 253.442, bleed_off_us 926.2, run_delay_us 2.1999, settle_us 43.0759, vreg_final_v 0.448497, vreg_peak_bleed_pct 0.658262, vreg_peak_pct 0.658262, vreg_peak_start_pct 0.48746, vreg_release_pct 0.643269, vreg_start_v 0.446577.
-
-Run ss_hot_code_63.0, CPU 26 s: bias_supply_off_na 0.0206719, bias_supply_on_na 253.442, bleed_off_us 926.2, run_delay_us 2.1999, settle_us 56.472, vreg_final_v 0.736939, vreg_peak_bleed_pct 0.448053, vreg_peak_pct 0.455007, vreg_peak_start_pct 0.455007, vreg_release_pct 0.348746, vreg_start_v 0.734773.
-
 phasegen: phase generator dead times
 ------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
 
 Bench ``phasegen`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 319b558, started 2026-12-21 00:02 UTC, ended 2026-12-21 00:04 UTC, finished.
 
@@ -815,6 +905,8 @@ Run ss_hot, CPU 47 s: dead_a_b_ns 24.703, dead_a_line_ns 0.894, dead_b_a_ns 33.3
 filter: filter corner and hold-off lift
 ---------------------------------------
 
+Kept from the previous record: this checkout has no run folder for the case.
+
 Bench ``filter`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 319b558, started 2026-12-21 00:04 UTC, ended 2026-12-21 00:04 UTC, finished.
 
 ==============================  ==================  ============  ======
@@ -865,6 +957,8 @@ Run ss_hot, CPU 4 s: corner_hz 0.029271, drop_mv 96.9063, ifilter_pa 0.671214, l
 noise: output noise estimate
 ----------------------------
 
+Kept from the previous record: this checkout has no run folder for the case.
+
 Bench ``noise`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 319b558, started 2026-12-21 00:04 UTC, ended 2026-12-21 00:04 UTC, finished.
 
 ==============================  ==================  ============  ======
@@ -898,6 +992,8 @@ Run ss_hot, CPU 4 s: drop_mv 98.061, ifilter_pa 0.6858, lift_v 0.325348, vout_no
 
 powerdown: power-down supply current
 ------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
 
 Bench ``powerdown`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 319b558, started 2026-12-21 00:04 UTC, ended 2026-12-21 00:08 UTC, finished.
 
@@ -934,6 +1030,8 @@ Failure: row powerdown_current, missed on the schematic: 203.893 nA (at most 100
 
 release: output 1 s after the bypass release
 --------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
 
 Bench ``release`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot with code = [0, 63], commit 319b558, started 2026-12-21 00:08 UTC, ended 2026-12-21 00:09 UTC, stopped with exit status 1.
 
@@ -995,6 +1093,8 @@ Failure: row release_error, missed on the schematic: 6.52443 % (at most 0.81) at
 reenable: code 0 enable after code 63
 -------------------------------------
 
+Kept from the previous record: this checkout has no run folder for the case.
+
 Bench ``reenable`` at ss_cold_hv, ss_hot, ff_hot_lv, ff_cold, ss_cold_bcs, ff_hot_wcs, sf_cold, fs_hot, commit 319b558, started 2026-12-21 00:09 UTC, ended 2026-12-21 00:14 UTC, finished.
 
 ==============================  ==================  ============  ======
@@ -1036,6 +1136,8 @@ Run ss_hot, CPU 154 s: drop_mv 97.7411, ifilter_pa 0.681732, lift_v 0.32533, lv_
 
 settle: whole macro settled at codes 0 and 63
 ---------------------------------------------
+
+Kept from the previous record: this checkout has no run folder for the case.
 
 Bench ``settle`` at ss_cold_hv, ff_hot_lv, commit 319b558, started 2026-12-21 00:14 UTC, ended 2026-12-21 00:31 UTC, stopped with exit status 1.
 

@@ -206,24 +206,25 @@ below). A row with one value gives the worst corner.
      -
      - layout
      - C1
-   * - regulator phase margin, least of bleed high and low, settled and cold pump
+   * - regulator phase margin, least of bleed high and low, settled and cold pump, and bg held
+       through the bleed fade
      - at least 55 deg
-     - 61.7 deg
-     - ff_hot, code 0
+     - 60.3 deg (59.4 deg at ff_hot_lv, the least of the crossed corners)
+     - ff_hot, code 0, where the boost ends
      - schematic
-     - R1
+     - R1, X1
    * - regulator start-up, and VREG peak at enable and bleed fall
      - at most 100 us, at most 2%
-     - 89.3 us, 1.62%
+     - 88.2 us, 1.60%
      - ss_cold
      - schematic
      - R1
    * - VREG against its target on 20 fixed-seed mismatch samples a corner
      - at most 1.3%
-     - 1.13% (worst of 60)
+     - 1.09% (worst of 60)
      - ff_hot
      - schematic
-     - C1
+     - R1
    * - filter corner
      - at most 0.1 Hz
      - 0.080 Hz
@@ -283,16 +284,19 @@ below). A row with one value gives the worst corner.
      - ``signoff sim signoff/mica_pump.toml pump --corner tt,ss_cold,ff_hot`` on the circuits of
        commit d40f666
    * - R1
-     - ``signoff sim signoff/mica_lift.toml loop regstart --corner tt,ss_cold,ff_hot`` on the
-       circuits of commit d40f666 (the regulator with its doubled bleed)
+     - ``signoff sim signoff/mica_lift.toml loop regstart --corner tt,ss_cold,ff_hot`` and
+       ``signoff sim signoff/mica_lift.toml regdc --corner tt,ss_cold,ff_hot`` at commit 889a9ca
+   * - X1
+     - ``python3 -m mica.longruns run --suite crossed --only loop --only regstart`` (two cases of
+       ``make crossed``) at commit 889a9ca, recorded in doc/crossed_corners.rst
    * - L1
      - ``signoff sim signoff/mica_lift.toml logic`` at commit 087dcd7
    * - F1
      - ``signoff sim signoff/mica_lift.toml flow`` on the files of commit 6cc63dd
    * - C1
-     - the CI run of commit a242923 (``signoff run`` on both configurations); the filter, noise,
-       bridge and power-down benches have not changed since, and the regulator only by its bleed
-       device, which is off in those benches
+     - the CI run of commit a242923 (``signoff run`` on both configurations); the filter, noise
+       and bridge benches have not changed since, and the power-down bench gives the same 204 nA
+       at ff_hot at commit 889a9ca (``signoff sim``)
 
 Design on SG13G2
 ----------------

@@ -114,13 +114,13 @@ Phase margin lost with the decoupling leakage
    thin-oxide gate current took 1 uA to 5 uA of load off the pass device, and the margin fell to
    49.2 degrees, because the output pole of a pass device carrying 1.3 uA to 2 uA lies near
    15 kHz. The nulling resistor was raised from 408 kohm to about 1.1 Mohm, which places its zero
-   near that pole, and the margin is now 67.4 degrees at ff_hot.
+   near that pole, and the margin was then 67.4 degrees at ff_hot.
 
 Nulling resistor too large while bleed is high
    With 1.1 Mohm the loop had a negative margin while bleed was high, because the boosted tail
    and the bleed current lift the crossover to several hundred kilohertz, where the resistor
-   flattens the gain. A transmission gate driven by bleed now shorts all but 80 um of the
-   resistor, which gives 45 to 93 degrees while bleed is high.
+   flattens the gain. A transmission gate driven by bleed then shorted all but 80 um of the
+   resistor, which gave 45 to 93 degrees while bleed was high.
 
 Pass device that started fully on
    The Miller capacitor was emptied in power-down, so the pass device started fully on and VREG
@@ -162,19 +162,46 @@ Phase margin while bleed is high (design review R25)
    The loop bench's row read only the bleed-low state; with bleed high it printed 49.2 degrees
    at ff_hot, code 0, still with the settled pump as load rather than the cold pump's 8.24 kohm,
    because the boosted tail lifts the crossover
-   towards the output pole of a pass device that the 1.7 uA sink hardly loads. The sink is now
-   about 5 uA (0.9/20 um), which moves that pole up with the boosted crossover, and the bleed-state
-   nulling resistor is 160 um of rhigh (about 0.47 Mohm) rather than 80 um, whose zero had sat
+   towards the output pole of a pass device that the 1.7 uA sink hardly loads. The sink was raised
+   to about 5 uA (0.9/20 um), which moves that pole up with the boosted crossover, and the
+   bleed-state nulling resistor to 160 um of rhigh (about 0.47 Mohm) from 80 um, whose zero had sat
    above the crossover. The least margin over bleed high and low and the settled and cold loads
-   is 74.5 and 81.7 degrees at tt, 84.3 and 92.7 at ss_cold and 60.5 and 63.6 at ff_hot (codes 0
-   and 63; loop).
+   was then 74.5 and 81.7 degrees at tt, 84.3 and 92.7 at ss_cold and 60.5 and 63.6 at ff_hot
+   (codes 0 and 63; loop).
 
 VREG rise as the larger sink faded
    With the 5 uA sink, VREG rose by 1.6% while bg faded, because the tail boost and the short
    nulling resistor were switched off by bleed itself, so the unboosted loop had to follow the
-   rest of the fading load. Both now follow bg through a thick-oxide inverter (xgp, xgn, bgb),
-   which holds the boost until bg nears the sink's threshold; the peak from enable through the
-   bleed fall is 0.91% or less (regstart).
+   rest of the fading load. Both then followed bg through a thick-oxide inverter, which held the
+   boost until bg neared the sink's threshold; the peak from enable through the bleed fall was
+   0.91% or less (regstart). The next entry replaces that inverter.
+
+Loop unstable while the bleed gate faded
+   With bg held at points of its fade and BLEED low, the loop read -28 degrees at ss_cold, code 0,
+   bg 0.78 V, and 50 to 52 degrees at tt and ff_hot (loop, commit ccc0e09 on the earlier
+   regulator). The short across xrz2 opened once bg fell below VREG plus an nMOS threshold while
+   the boost held until the inverter's threshold, so the boosted tail met the whole 1.1 Mohm
+   resistor. The regulator's own bench had held bg at a rail. A short that followed the boost's
+   inverter left the boosted loop with no sink at that threshold (43 to 48 degrees at the fast hot
+   corners) and a partly open short in the inverter's transition (7 degrees at ff_cold). One
+   comparator for both held every static state but ended the boost and the short in one instant,
+   which kicked VREG by up to 31 mV peak to peak. Two replicas of the sink against five and two
+   bias units now end the boost near 60 units of sink and the short near 24, so the boost ends
+   first and while the sink still holds the output pole up, at a point that follows the bias
+   current and so the boosted crossover. The bleed-state part of the nulling resistor is 140 um,
+   because 160 um left the boosted loop gain flat near 0 dB up to the output pole at cold corners
+   with a 1.32 V supply (49.8 to 54.0 degrees with BLEED high). The replicas have their own
+   thick-oxide foot: sharing xb1's source node let the operating point fall back to a transient
+   one at some fade points, which the bench now catches by VREG. The least margin is 60.3 degrees
+   at ff_hot, code 0, where the boost ends, and 59.4 degrees at ff_hot_lv (loop at commit 889a9ca
+   and its crossed-corner run).
+
+Start-up run that stopped where the boost ended
+   With the comparators' sharp edges on the boost switch and the short, regstart stopped on
+   "timestep too small" at the boost's end in 8 of 34 runs, a NaN in PSP's branches; with gate
+   current alone off it still stopped. regstart now runs with the transient list (gate current,
+   GIDL and impact ionisation off), as the whole-circuit runs do, and holds 88.2 us and a 1.60%
+   peak (ss_cold).
 
 False operating point in a mismatch sample
    From zero, the operating point of one rhigh mismatch sample found a state with the bottom

@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
 Each finding below keeps its failing case, its severity, the fix taken and the test or run
 that covers it. Rows R1 to R14 come from the first review, rows C1 to C4 from a second reading
 of the plan, rows R15 to R23 from a review of the first cut's netlists and whole-circuit runs, and rows R24 to
-R27 from a review of the landing in which the whole macro first settled at every corner. A run
+R27 from a review of the landing in which the whole macro first settled at every corner, and row
+R28 from a later check of the loop through the bleed fade. A run
 named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
 
 .. list-table::
@@ -202,7 +203,7 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
        the settled transfer of the extracted core, the offset carried in the output budget.
      - ``regdc`` on 20 fixed-seed mismatch samples at every corner, row
        regulator_dc_mismatch (VREG error at codes 0 and 63 on every sample, at most 1.3%; worst
-       1.13% at ff_hot in CI); the 0.5% row on the nominal run (0.16%).
+       1.09% at ff_hot, regdc at commit 889a9ca); the 0.5% row on the nominal run (0.16%).
    * - R25
      - The loop bench printed 49.2 degrees at ff_hot, code 0, with BLEED high, while the locked
        row read only the bleed-low state, and the cold pump's load was never simulated.
@@ -210,8 +211,9 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
      - A 5 uA bleed sink (10 uA since C1's model case), a longer bleed-state nulling resistor, and
        the tail boost and short nulling resistor following the fading sink.
      - ``loop`` at every corner and both codes: phase_margin_deg is the least over bleed high and
-       low and the settled and cold-pump loads, each printed (least 61.7 degrees, ff_hot, code 0,
-       with the 10 uA bleed, signoff sim on the circuits of commit d40f666); planted fault tests/faults/nulling_switch_swapped.patch fails that row.
+       low and the settled and cold-pump loads, each printed (least 60.3 degrees, ff_hot, code 0,
+       signoff sim at commit 889a9ca, with R28's fade states); planted fault
+       tests/faults/nulling_switch_swapped.patch fails that row.
    * - R26
      - The pump and settle benches returned mostly their own start (alpha 0.0085 or 0.0273 from
        two pre-charges at tt, code 63).
@@ -237,3 +239,9 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
        every corner and both codes (0.0065 to 0.0091 against 0.03; schematic 0.0049 to 0.0071);
        ``settle`` on the extracted core (5.818 V to 6.176 V at code 0, 9.811 V to 10.177 V at
        code 63); planted layout fault tests/faults/pump_node_on_metal5.patch fails LVS.
+   * - R28
+     - While bg faded, the boosted tail met the whole nulling resistor: -28 degrees at ss_cold,
+       code 0.
+     - serious
+     - Boost and short end on sink-current replicas, the boost first.
+     - ``loop`` with bg held through the fade; crossings by ``make crossed``.

@@ -65,12 +65,12 @@ pump bench's method.
 | settled VPUMP from two starts on the slow mode, no load and 100 nA (own rows) | at most 0.1% apart | 0.0091% at most | every corner and code | pump, extracted core (same run) |
 | phase generator supply with the pump, code 63 | none | 2.65 uA, 2.02 uA, 3.88 uA | tt, ss_cold, ff_hot | pump, extracted core (same run) |
 | drawn pumping core: area, DRC, LVS | none | 138,267 um2 (981 um x 141 um), no DRC error, LVS match | | mica_pump drc, lvs |
-| regulator phase margin, least of bleed high and low, settled and cold pump | at least 55 deg | 61.7 deg | ff_hot, code 0 | loop (signoff sim on the circuits of commit d40f666, 10 uA bleed) |
-| regulator start-up | at most 100 us | 89.3 us | ss_cold | regstart (same run) |
-| VREG peak at enable and bleed fall (own row) | at most 2% | 1.62% | ss_cold, code 0 | regstart (same run) |
-| VREG shift with gate current off (own row) | at most 0.1% | 0.018% | ff_hot | regdc |
-| VREG against target (own row) | at most 0.5% | 0.16% | ff_hot | regdc |
-| VREG against target, 20 fixed-seed mismatch samples a corner (own row) | at most 1.3% | 1.13% (worst of 60) | ff_hot | regdc |
+| regulator phase margin, least of bleed high and low, settled and cold pump, and bg held through the bleed fade | at least 55 deg | 60.3 deg (59.4 deg at ff_hot_lv, the least of the crossed corners) | ff_hot, code 0, where the boost ends | loop (signoff sim at commit 889a9ca; its crossed-corner run in doc/crossed_corners.rst) |
+| regulator start-up | at most 100 us | 88.2 us | ss_cold | regstart (same run) |
+| VREG peak at enable and bleed fall (own row) | at most 2% | 1.60% | ss_cold, code 0 | regstart (same run) |
+| VREG shift with gate current off (own row) | at most 0.1% | 0.018% | ff_hot | regdc (same commit) |
+| VREG against target (own row) | at most 0.5% | 0.16% | ff_hot | regdc (same commit) |
+| VREG against target, 20 fixed-seed mismatch samples a corner (own row) | at most 1.3% | 1.09% (worst of 60) | ff_hot | regdc (same commit) |
 | filter corner | at most 0.1 Hz | 0.080 Hz | ff_hot | filter |
 | hold-off lift above VPUMP (own rows) | 0.3 V to 0.5 V | 0.306 V to 0.440 V | ss_cold, ff_hot | filter |
 | output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms | ff_hot | noise |
