@@ -201,7 +201,10 @@ Start-up run that stopped where the boost ended
    "timestep too small" at the boost's end in 8 of 34 runs, a NaN in PSP's branches; with gate
    current alone off it still stopped. regstart now runs with the transient list (gate current,
    GIDL and impact ionisation off), as the whole-circuit runs do, and holds 88.2 us and a 1.60%
-   peak (ss_cold).
+   peak (ss_cold). At the cold corners the power-down operating point that starts regstart,
+   regdc's power-down run and the model's regulator rise now comes from ngspice's transient
+   fallback, which signoff notes; in each the enable or the measurement follows a transient in
+   power-down.
 
 False operating point in a mismatch sample
    From zero, the operating point of one rhigh mismatch sample found a state with the bottom

@@ -183,8 +183,10 @@ project's 12,000 s goal for a 2-core machine: settle 4,499 s (1,485 s to 1,528 s
 13.0 s a clock period), pump 3,750 s (600 s to 688 s a run), regdc and reenable 500 s each, the rest
 under 250 s each. Since then the pump bench takes 79 s to 86 s of CPU a run from its short-run pairs,
 each of the 21 model runs 130 s to 160 s of block simulations and 10 s to 15 s of Icarus, the settle
-bench the same block simulations once more a corner, the logic bench one set at tt, and the flow
-about 145 s (signoff sim runs named in doc/datasheet.rst). `.ci/run` installs what it needs,
+bench the same block simulations once more a corner, the logic bench one set at tt, the flow
+about 145 s (signoff sim runs named in doc/datasheet.rst), the loop bench with its fade states
+about 68 s a run and regstart with its transient list 45 s (ss_cold, code 63, signoff sim at
+commit a87385f on an idle machine). `.ci/run` installs what it needs,
 runs `make all` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints
 the CPU time of every bench run, their total and the pending list.
 
