@@ -1,14 +1,14 @@
 MICA-LIFT datasheet
 ===================
 
-MICA-LIFT is a programmable membrane-bias generator for a MEMS condenser-microphone readout on
-IHP SG13G2. From a single 1.2 V supply it produces 6.0 V to 10.0 V at its VBIAS output under a
-6-bit code, on an exponential law of 0.0704 dB a code, so that a microphone's sensitivity trim is
-uniform in dB. A code-set regulator feeds a 13-stage bootstrapped Dickson charge pump, and a
-sub-hertz filter removes the pump ripple before the bias reaches the membrane. Every transistor
-of the pump sees at most the regulated input across its terminals; only the capacitors and the
-n-wells hold the high voltage. A SystemVerilog sequencer starts the macro on EN and releases the
-filter's start-up bypass after 1024 clocks.
+MICA-LIFT is a programmable membrane-bias generator for a MEMS condenser-microphone readout on IHP
+SG13G2. From a single 1.2 V supply it produces 6.0 V to 10.0 V at its VBIAS output under a 6-bit
+code, on an exponential law of 0.0704 dB a code, so that a microphone's sensitivity trim is
+uniform in dB. A code-set regulator feeds a 13-stage bootstrapped Dickson charge pump, and a sub-
+hertz filter removes the pump ripple before the bias reaches the membrane. An off pump switch
+holds two pump steps, about twice the regulated input, within the 1.65 V sg13_lv rating while
+pumping; only the capacitors and the n-wells hold the high voltage. A SystemVerilog sequencer
+starts the macro on EN and releases the filter's start-up bypass after 1024 clocks.
 
 ::
 
@@ -233,7 +233,8 @@ below). A row with one value gives the worst corner.
      - C1
    * - output noise, 20 Hz to 20 kHz, estimate from .noise
      - at most 1 uVrms
-     - 0.50 uVrms
+     - 0.50 uVrms from the filter and the pump's output resistance; the regulator's noise
+       through the pump's gain is not included
      - ff_hot
      - schematic
      - C1
@@ -308,10 +309,13 @@ junction breaks down at 12 V, a typical figure only, so the drawn core keeps eve
 n-well at least 3 um from p+ ties and from other wells, which the layout script asserts.
 
 **Switches.** The pump's switches and clamps are sg13_lv devices in their own n-wells, which hold
-at most two pump steps when off. The cold-start stress long run (schematic, commit 9875bb9) read
-at most 1.54 V across any two terminals of an sg13_lv device (ff_hot) against the 1.65 V rating,
-and the filter block's re-enable bench at most 1.46 V (C1). The stress run has not been repeated
-since the switch cell's clamp pair became thick-oxide.
+at most two pump steps when off while pumping. This departs from the specification's "No
+transistor sees more than the regulated input across its terminals", because the off switch of any
+two-phase Dickson stage holds two pump steps and no choice of two phases avoids it. A return after
+a high code exceeds the rating (Power-down and return). The cold-start stress long run (schematic,
+commit 9875bb9) read at most 1.54 V across any two terminals of an sg13_lv device (ff_hot) against
+the 1.65 V rating, and the filter block's re-enable bench at most 1.46 V (C1). The stress run has
+not been repeated since the switch cell's clamp pair became thick-oxide.
 
 **Stage count.** The off-state switch of a Dickson stage holds 2 (VPUMP - VREG) / N. With the
 measured parasitic ratio (at most 0.0085, P1) the gain is 1 + N / (1 + alpha), and at a 5% high
@@ -322,14 +326,19 @@ and 0.74 V at code 63, inside the regulator's range.
 Power-down and return
 ---------------------
 
-With EN low the supply current is 204 nA at ff_hot (C1), above the 100 nA stretch row, most of it in
-the phase generator's VDD drivers. Every return is a cold start: the bypass closes on every enable,
-so the pump charges the filter directly and the output reaches 90% of its code-63 level in
-at most 369 us (M1). A re-enable at a lower code with the output still charged leaves the output
-0.5% (ff_hot) to 3.9% (tt) above the new level at READY (M1), because the bleed drains the charge that the
-pump returns to VREG while BLEED is high. With the earlier 5 uA bleed the model gave 7.9% at tt, so
-the bleed was doubled. At ss_cold the output is still 7.2% high at READY, above the 5% of the
-project's own row, and a 15 uA bleed would raise the VREG peak at the bleed fall above its 2%
+With EN low the supply current is 204 nA at ff_hot (C1), above the 100 nA stretch row, most of it
+in the phase generator's VDD drivers. Every return is a cold start: the bypass closes on every
+enable, so the pump charges the filter directly and the output reaches 90% of its code-63 level in
+at most 369 us (M1). A return after a high code fails the 1.65 V sg13_lv rating at the pump's
+input stages: once EN falls, VREG and the first stage node are pulled to VSS while the second
+stage node keeps its charge, so the second switch holds more than the rating from drain to source
+through the power-down, and a few microseconds after the enable the second and third switches hold
+more than it from gate to source. The project's runs have no figure for it yet (signoff/pending,
+return_devices). A re-enable at a lower code with the output still charged leaves the output 0.5%
+(ff_hot) to 3.9% (tt) above the new level at READY (M1), because the bleed drains the charge that
+the pump returns to VREG while BLEED is high. With the earlier 5 uA bleed the model gave 7.9% at
+tt, so the bleed was doubled. At ss_cold the output is still 7.2% high at READY, above the 5% of
+the project's own row, and a 15 uA bleed would raise the VREG peak at the bleed fall above its 2%
 row, so this case stays open (signoff/pending).
 
 Curves

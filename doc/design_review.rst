@@ -6,7 +6,8 @@ Each finding below keeps its failing case, its severity, the fix taken and the t
 that covers it. Rows R1 to R14 come from the first review, rows C1 to C4 from a second reading
 of the plan, rows R15 to R23 from a review of the first cut's netlists and whole-circuit runs, and rows R24 to
 R27 from a review of the landing in which the whole macro first settled at every corner, and row
-R28 from a later check of the loop through the bleed fade. A run
+R28 from a later check of the loop through the bleed fade, and row R29 from a reading of the
+documents against the specification. A run
 named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
 
 .. list-table::
@@ -245,3 +246,10 @@ named here is a bench of ``signoff/mica_lift.toml`` unless it says otherwise.
      - serious
      - Boost and short end on sink-current replicas, the boost first.
      - ``loop`` with bg held through the fade; crossings by ``make crossed``.
+   * - R29
+     - An off switch of any two-phase Dickson stage holds two pump steps, beyond the
+       specification's regulated-input limit.
+     - serious
+     - Thirteen stages keep sg13_lv switches within 1.65 V while pumping; the datasheet states
+       the departure.
+     - Cold-start stress long run; returns pending.

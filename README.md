@@ -4,8 +4,9 @@ MICA-LIFT is a programmable membrane-bias generator for a MEMS condenser-microph
 on IHP SG13G2. From a 1.2 V supply it produces 6.0 V to 10.0 V under a 6-bit code, 0.0704 dB a
 step, so a microphone's sensitivity trim is uniform in dB. A regulator sets the input of a
 bootstrapped 13-stage Dickson charge pump from the code, and a sub-hertz filter removes the pump
-ripple before the bias reaches the membrane. Every transistor of the pump sees at most the
-supply; only the capacitors and the n-well junctions hold the high voltage.
+ripple before the bias reaches the membrane. An off pump switch holds two pump steps, about
+twice the regulated input, within the 1.65 V sg13_lv rating while pumping; only the capacitors
+and the n-well junctions hold the high voltage.
 
 ```
           VREF          CODE[5:0]
@@ -73,7 +74,7 @@ pump bench's method.
 | VREG against target, 20 fixed-seed mismatch samples a corner (own row) | at most 1.3% | 1.09% (worst of 60) | ff_hot | regdc (same commit) |
 | filter corner | at most 0.1 Hz | 0.080 Hz | ff_hot | filter |
 | hold-off lift above VPUMP (own rows) | 0.3 V to 0.5 V | 0.306 V to 0.440 V | ss_cold, ff_hot | filter |
-| output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms | ff_hot | noise |
+| output noise, 20 Hz to 20 kHz, estimate from .noise | at most 1 uVrms | 0.50 uVrms from the filter and the pump's output resistance; the regulator's noise through the pump's gain is not included | ff_hot | noise |
 | VBIAS at READY, code 0 after code 63 (own row) | at most 5% | 3.29% | ss_cold | reenable |
 | largest sg13_lv voltage in the filter block (own row) | at most 1.65 V | 1.46 V | ff_hot | reenable |
 | output 1 s after READY against its DC value (own row) | at most 0.81% | 6.52%, missed | ss_cold, code 0 | release |
@@ -91,13 +92,14 @@ pump bench's method.
 The extracted core has a higher parasitic ratio than its schematic (0.0065 to 0.0091 against
 0.0049 to 0.0071), about 0.002 or 20 fF more on each 10 pF node, from the plate and wiring
 capacitance that the schematic leaves out (the extraction holds 1.6 pF of wiring in all, lines
-included); the budget of design review R27 allows 0.03. The cold-start stress long run (commit 9875bb9) met both of its
-rows at ss_cold and ff_hot before the switch cell's clamp pair became thick-oxide and the pump
-was drawn (1.54 V largest sg13_lv voltage, 0.26 V largest VPUMP to VBIAS gap); it has not been
-rerun since. The wake and the returns from power-down have no figure yet, and the rerun of the
-settle agreement stopped in the pump's search from 3% below. doc/long_runs.rst records each long
-run with its commit, failures included, doc/crossed_corners.rst the crossed-corner runs, and
-signoff/pending lists every open row.
+included); the budget of design review R27 allows 0.03. The cold-start stress long run (commit
+9875bb9) met both of its rows at ss_cold and ff_hot before the switch cell's clamp pair became
+thick-oxide and the pump was drawn (1.54 V largest sg13_lv voltage, 0.26 V largest VPUMP to
+VBIAS gap); it has not been rerun since. The wake and the returns from power-down have no figure
+yet; a return after a high code fails the sg13_lv rating at the pump's input stages (datasheet,
+Power-down and return). The rerun of the settle agreement stopped in the pump's search from 3%
+below. doc/long_runs.rst records each long run with its commit, failures included,
+doc/crossed_corners.rst the crossed-corner runs, and signoff/pending lists every open row.
 
 ## Verification
 
