@@ -179,18 +179,13 @@ make plots   # the datasheet's curves from a sign-off run (PLOT_RUN, default bui
 the pump's steady-state search at each code (six 8-period runs, one at a time), then the two
 40-period whole-macro runs side by side, each 12 s to 18 s of CPU a clock period. `make layout`
 draws the pumping core alone (gdstk, installed from PyPI into build/layout/venv, with the kit's
-PCells through KLayout's Python) and writes doc/mica_pump_layout.png. The CI run of commit a242923
-took 30 minutes on an otherwise idle 8-core machine and 10,097 s of CPU in 113 runs, under the
-project's 12,000 s goal for a 2-core machine: settle 4,499 s (1,485 s to 1,528 s a corner, 12.0 s to
-13.0 s a clock period), pump 3,750 s (600 s to 688 s a run), regdc and reenable 500 s each, the rest
-under 250 s each. Since then the pump bench takes 79 s to 86 s of CPU a run from its short-run pairs,
-each of the 21 model runs 130 s to 160 s of block simulations and 10 s to 15 s of Icarus, the settle
-bench the same block simulations once more a corner, the logic bench one set at tt, the flow
-about 145 s (signoff sim runs named in doc/datasheet.rst), the loop bench with its fade states
-about 68 s a run and regstart with its transient list 45 s (ss_cold, code 63, signoff sim at
-commit a87385f on an idle machine). `.ci/run` installs what it needs,
-runs `make all` and `make test`, then `signoff run` on every configuration in `signoff/`, and prints
-the CPU time of every bench run, their total and the pending list.
+PCells through KLayout's Python) and writes doc/mica_pump_layout.png. The CI run of commit 303bcda
+took 28 minutes on an otherwise idle 8-core machine and 13,824 s of CPU in 140 runs, above the
+project's 12,000 s goal for a 2-core machine (signoff/pending, ci_cpu_total): settle 5,781 s,
+model 4,226 s with its fault reruns, the loop bench with its fault reruns 639 s, regdc 634 s,
+reenable 551 s, pump 503 s (short-run pairs), regstart 438 s, the rest under 350 s each. `.ci/run`
+installs what it needs, runs `make all` and `make test`, then `signoff run` on every configuration
+in `signoff/`, and prints the CPU time of every bench run, their total and the pending list.
 
 ## Sign-off
 
