@@ -71,14 +71,14 @@ xrf nr en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 * thick-oxide logic, whose gates draw no current in power-down
 xsu sense en vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds sense high in power-down
 xtu sense2 en vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds sense2 high in power-down
-xhp boosted sense vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xhn boosted sense vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xkp boostb boosted vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xkn boostb boosted vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xqp shorted sense2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xqn shorted sense2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xjp shortedb shorted vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xjn shortedb shorted vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xhp boosted sense vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum thick-oxide size; its load is one inverter's gates
+xhn boosted sense vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum, as xhp
+xkp boostb boosted vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum, drives the gate of xpsw alone
+xkn boostb boosted vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum, as xkp
+xqp shorted sense2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum thick-oxide inverter, as xhp
+xqn shorted sense2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum, as xqp
+xjp shortedb shorted vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum, drives the gate of xzp alone (shorted drives xzn and this inverter)
+xjn shortedb shorted vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum, as xjp
 
 * decoupling
 xd vss vreg vss vss sg13_hv_nmos w=10u l=10u m=1150 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ thick oxide without gate current, 115,000 um2 under the pump mim; 0.39 to 0.45 nf at code 63, 0.12 to 0.28 nf at code 0 where the gate is near threshold
